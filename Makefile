@@ -1,0 +1,41 @@
+# spuatt: build, benches, tests
+
+CELLS    := spuatt_core spuatt_taps spuatt_ea spuatt_sf spuatt_bias
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON   ?= python3
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists schematics schematics-check gain summary test clean
+
+all: netlists gain
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder under HOME, and memory undo where several run at once
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+# the schematics are typed out by their cell scripts
+schematics:
+	for cell in $(CELLS); do $(PYTHON) xschem/$$cell.py xschem || exit 1; done
+
+# the committed schematics must equal freshly typed ones (signoff's rebuilt check compares them)
+schematics-check:
+	for cell in $(CELLS); do $(PYTHON) xschem/$$cell.py build/sch || exit 1; done
+
+gain: netlists
+	signoff sim signoff/spuatt.toml gain --corner tt --samples 0
+	@grep -E '^(vg|gain_db|error_db) ' build/signoff/spuatt.sim.gain/spec/gain/tt/run.log
+
+# results table of the README, from the last signoff run
+summary:
+	$(PYTHON) tools/results_table.py --readme
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

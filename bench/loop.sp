@@ -1,0 +1,34 @@
+* loop: master loop gain by double injection at the amplifier output, at each code
+.include ../netlist/spuatt.spice
+.include pins.spice
+.param code=0
+
+Vdd vdd 0 {vdd}
+Vip sp 0 0.3
+Vin sn 0 0.3
+Vb0 b0 0 {vdd*(code-2*floor(code/2))}
+Vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vb2 b2 0 {vdd*floor(code/4)}
+
+* the break sits after the Miller capacitor's node and ahead of both gates, so the paths
+* through mp and through mn are opened together
+Vprobe gate eaout DC 0 AC 1
+Iprobe 0 gate DC 0 AC 0
+Xdut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss eaout gate spuatt_open
+
+.control
+set appendwrite
+foreach k 0 1 2 3 4 5 6 7
+  alterparam code=$k
+  reset
+  op
+  alter vprobe acmag=1
+  alter iprobe acmag=0
+  ac dec 20 1e3 1e9
+  write loop.raw v(eaout) v(gate) i(vprobe)
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac dec 20 1e3 1e9
+  write loop.raw v(eaout) v(gate) i(vprobe)
+end
+.endc

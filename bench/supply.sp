@@ -1,0 +1,23 @@
+* supply: mean current from vdd at each code, idle, from a transient
+.include ../netlist/spuatt.spice
+.include pins.spice
+.param code=0
+
+Vdd vdd 0 {vdd}
+Vip sp 0 0.3
+Vin sn 0 0.3
+Vb0 b0 0 {vdd*(code-2*floor(code/2))}
+Vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vb2 b2 0 {vdd*floor(code/4)}
+Xdut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss spuatt
+
+.control
+foreach k 0 1 2 3 4 5 6 7
+  alterparam code=$k
+  reset
+  tran 1n 300n
+  meas tran idd avg i(vdd) from=100n to=300n
+  let idd_ma = -idd*1000
+  print idd_ma
+end
+.endc

@@ -1,0 +1,105 @@
+* spuatt_taps: tap ratios and settling after a one-code step
+.param period=600n edge=1n
+.csparam supply={vdd}
+.csparam period={period}
+
+Vss vss 0 0
+Vdd vdd 0 {vdd}
+
+* reference through 10 ohm
+Vrp refp_source 0 0.4
+Rrp refp_source refp 10
+Vrn refn_source 0 0.2
+Rrn refn_source refn 10
+
+* codes 1, 0, 1, 2 ... 7, one period each
+Vb2 b2 0 dc 0 pwl(0 0 {5*period} 0 {5*period+edge} {vdd})
+Vb1 b1 0 dc 0 pwl(0 0 {3*period} 0 {3*period+edge} {vdd} {5*period} {vdd} {5*period+edge} 0
++ {7*period} 0 {7*period+edge} {vdd})
+Vb0 b0 0 dc 0 pwl(0 {vdd} {period} {vdd} {period+edge} 0 {2*period} 0 {2*period+edge} {vdd}
++ {3*period} {vdd} {3*period+edge} 0 {4*period} 0 {4*period+edge} {vdd} {5*period} {vdd} {5*period+edge} 0
++ {6*period} 0 {6*period+edge} {vdd} {7*period} {vdd} {7*period+edge} 0 {8*period} 0 {8*period+edge} {vdd})
+
+Xtaps refp refn b2 b1 b0 tapp tapn vdd vss spuatt_taps
+
+* error amplifier gates
+Cloadp tapp 0 1.5p
+Cloadn tapn 0 1.5p
+
+* differential test current for the tap impedance, idle outside the AC runs
+Iztap tapn tapp dc 0 ac 0
+
+.control
+let ratio = vector(8) * 0
+let settle_ns = vector(8) * 0
+let tap_rc_ns = vector(8) * 0
+let string_current_ua = 0
+let reference = vector(8) * 0
+
+* DC ratio at each code
+* The ratio is taken against refp - refn at the pins, because the 10 ohm drops are shared with the master.
+let code = 0
+while code < 8
+  alter vb2 dc = supply * floor(code / 4)
+  alter vb1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
+  alter vb0 dc = supply * (code - 2 * floor(code / 2))
+  op
+  let ratio[code] = (v(tapp) - v(tapn)) / (v(refp) - v(refn))
+  let reference[code] = v(refp) - v(refn)
+  if code = 0
+    let string_current_ua[0] = -i(vrp) * 1e6
+  end
+  destroy all
+  let code = code + 1
+end
+
+* tap impedance at 12 MHz
+* The gate load is removed because the EA's gate capacitance couples to its tail, not to ground.
+* The real part of the differential impedance at the largest loop crossing sets the phase lost there,
+* so it is compared with 1 ns across the 1.5 pF gate.
+alter cloadp = 1e-18
+alter cloadn = 1e-18
+let code = 0
+while code < 8
+  alter vb2 dc = supply * floor(code / 4)
+  alter vb1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
+  alter vb0 dc = supply * (code - 2 * floor(code / 2))
+  alter iztap acmag = 1
+  ac lin 1 12meg 12meg
+  let tap_rc_ns[code] = real(v(tapp) - v(tapn)) / 2 * 1.5e-3
+  destroy all
+  let code = code + 1
+end
+alter cloadp = 1.5e-12
+alter cloadn = 1.5e-12
+alter iztap acmag = 0
+
+* settling after the step into each code
+let duration = 9 * period
+tran 0.2n $&duration 0 1n
+let code = 0
+while code < 8
+  if code = 0
+    let start = period
+  else
+    let start = (code + 1) * period
+  end
+  let final = reference[code] * ratio[code]
+  let stop = start + period
+  let window = (time ge start) and (time lt stop)
+  let miss = abs(20 * log10((v(tapp) - v(tapn)) / final)) gt 0.01
+  let settle_ns[code] = (vecmax(window * miss * time) - start) * 1e9
+  let code = code + 1
+end
+
+echo "string_current_ua = $&string_current_ua"
+foreach figure ratio settle_ns tap_rc_ns
+  let code = 0
+  while code < 8
+    let value = {$figure}[code]
+    echo "$figure = $&value"
+    let code = code + 1
+  end
+end
+.endc
+.end

@@ -1,0 +1,29 @@
+* spuatt top level, hand-written
+
+* spuatt_open brings the amplifier output (eaout) and the triode gates (gate) out apart,
+* so that the loop bench can break the loop there. spuatt joins them.
+.subckt spuatt_open inp inn outp outn refp refn ibias b2 b1 b0 vdd vss eaout gate
+Xcore inp inn dp dn refp refn mp mn gate vss spuatt_core
+Xtaps refp refn b2 b1 b0 tapp tapn vdd vss spuatt_taps
+Xea mp mn tapp tapn eaout vbp vdd vss spuatt_ea
+Xsf dp dn outp outn vbp vbpc vdd vss spuatt_sf
+Xbias ibias vbp vbpc vdd vss spuatt_bias
+
+* wire loads between blocks
+Cw_dp dp vss 20f
+Cw_dn dn vss 20f
+Cw_mp mp vss 15f
+Cw_mn mn vss 15f
+Cw_tapp tapp vss 15f
+Cw_tapn tapn vss 15f
+Cw_eaout eaout vss 20f
+Cw_gate gate vss 20f
+Cw_vbp vbp vss 40f
+Cw_vbpc vbpc vss 30f
+Cw_outp outp vss 10f
+Cw_outn outn vss 10f
+.ends
+
+.subckt spuatt inp inn outp outn refp refn ibias b2 b1 b0 vdd vss
+Xopen inp inn outp outn refp refn ibias b2 b1 b0 vdd vss vg vg spuatt_open
+.ends
