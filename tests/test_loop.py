@@ -1,0 +1,54 @@
+import numpy as np
+import pytest
+import rawfile
+
+from meas import loop, raw
+
+FREQUENCY = np.logspace(3, 9, 241)
+
+
+def probe_plots(forward, source=50.0, load=2e3):
+    """The two AC plots that the loop bench writes, for a loop whose driver gain is forward(s)."""
+    s = 2j * np.pi * FREQUENCY
+    h = forward(s) * (load + source) / load
+    gate = 1 / (1 + h + source / load)
+    voltage_run = {"v(eaout)": gate - 1, "v(gate)": gate, "i(vprobe)": -gate / load}
+    node = load / (1 + load * (1 + h) / source)
+    current_run = {"v(eaout)": node, "v(gate)": node, "i(vprobe)": node * (1 + h) / source}
+    scale = FREQUENCY.astype(complex)
+    return [("AC Analysis", "frequency", scale, voltage_run), ("AC Analysis", "frequency", scale, current_run)]
+
+
+def integrator_and_pole(unity, pole):
+    return lambda s: (2 * np.pi * unity / s) / (1 + s / (2 * np.pi * pole))
+
+
+def test_integrator_with_pole_at_half_its_unity_gain(cases):
+    # true margin 38.7 degrees, which a single-path break would have shown as 90
+    path = rawfile.write(cases / "loop.raw", probe_plots(integrator_and_pole(2e6, 1e6)) * 8)
+    for pm, crossing in loop.measure(path):
+        assert pm == pytest.approx(38.67, abs=0.3)
+        assert crossing == pytest.approx(1.2496e6, rel=0.01)
+
+
+def test_each_code_in_order(cases):
+    poles = [4e6, 1e6, 20e6, 2.5e6, 8e6, 1.5e6, 40e6, 3e6]
+    plots = [plot for pole in poles for plot in probe_plots(integrator_and_pole(2e6, pole))]
+    found = [pm for pm, _ in loop.measure(rawfile.write(cases / "loop.raw", plots))]
+    expected = []
+    for pole in poles:
+        x = np.sqrt((-1 + np.sqrt(1 + 4 * (2e6 / pole) ** 2)) / 2)
+        expected.append(90 - np.degrees(np.arctan(x)))
+    assert found == pytest.approx(expected, abs=0.3)
+
+
+def test_loop_under_unity_fails(cases):
+    path = rawfile.write(cases / "loop.raw", probe_plots(lambda s: 0.5 / (1 + s / 1e6)) * 8)
+    with pytest.raises(raw.RawError, match="under 1"):
+        loop.measure(path)
+
+
+def test_missing_code_fails(cases, capsys):
+    path = rawfile.write(cases / "loop.raw", probe_plots(integrator_and_pole(2e6, 4e6)) * 7)
+    assert loop.main(["loop", str(path)]) == 1
+    assert "pm_deg" not in capsys.readouterr().out

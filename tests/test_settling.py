@@ -1,0 +1,60 @@
+import numpy as np
+import pytest
+import rawfile
+from waveforms import VDD, code_pins
+
+from meas import raw, settling
+
+CODES = list(range(8)) + list(range(6, -1, -1))
+SEGMENT = 3e-6
+
+
+def target(code):
+    return 10 ** (-(4 + code) / 20)
+
+
+def settling_plot(tau_up, tau_down, codes=CODES):
+    time = np.arange(0, SEGMENT * len(codes), 5e-9)
+    edges = [index * SEGMENT for index in range(len(codes))]
+    gain = np.full(len(time), target(codes[0]))
+    for index in range(1, len(codes)):
+        start, before, after = edges[index], target(codes[index - 1]), target(codes[index])
+        tau = tau_up if codes[index] > codes[index - 1] else tau_down
+        inside = time >= start
+        gain[inside] = after + (before - after) * np.exp(-(time[inside] - start) / tau)
+    vectors = {"v(outp)": 0.6 + 0.05 * gain, "v(outn)": 0.6 - 0.05 * gain,
+               "v(inp)": np.full(len(time), 0.35), "v(inn)": np.full(len(time), 0.25),
+               **code_pins(codes, edges, time), "v(vdd)": np.full(len(time), VDD)}
+    return ("Transient Analysis", "time", time, vectors)
+
+
+def expected(code, previous, tau):
+    return abs(20 * np.log10(1 + (target(previous) / target(code) - 1) * np.exp(-1e-6 / tau)))
+
+
+@pytest.mark.parametrize("tau_up, tau_down", [(0.3e-6, 0.15e-6), (0.15e-6, 0.3e-6)])
+def test_known_exponential_both_directions(cases, tau_up, tau_down):
+    path = rawfile.write(cases / "settling.raw", [settling_plot(tau_up, tau_down)])
+    found = settling.measure(path)
+    for code in range(8):
+        steps = [expected(code, code - 1, tau_up)] * (code > 0) + [expected(code, code + 1, tau_down)] * (code < 7)
+        assert found[code] == pytest.approx(max(steps), rel=0.02), code
+
+
+def test_worst_of_unequal_steps_either_order():
+    first = [(0, 1, 0.05), (2, 1, 0.2)] + [(code - 1, code, 0.01) for code in (0, 2, 3, 4, 5, 6, 7)]
+    assert settling.worst_by_code(first)[1] == 0.2
+    assert settling.worst_by_code(list(reversed(first)))[1] == 0.2
+
+
+def test_code_never_reached_fails(cases):
+    path = rawfile.write(cases / "settling.raw", [settling_plot(0.2e-6, 0.2e-6, codes=list(range(7)))])
+    with pytest.raises(raw.RawError, match="no step into code.*7"):
+        settling.measure(path)
+
+
+def test_truncated_file_fails(cases, capsys):
+    path = rawfile.write(cases / "settling.raw", [settling_plot(0.2e-6, 0.2e-6)])
+    path.write_bytes(path.read_bytes()[:-8])
+    assert settling.main(["settling", str(path)]) == 1
+    assert "error_db" not in capsys.readouterr().out
