@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the requirements and the plan.
+Each finding below came with a failing case worked by hand from the kit's model files. A second
+reading of the plan later added case 10. The last column names the test or run that covers each
+finding, or the part that will bring it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With a fixed bias current the amplifier's g_m rises about 1.6 times from 125 °C to −40 °C, and the
+       largest loop factor (0.37) is at ss, −40 °C, code 0. The crossing there came out at 12 to 20 MHz
+       against poles at 30 to 50 MHz, which leaves 31 to 49° of phase margin.
+     - serious
+     - Gain-bandwidth is sized from settling at the smallest loop factor (ff, 125 °C, code 7) and the
+       crossing is worked out per corner. Every other pole stays above 45 MHz at ss, −40 °C.
+     - ``phase_margin`` row, loop bench at every corner and both temperature ends
+   * - 2
+     - The tap node is a pole inside the loop. The amplifier's input capacitance sits behind the string's
+       Thevenin resistance and three series switches that conduct by their NMOS alone near 0.3 V. About
+       6 kΩ against 1 pF puts it at 27 MHz and costs 18 to 22° at the crossing.
+     - serious
+     - Z_tap·C is kept at or under 1 ns (wide switches, a low-resistance string, decoupling on the taps).
+     - loop bench, which keeps the tap nodes loaded, at every code and corner; ``taps_dc`` block bench
+   * - 3
+     - With one master node compared against one tap, the master arm imbalance enters 2.55 times and the
+       string halves 1.6 times against 28 mV of signal at code 7, three times the budgeted resistor term.
+     - serious
+     - The amplifier has two PMOS input pairs (mp against tapp, tapn against mn), so the loop balances
+       mp − mn against tapp − tapn and common-mode errors of arms and string cancel. Arms and string are
+       built from one unit resistor in whole units.
+     - ``gain_error`` row, 20 samples at three corners and both temperature ends
+   * - 4
+     - The worst of 20 samples was budgeted at 2σ. It is 2.1σ at the median and 2.8σ at the 90th
+       percentile, and with that code 7 used the whole 0.8 dB.
+     - serious
+     - Random terms are summed in quadrature at 2.8σ. Ms and Mm have W·L of 20 µm² each, the four
+       amplifier input devices 1300 µm² in all, and the amplifier's systematic offset has its own line.
+     - ``gain_error`` row, with ``gain_error_stretch`` printed beside it
+   * - 5
+     - The overdrive extremes were put at the wrong corners. nfet_01v8_lvt moves its threshold by only
+       ±19 mV with process, so k_n follows temperature and R the resistor corner, and the overdrive
+       spans 0.063 V (ss, high R, −40 °C, code 0) to 0.74 V (ff, low R, 125 °C, code 7).
+     - serious
+     - The operating-point table and the loop factors were recomputed for these corners.
+     - gain bench prints vg at each code at both temperature ends
+   * - 6
+     - At ss, −40 °C, code 0 the master's n·v_d/2 (80 mV) exceeds its overdrive (63 mV), so Mm pinches off
+       at its high end and its large-signal resistance departs from the slave's small-signal one by about
+       0.16 dB.
+     - serious
+     - The level correction c_k is chosen to centre this residual between ss, −40 °C and ff, 125 °C.
+     - ``gain_error`` row at ss, −40 °C, ``function`` row at ss
+   * - 7
+     - Low resistors at 125 °C and 1.62 V take the code 7 overdrive to about 0.75 V and vg to 1.40 to
+       1.55 V. The amplifier's output PMOS leaves saturation and code 7 loses about 0.3 dB.
+     - serious
+     - The output stage keeps A_0 at 74 dB or more up to vdd − 0.15 V, and the gain and loop benches are
+       run at these crossings before the corners are closed. An isolated p-well under Ms and Mm is held
+       in reserve.
+     - crossing runs of the block benches (not yet run), gain and loop rows
+   * - 8
+     - A code with no result passes silently, because a row judges only what is printed.
+     - serious
+     - Every bench prints all eight codes or fails, and the measurement code refuses incomplete data.
+     - pytest cases with one code missing from a raw file (``tests/test_*.py``), each of which must fail
+   * - 9
+     - res_high_po heads (345.8 Ω·µm/(W + 0.156), 6.3 %/√W mismatch, their own corner, no temperature
+       coefficient) were left out, so segments with different head fractions drift apart with
+       temperature.
+     - minor
+     - One unit cell for arms and string, in whole units, heads counted in σ(R).
+     - ``gain_error`` row at both temperature ends
+   * - 10
+     - Injecting at one input of the amplifier breaks only one of the two feedback paths. The bench then
+       measures (T/2)/(1 + T/2), so an integrator with unity gain at 2p and a pole at p (true margin
+       39°) reads 90° and passes, and a sound loop never crosses unity and prints nothing.
+     - serious
+     - The loop bench injects in series with the amplifier output, after the Miller capacitor's node and
+       ahead of both gates, so both paths are broken together with every load in place.
+     - loop bench; ``tests/test_loop.py`` checks the 39° case against the measurement code

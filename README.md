@@ -1,0 +1,84 @@
+# spuatt
+
+spuatt is a 3-bit differential attenuator for the IF gain chain of a wideband receiver, on SKY130.
+Code k (k = 4·b2 + 2·b1 + b0) sets the gain from the input pins to the output pins to −(4 + k) dB,
+from −4 to −11 dB in 1 dB steps, and the gain must hold within 0.8 dB over process, supply
+(1.62 to 1.98 V), temperature (−40 to 125 °C) and mismatch, with at least 100 MHz of bandwidth.
+
+Each side has a res_high_po arm from its input pin to a divider node, and one nfet_01v8_lvt in deep
+triode sits between the two divider nodes. Because the device is driven symmetrically, its v_ds/2 term
+cancels. A master copy of the divider is driven from refp and refn (0.40 and 0.20 V), and an error
+amplifier servos its gate until the master's ratio equals the ratio of a tap pair on a logarithmic
+resistor string across the same reference. The slave shares the gate, so its gain follows a resistor
+ratio rather than mobility or threshold. PMOS source followers drive the output pins.
+
+```
+refp, refn ──► spuatt_taps (b2 b1 b0) ──► tapp, tapn ──┐
+refp, refn ──► master divider, Mm ───────► mp, mn ─────┴──► spuatt_ea ──► vg ──► gates of Mm and Ms
+inp, inn ────► slave divider, Ms ────────► dp, dn ─────────► spuatt_sf ──► outp, outn
+ibias ───────► spuatt_bias ──► vbp, vbpc (to spuatt_ea and spuatt_sf)
+
+the master and slave dividers together are spuatt_core
+```
+
+| pin | level |
+|---|---|
+| inp, inn | 0.30 V common mode, up to 200 mVpp differential, 100 Ω source each |
+| outp, outn | 0.65 to 1.07 V common mode (bench sf_ac, tt, ss and ff at both temperature ends), 0.5 pF load each |
+| refp, refn | 0.40 V and 0.20 V |
+| ibias | 10 µA into the pin |
+| b2, b1, b0 | 0 or vdd, b2 is the MSB |
+| vdd, vss | 1.62 to 1.98 V |
+
+## Results
+
+The table gives the worst figure at each corner, over all eight codes and both temperature ends
+(and the 20 mismatch samples for the gain error). It is written by `tools/results_table.py` from
+`build/signoff/spuatt/spec/values.csv` of `signoff run signoff/spuatt.toml`. Every figure so far is
+from the schematic: nothing is drawn yet, so no row has been run on an extracted layout. Stretch rows
+gate nothing.
+
+<!-- results: tools/results_table.py -->
+| Row | Limit | tt | ss | ff | Netlist |
+|---|---|---|---|---|---|
+| function_tt | ≤ 0.8 dB | 0.0755 | not run | not run | schematic |
+| function | ≤ 0.8 dB | 0.0755 | 0.0632 | 0.1609 | schematic |
+| gain_error | ≤ 0.8 dB | 0.6584 | 0.6679 | 0.6294 | schematic |
+| gain_error_stretch (stretch) | ≤ 0.4 dB | 0.6584 | 0.6679 | 0.6294 | schematic |
+| bandwidth | ≥ 100 MHz | 286.4 | 260.5 | 301.7 | schematic |
+| thd | ≤ -40 dBc | -49.48 | -48.51 | -50.2 | schematic |
+| thd_stretch (stretch) | ≤ -50 dBc | -49.48 | -48.51 | -50.2 | schematic |
+| settling | ≤ 0.1 dB | 0.00859 | 0.01636 | 0.0089 | schematic |
+| phase_margin | ≥ 50 deg | 70.01 | 74.67 | 65.72 | schematic |
+| supply_current | ≤ 2.2 mA | 0.639 | not run | not run | schematic |
+| model_agreement | ≤ 0.2 dB | no value | not run | not run | none |
+<!-- end of results -->
+
+What is still open is listed, with its reason, in `signoff/pending`, which CI prints.
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on this machine (see `signoff help`),
+besides ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+```
+make          # netlists the cells and runs the gain bench at tt, printing the gain at each code
+make test     # the measurement code's tests
+```
+
+`signoff sim signoff/spuatt.toml BENCH --corner tt` runs one bench at one corner. CI (`.ci/run`)
+builds the netlists, runs `make test`, runs `signoff run` on each configuration in `signoff/` and
+prints `signoff/pending`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | the five leaf cells, each a schematic and symbol typed out by its own script |
+| netlist/ | spuatt.spice, the hand-written top level with the wire loads between blocks |
+| bench/ | ngspice testbenches, one for each row, and a short bench for each block |
+| meas/ | Python measurement code for THD, bandwidth, settling, loop gain and the function bench |
+| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| tests/ | pytest cases, and the planted faults in tests/faults |
+| doc/ | design review table and design notes |

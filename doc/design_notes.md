@@ -1,0 +1,112 @@
+# Design notes
+
+Each note is a failure met while designing, with its cause and the fix. Figures name the bench and
+corner that gave them. All runs so far are on the schematic.
+
+## Divider and level correction
+
+**Gain 0.39 dB high at code 0 before correction.** With the follower gain taken as 0.97 and no level
+correction, bench gain (tt, 27 °C) gave errors from +0.39 dB (code 0) down to +0.04 dB (code 7). The
+master carries 0.2 V·A across its triode device while the slave is judged at small signal, so the
+master's resistance departs from the slave's most where the overdrive is smallest. The fix is the
+level correction c_k and the measured follower gain (0.978, bench sf_ac at tt). c_k centres each
+code's error between its highest and lowest over tt, ss and ff at both temperature ends. After it the
+nominal error is at most 0.12 dB (bench gain, ss, −40 °C, code 2).
+
+**String rounding stuck at 0.078 dB.** A tap pair is centred, so its span grows two units at a time,
+and whole units in series could not beat 0.078 dB with 160 units or fewer (the string script's own
+search, `xschem/spuatt_taps.py --table`). Half units, each two unit cells in parallel, bring it to
+0.04 dB. Every element is still the same cell, so head resistance
+still cancels.
+
+**Tap ratios 0.008 dB low** (bench taps_dc, tt). The 10 Ω reference resistors drop 0.19 mV, and the ratio had been taken
+against an ideal 0.2 V. The tap bench now divides by the voltage at the pins, which the master sees
+too.
+
+## Tap string and mux
+
+**Tap figure over 1 ns at ff.** With ten decoupling plates, Re(Z_tap)·C at 12 MHz came to 1.04 to
+1.08 ns (bench taps_dc, ff at both temperature ends), because the string is lower in resistance there and the plates already dominate.
+Fourteen plates (about 11.4 pF a side) brought it under 0.9 ns at tt, ss and ff at both temperature
+ends with the first 159-unit string. The level correction later shortened the string to 111 units,
+and the figure is now 0.91 to 0.95 ns at ff, 125 °C, and 0.54 to 0.60 ns at ss, 125 °C (bench taps_dc),
+still inside 1 ns. Tap settling is now at most 165 ns (ss, 125 °C).
+
+**Tap settling 250 ns at ss, 125 °C** (bench taps_dc). Switches of W = 8 were too slow at 1.62 V with body effect.
+W = 16 gives 230 ns against the 300 ns allowed.
+
+**Tap impedance overstated.** A single-ended test in bench taps_dc at tt showed 3 to 4.7 kΩ, but the amplifier's tail couples
+differentially, and the differential Thevenin resistance is about 2.3 kΩ. The tap bench drives a
+differential test current.
+
+## Error amplifier
+
+**No tail headroom with pfet_01v8 inputs.** In bench ea_loop V_sg was 1.07 V (tt) to 1.19 V (ss, −40 °C)
+at 10 µA, which
+leaves no room for the tail at 1.62 V. The inputs are pfet_01v8_lvt.
+
+**A_0 of 52 dB with the first mirror** (bench ea_loop, tt). An nfet_01v8 mirror of 20/4 sat at 0.71 V and pushed the input
+drains into triode. A wide weak-inversion mirror, with the input wells on vdd, fixed it.
+
+**First stage at 29 dB with an lvt mirror of L = 2** (bench ea_loop, tt). Its Early voltage is about 5.5 V, which gave
+69 dB in all and 0.4 mV of error at vg = 1.5 V. A low-voltage cascode on the mirror and L = 4 inputs
+raised the first stage to 35 to 41 dB.
+
+**Systematic offset from the second stage's density.** At equal density with the mirror, y sat 6 mV
+below the diode node, about 0.05 mV at the input (bench ea_loop, tt). Mixing lengths drifted 2 to
+6.5 mV over tt, ss and ff. The
+second stage keeps the mirror's length at 7/8 of twice its width.
+
+**Mirror offset above the input pairs'.** The mirror carries twice the input current, so its g_m is
+about 3.5 times the inputs' and a 128 µm² mirror gave 1.45 mV input-referred (estimated from the
+devices' g_m at the operating point of bench ea_loop, tt). It is 256 µm² now.
+
+**Slow loop with a large Miller capacitor.** With 1.7 to 3.2 pF the crossing at 125 °C, code 7 was only
+0.32 to 0.46 MHz (bench ea_loop). 0.98 pF fixed that but left 58° at ff, −40 °C, and a nulling resistor of 5.8 kΩ
+(from 1.5 kΩ) brought the worst margin back to 61.8° (bench ea_loop, ff, −40 °C).
+
+**Amplifier offset 2.7 times its budget.** The budget took 5.86 mV·µm for the input devices, which is
+pfet_01v8, but the inputs had to be pfet_01v8_lvt for headroom, and that device mismatches by about
+10.89 mV·µm. A scratch run of 30 fixed-seed mismatch samples of bench ea_loop at tt gave σ = 1.77 mV, against the
+0.65 mV budgeted.
+The gain error still meets 0.8 dB (worst 0.668 dB, bench gain, ss, −40 °C, sample 10 of 20), but the
+0.4 dB stretch is missed at every corner. Nothing is changed yet. The ways out are about four times the
+input area, a mirror in stronger inversion so that its g_m falls against the inputs', or both.
+
+## Bias and followers
+
+**A plain sink on vbp lost 8 %** (bench bias_dc, ss, −40 °C). The unit PMOS needs V_sg of 1.47 V there, so vbp is only
+0.15 V there and a sink has no room for a cascode. An NMOS follower now sits between the unit's drain
+(ref) and vbp, which gives the cascoded sink about 1 V.
+
+**Unit current rose 4.4 % with supply when hot** (bench bias_dc, ff, 125 °C). With the follower at 2/1
+and 20 µA, the drop across the unit fell to 0.33 V there, under its 0.39 V saturation voltage. A wide follower (40/1, weak
+inversion) holds the drop at 0.56 to 0.74 V.
+
+**The bias loop rang with a large vbp load.** At 20 µA and 1 pF compensation a step of the bias current
+overshot 20 % with 10 pF on vbp. 40 µA in the follower holds it to 5 % at tt, ss and ff. These were
+scratch step runs, not a bench, which is why the loop is on the pending list.
+
+**pfet_01v8 cascodes would need vbpc below ground** at ss, −40 °C. The cascodes and their diode are lvt.
+
+**Follower length.** In scratch runs of the follower, L of 0.35 to 0.5 gave G_f of 0.93 to 0.96 and 0.1
+to 0.4 dB of spread. At L = 0.8,
+W = 300 balances g_m at ff, 125 °C against bandwidth.
+
+## Benches and measurement
+
+**Spurious codes at code edges.** Where two bits change in one edge they cross half the supply a
+fraction of a nanosecond apart, and a time point between them decodes as a third code. Runs shorter
+than 20 ns are dropped and their neighbours joined.
+
+**Settling read late by one time step.** The step was timed at the first point with the new code,
+which is up to one step after the edge, and that moved a 0.3 µs settling figure by about 3 % in `tests/test_settling.py`. The edge
+is now the interpolated crossing of the changing bit.
+
+**Follower THD of −54 dBc that was not there.** In bench sf_ac, ngspice's FFT padded the record to a
+power of two, so the harmonics fell between bins and leaked. The bench now takes exactly 4096 points
+over 1 µs (five whole periods) with a rectangular window.
+
+**ngspice control-language traps.** A vector made with `let` disappears with the plot it was made in,
+so a value taken from an operating point must be printed before the next analysis. `meas` in a
+control block prints its own `name = value` line, which the sign-off reads as a figure.
