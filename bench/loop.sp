@@ -1,14 +1,11 @@
 * loop: master loop gain by double injection at the amplifier output, at each code
 .include ../netlist/spuatt.spice
 .include pins.spice
-.param code=0
+.include code.spice
 
 Vdd vdd 0 {vdd}
 Vip sp 0 0.3
 Vin sn 0 0.3
-Vb0 b0 0 {vdd*(code-2*floor(code/2))}
-Vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vb2 b2 0 {vdd*floor(code/4)}
 
 * the break sits after the Miller capacitor's node and ahead of both gates, so the paths
 * through mp and through mn are opened together

@@ -1,15 +1,12 @@
 * thd: 5 MHz, 200 mVpp differential, four whole periods after 200 ns at each code
 .include ../netlist/spuatt.spice
 .include pins.spice
-.param code=0
+.include code.spice
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 Vdd vdd 0 {vdd}
 Vip sp 0 SIN(0.3 0.05 5e6)
 Vin sn 0 SIN(0.3 -0.05 5e6)
-Vb0 b0 0 {vdd*(code-2*floor(code/2))}
-Vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vb2 b2 0 {vdd*floor(code/4)}
 Xdut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss spuatt
 
 .control
