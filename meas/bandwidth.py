@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from . import cli, raw
+from .crossing import first_fall
 
 CODES = 8
 
@@ -16,15 +17,12 @@ def gain(plot):
 def f3db(frequency, magnitude):
     """First frequency where the gain falls 3 dB under its value at the lowest frequency, interpolated on log axes."""
     limit = magnitude[0] / np.sqrt(2)
-    below = np.flatnonzero(magnitude < limit)
-    if len(below) == 0:
-        raise raw.RawError(f"the gain never falls 3 dB below its value at {frequency[0]:.4g} Hz")
-    index = below[0]
-    if index == 0:
+    if magnitude[0] <= 0:
         raise raw.RawError("the gain starts below its own reference")
-    low, high = np.log10(frequency[index - 1 : index + 1]), np.log10(magnitude[index - 1 : index + 1])
-    fraction = (np.log10(limit) - high[0]) / (high[1] - high[0])
-    return 10 ** (low[0] + fraction * (low[1] - low[0]))
+    found = first_fall(frequency, magnitude, limit)
+    if found is None:
+        raise raw.RawError(f"the gain never falls 3 dB below its value at {frequency[0]:.4g} Hz")
+    return found[2]
 
 
 def measure(path):

@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from . import cli, raw
+from .crossing import first_fall
 
 CODES = 8
 
@@ -27,14 +28,10 @@ def margin(frequency, gain):
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise raw.RawError(f"|T| is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, already under 1")
-    below = np.flatnonzero(magnitude < 1)
-    if len(below) == 0:
+    found = first_fall(frequency, magnitude, 1.0)
+    if found is None:
         raise raw.RawError("|T| never falls under 1")
-    index = below[0]
-    low, high = np.log10(magnitude[index - 1 : index + 1])
-    fraction = low / (low - high)
-    logs = np.log10(frequency[index - 1 : index + 1])
-    crossing = 10 ** (logs[0] + fraction * (logs[1] - logs[0]))
+    index, fraction, crossing = found
     phase = np.degrees(np.unwrap(np.angle(gain)))
     at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
     return 180 + at, crossing
