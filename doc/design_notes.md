@@ -1,7 +1,9 @@
 # Design notes
 
 Each note is a failure met while designing, with its cause and the fix. Figures name the bench and
-corner that gave them. All runs so far are on the schematic.
+corner that gave them; benches are the decks of signoff/spuatt.toml, run through `signoff sim`. Runs
+made outside a bench are called scratch runs, and where a note gives no corner, none was recorded.
+All runs so far are on the schematic.
 
 ## Divider and level correction
 
@@ -62,7 +64,7 @@ about 3.5 times the inputs' and a 128 µm² mirror gave 1.45 mV input-referred (
 devices' g_m at the operating point of bench ea_loop, tt). It is 256 µm² now.
 
 **Slow loop with a large Miller capacitor.** With 1.7 to 3.2 pF the crossing at 125 °C, code 7 was only
-0.32 to 0.46 MHz (bench ea_loop). 0.98 pF fixed that but left 58° at ff, −40 °C, and a nulling resistor of 5.8 kΩ
+0.32 to 0.46 MHz (bench ea_loop, corner not recorded). 0.98 pF fixed that but left 58° at ff, −40 °C, and a nulling resistor of 5.8 kΩ
 (from 1.5 kΩ) brought the worst margin back to 61.8° (bench ea_loop, ff, −40 °C).
 
 **Amplifier offset 2.7 times its budget.** The budget took 5.86 mV·µm for the input devices, which is
@@ -84,12 +86,13 @@ and 20 µA, the drop across the unit fell to 0.33 V there, under its 0.39 V satu
 inversion) holds the drop at 0.56 to 0.74 V.
 
 **The bias loop rang with a large vbp load.** At 20 µA and 1 pF compensation a step of the bias current
-overshot 20 % with 10 pF on vbp. 40 µA in the follower holds it to 5 % at tt, ss and ff. These were
-scratch step runs, not a bench, which is why the loop is on the pending list.
+overshot 20 % with 10 pF on vbp (scratch step run, corner not recorded). 40 µA in the follower holds
+it to 5 % at tt, ss and ff. These were scratch step runs, not a bench, which is why the loop is on the pending list.
 
-**pfet_01v8 cascodes would need vbpc below ground** at ss, −40 °C. The cascodes and their diode are lvt.
+**pfet_01v8 cascodes would need vbpc below ground** at ss, −40 °C (the run that showed it was not
+recorded). The cascodes and their diode are lvt.
 
-**Follower length.** In scratch runs of the follower, L of 0.35 to 0.5 gave G_f of 0.93 to 0.96 and 0.1
+**Follower length.** In scratch runs of the follower (corner not recorded), L of 0.35 to 0.5 gave G_f of 0.93 to 0.96 and 0.1
 to 0.4 dB of spread. At L = 0.8,
 W = 300 balances g_m at ff, 125 °C against bandwidth.
 
@@ -103,7 +106,7 @@ than 20 ns are dropped and their neighbours joined.
 which is up to one step after the edge, and that moved a 0.3 µs settling figure by about 3 % in `tests/test_settling.py`. The edge
 is now the interpolated crossing of the changing bit.
 
-**Follower THD of −54 dBc that was not there.** In bench sf_ac, ngspice's FFT padded the record to a
+**Follower THD of −54 dBc that was not there.** In bench sf_ac (corner not recorded), ngspice's FFT padded the record to a
 power of two, so the harmonics fell between bins and leaked. The bench now takes exactly 4096 points
 over 1 µs (five whole periods) with a rectangular window.
 
