@@ -11,7 +11,7 @@ CODES = 8
 
 
 def gain(plot):
-    return np.abs(plot["v(outp)"] - plot["v(outn)"]) / np.abs(plot["v(inp)"] - plot["v(inn)"])
+    return np.abs(plot.pair("out") / plot.pair("in"))
 
 
 def f3db(frequency, magnitude):

@@ -7,11 +7,9 @@ from .raw import RawError
 EDGE = 20e-9
 
 
-def code_of(plot, supply="v(vdd)"):
-    """Code 0..7 at every time point, from b2..b0 against half the supply."""
-    half = plot[supply] / 2
-    bits = [plot[f"v(b{index})"] > half for index in range(3)]
-    return bits[0] * 1 + bits[1] * 2 + bits[2] * 4
+def code_of(pins, half):
+    """Code 0..7 at every time point, from b0..b2 against half the supply."""
+    return sum((pin > half) * 2**index for index, pin in enumerate(pins))
 
 
 def _edge(time, pins, half, index):
@@ -32,9 +30,9 @@ def segments(plot, edge=EDGE):
     Bits that cross at slightly different times inside one code edge make runs shorter than
     edge; those are dropped, and the runs on either side joined when they hold the same code.
     """
-    time, code = plot.scale.real, code_of(plot)
-    half = plot["v(vdd)"] / 2
+    time, half = plot.scale.real, plot["v(vdd)"] / 2
     pins = [plot[f"v(b{index})"] for index in range(3)]
+    code = code_of(pins, half)
     changes = np.flatnonzero(np.diff(code) != 0) + 1
     starts, ends = np.r_[0, changes], np.r_[changes, len(code)]
     found = []

@@ -20,8 +20,7 @@ def programmed_db(code):
 def gains_db(plot, frequency=FREQUENCY, periods=PERIODS):
     """{code: gain in dB} over the last whole periods of each code's segment; each code exactly once."""
     time = plot.scale.real
-    out = plot["v(outp)"] - plot["v(outn)"]
-    into = plot["v(inp)"] - plot["v(inn)"]
+    out, into = plot.pair("out"), plot.pair("in")
     found = {}
     for code, start, end in segments(plot):
         if code in found:

@@ -24,6 +24,10 @@ class Plot:
     def scale(self):
         return self.data[self.variables[0]]
 
+    def pair(self, pin):
+        """Differential voltage of a pin pair, out for v(outp) - v(outn)."""
+        return self[f"v({pin}p)"] - self[f"v({pin}n)"]
+
     def __getitem__(self, name):
         key = name.lower()
         if key not in self.data:

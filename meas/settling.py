@@ -12,7 +12,7 @@ CODES = 8
 
 
 def gain(plot):
-    return (plot["v(outp)"] - plot["v(outn)"]) / (plot["v(inp)"] - plot["v(inn)"])
+    return plot.pair("out") / plot.pair("in")
 
 
 def step_errors(plot, after=AFTER):

@@ -15,7 +15,7 @@ def measure(path):
     values = []
     for plot in plots:
         time = plot.scale.real
-        out = plot["v(outp)"] - plot["v(outn)"]
+        out = plot.pair("out")
         values.append(thd_dbc(time, out, FREQUENCY, PERIODS, time[-1]))
     return values
 
