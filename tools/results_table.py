@@ -23,7 +23,7 @@ def main(argv):
             row = next(spec for spec in limits["spec"] if spec["name"] == entry["row"])
             if key not in worst or (value < worst[key][0] if "min" in row else value > worst[key][0]):
                 worst[key] = (value, entry["where"], entry["netlist"])
-    lines = ["| Row | Limit | tt | ss | ff | Netlist |", "|---|---|---|---|---|---|"]
+    lines = ["| Row | Bench | Limit | tt | ss | ff | Netlist |", "|---|---|---|---|---|---|---|"]
     for row in limits["spec"]:
         bound = f"≥ {row['min']:g}" if "min" in row else f"≤ {row['max']:g}"
         cells, netlists = [], set()
@@ -35,7 +35,8 @@ def main(argv):
             else:
                 cells.append("not run" if row.get("corners") and corner not in row["corners"] else "no value")
         stretch = " (stretch)" if row.get("stretch") else ""
-        lines.append(f"| {row['name']}{stretch} | {bound} {row.get('unit', '')} | {' | '.join(cells)} | {', '.join(sorted(netlists)) or 'none'} |")
+        bench = row["figure"].split(".")[0]
+        lines.append(f"| {row['name']}{stretch} | {bench} | {bound} {row.get('unit', '')} | {' | '.join(cells)} | {', '.join(sorted(netlists)) or 'none'} |")
     table = "\n".join(lines) + "\n"
     if "--readme" in argv:
         readme = ROOT / "README.md"

@@ -39,19 +39,19 @@ from the schematic: nothing is drawn yet, so no row has been run on an extracted
 gate nothing.
 
 <!-- results: tools/results_table.py -->
-| Row | Limit | tt | ss | ff | Netlist |
-|---|---|---|---|---|---|
-| function_tt | ≤ 0.8 dB | 0.0755 | not run | not run | schematic |
-| function | ≤ 0.8 dB | 0.0755 | 0.0632 | 0.1609 | schematic |
-| gain_error | ≤ 0.8 dB | 0.6584 | 0.6679 | 0.6294 | schematic |
-| gain_error_stretch (stretch) | ≤ 0.4 dB | 0.6584 | 0.6679 | 0.6294 | schematic |
-| bandwidth | ≥ 100 MHz | 286.4 | 260.5 | 301.7 | schematic |
-| thd | ≤ -40 dBc | -49.48 | -48.51 | -50.2 | schematic |
-| thd_stretch (stretch) | ≤ -50 dBc | -49.48 | -48.51 | -50.2 | schematic |
-| settling | ≤ 0.1 dB | 0.00859 | 0.01636 | 0.0089 | schematic |
-| phase_margin | ≥ 50 deg | 70.01 | 74.67 | 65.72 | schematic |
-| supply_current | ≤ 2.2 mA | 0.639 | not run | not run | schematic |
-| model_agreement | ≤ 0.2 dB | no value | not run | not run | none |
+| Row | Bench | Limit | tt | ss | ff | Netlist |
+|---|---|---|---|---|---|---|
+| function_tt | function | ≤ 0.8 dB | 0.0755 | not run | not run | schematic |
+| function | function | ≤ 0.8 dB | 0.0755 | 0.0632 | 0.1609 | schematic |
+| gain_error | gain | ≤ 0.8 dB | 0.6584 | 0.6679 | 0.6294 | schematic |
+| gain_error_stretch (stretch) | gain | ≤ 0.4 dB | 0.6584 | 0.6679 | 0.6294 | schematic |
+| bandwidth | bandwidth | ≥ 100 MHz | 286.4 | 260.5 | 301.7 | schematic |
+| thd | thd | ≤ -40 dBc | -49.48 | -48.51 | -50.2 | schematic |
+| thd_stretch (stretch) | thd | ≤ -50 dBc | -49.48 | -48.51 | -50.2 | schematic |
+| settling | settling | ≤ 0.1 dB | 0.00859 | 0.01636 | 0.0089 | schematic |
+| phase_margin | loop | ≥ 50 deg | 70.01 | 74.67 | 65.72 | schematic |
+| supply_current | supply | ≤ 2.2 mA | 0.639 | not run | not run | schematic |
+| model_agreement | model | ≤ 0.2 dB | no value | not run | not run | none |
 <!-- end of results -->
 
 What is still open is listed, with its reason, in `signoff/pending`, which CI prints.
