@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics schematics-check gain summary test clean
+.PHONY: all netlists gain summary test clean
 
 all: netlists gain
 
@@ -17,14 +17,6 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
-
-# the schematics are typed out by their cell scripts
-schematics:
-	for cell in $(CELLS); do $(PYTHON) xschem/$$cell.py xschem || exit 1; done
-
-# the committed schematics must equal freshly typed ones (signoff's rebuilt check compares them)
-schematics-check:
-	for cell in $(CELLS); do $(PYTHON) xschem/$$cell.py build/sch || exit 1; done
 
 gain: netlists
 	signoff sim signoff/spuatt.toml gain --corner tt --samples 0

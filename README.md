@@ -75,7 +75,8 @@ prints `signoff/pending`.
 
 | folder | contents |
 |---|---|
-| xschem/ | the five leaf cells, each a schematic and symbol typed out by its own script |
+| xschem/ | the five leaf cells, each a schematic and its symbol, edited in xschem |
+| tools/ | the tap-string calculation, which prints the spans that go into spuatt_taps.sch, and the results-table writer |
 | netlist/ | spuatt.spice, the hand-written top level with the wire loads between blocks |
 | bench/ | ngspice testbenches, one for each row, and a short bench for each block |
 | meas/ | Python measurement code for THD, bandwidth, settling, loop gain and the function bench |

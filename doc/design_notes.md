@@ -17,7 +17,7 @@ nominal error is at most 0.12 dB (bench gain, ss, −40 °C, code 2).
 
 **String rounding stuck at 0.078 dB.** A tap pair is centred, so its span grows two units at a time,
 and whole units in series could not beat 0.078 dB with 160 units or fewer (the string script's own
-search, `xschem/spuatt_taps.py --table`). Half units, each two unit cells in parallel, bring it to
+search, `tools/tap_string.py`). Half units, each two unit cells in parallel, bring it to
 0.04 dB. Every element is still the same cell, so head resistance
 still cancels.
 
