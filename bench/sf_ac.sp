@@ -4,8 +4,8 @@ Vss vss 0 0
 Vsupply vdd vddf 0
 Iib 0 ibias 10u
 Rib ibias 0 10meg
-Xbias ibias vbp vbpc vdd vss spuatt_bias
-Xsf dp dn outp outn vbp vbpc vddf vss spuatt_sf
+Xbias ibias vbp ibf ref ref vdd vss spuatt_bias
+Xsf dp dn outp outn ibf vddf vss spuatt_sf
 
 * divider-node source, 1.3 kohm a side
 Vsp sp 0 dc 0.3 ac 0.5 sin(0.3 31.5m 5meg 0 0 0)
@@ -23,9 +23,7 @@ op
 let isf_ua = 1e6 * i(Vsupply) / 2
 let out_v = (v(outp) + v(outn)) / 2
 let room_v = v(vdd) - out_v
-let unit_drop_v = v(vdd) - v(xsf.xp)
-let cascode_drop_v = v(xsf.xp) - v(outp)
-print isf_ua out_v room_v unit_drop_v cascode_drop_v
+print isf_ua out_v room_v
 
 ac dec 50 1e5 1e10
 let gain = abs((v(outp) - v(outn)) / (v(dp) - v(dn)))

@@ -1,13 +1,14 @@
 * spuatt top level, hand-written
 
-* spuatt_open brings the amplifier output (eaout) and the triode gates (gate) out apart,
-* so that the loop bench can break the loop there. spuatt joins them.
-.subckt spuatt_open inp inn outp outn refp refn ibias b2 b1 b0 vdd vss eaout gate
+* spuatt_open brings out apart the amplifier output (eaout) and the triode gates (gate), and the
+* bias's reference node (ref) and its follower's gate (refg), so that the loop benches can break
+* either loop there. spuatt joins both pairs.
+.subckt spuatt_open inp inn outp outn refp refn ibias b2 b1 b0 vdd vss eaout gate ref refg
 Xcore inp inn dp dn refp refn mp mn gate vss spuatt_core
 Xtaps refp refn b2 b1 b0 tapp tapn vdd vss spuatt_taps
 Xea mp mn tapp tapn eaout vbp vdd vss spuatt_ea
-Xsf dp dn outp outn vbp vbpc vdd vss spuatt_sf
-Xbias ibias vbp vbpc vdd vss spuatt_bias
+Xsf dp dn outp outn ibf vdd vss spuatt_sf
+Xbias ibias vbp ibf ref refg vdd vss spuatt_bias
 
 * wire loads between blocks
 Cw_dp dp vss 20f
@@ -19,11 +20,11 @@ Cw_tapn tapn vss 15f
 Cw_eaout eaout vss 20f
 Cw_gate gate vss 20f
 Cw_vbp vbp vss 40f
-Cw_vbpc vbpc vss 30f
+Cw_ibf ibf vss 30f
 Cw_outp outp vss 10f
 Cw_outn outn vss 10f
 .ends
 
 .subckt spuatt inp inn outp outn refp refn ibias b2 b1 b0 vdd vss
-Xopen inp inn outp outn refp refn ibias b2 b1 b0 vdd vss vg vg spuatt_open
+Xopen inp inn outp outn refp refn ibias b2 b1 b0 vdd vss vg vg ref ref spuatt_open
 .ends

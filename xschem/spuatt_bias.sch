@@ -4,12 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {spuatt_bias: vbp and vbpc from ibias} 0 -200 0 0 0.4 0.4 {}
+T {spuatt_bias: vbp and the followers' current from ibias} 0 -200 0 0 0.4 0.4 {}
 C {ipin.sym} -200 0 0 0 {name=p0 lab=ibias}
 C {opin.sym} -200 40 0 0 {name=p1 lab=vbp}
-C {opin.sym} -200 80 0 0 {name=p2 lab=vbpc}
-C {iopin.sym} -200 120 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -200 160 0 0 {name=p4 lab=vss}
+C {iopin.sym} -200 80 0 0 {name=p2 lab=ibf}
+C {iopin.sym} -200 120 0 0 {name=p3 lab=ref}
+C {iopin.sym} -200 160 0 0 {name=p4 lab=refg}
+C {iopin.sym} -200 200 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -200 240 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=Mn1 W=10 L=4 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=nbias}
 C {lab_pin.sym} 180 0 0 1 {name=l2 lab=nbias}
@@ -42,7 +44,7 @@ C {lab_pin.sym} 1660 0 0 0 {name=l20 lab=vdd}
 T {the unit, 10 uA at about 0.6 V drop} 1680 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=Ms W=40 L=1 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 1980 0 0 1 {name=l22 lab=ref}
+C {lab_pin.sym} 1980 0 0 1 {name=l22 lab=refg}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 lab=vbp}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vss}
 T {level shift, weak inversion so the unit drop holds when hot} 2040 40 0 0 0.2 0.2 {}
@@ -56,18 +58,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 0 0 0 {name=Cc W=22 L=22 MF=1 model=cap_m
 C {lab_pin.sym} 2720 -30 0 0 {name=l29 lab=ref}
 C {lab_pin.sym} 2720 30 0 0 {name=l30 lab=vdd}
 T {dominant pole of the ref and vbp loop} 2760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 240 0 0 {name=Mb W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 210 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 180 240 0 1 {name=l32 lab=vbpc}
-C {lab_pin.sym} 220 270 0 0 {name=l33 lab=vbpc}
-C {lab_pin.sym} 220 240 0 0 {name=l34 lab=vdd}
-T {long, so the unit drop grows when hot as its V_dsat does} 240 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 240 0 0 {name=Mn4 W=10 L=4 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 210 0 0 {name=l35 lab=vbpc}
+C {lab_pin.sym} 580 210 0 0 {name=l35 lab=ibf}
 C {lab_pin.sym} 540 240 0 1 {name=l36 lab=nbias}
 C {lab_pin.sym} 580 270 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 580 240 0 0 {name=l38 lab=vss}
-T {10 uA into Mb} 600 280 0 0 0.2 0.2 {}
+T {10 uA out of the followers' diode} 600 280 0 0 0.2 0.2 {}
 C {capa.sym} 920 240 0 0 {name=Cw_ibias value=20f}
 C {lab_pin.sym} 920 210 0 0 {name=l39 lab=ibias}
 C {lab_pin.sym} 920 270 0 0 {name=l40 lab=vss}
@@ -76,11 +72,5 @@ C {capa.sym} 1280 240 0 0 {name=Cw_vbp value=30f}
 C {lab_pin.sym} 1280 210 0 0 {name=l41 lab=vbp}
 C {lab_pin.sym} 1280 270 0 0 {name=l42 lab=vss}
 T {estimated wire load} 1320 280 0 0 0.2 0.2 {}
-C {capa.sym} 1640 240 0 0 {name=Cw_vbpc value=30f}
-C {lab_pin.sym} 1640 210 0 0 {name=l43 lab=vbpc}
-C {lab_pin.sym} 1640 270 0 0 {name=l44 lab=vss}
-T {estimated wire load} 1680 280 0 0 0.2 0.2 {}
-C {capa.sym} 2000 240 0 0 {name=Cw_ref value=10f}
-C {lab_pin.sym} 2000 210 0 0 {name=l45 lab=ref}
 C {lab_pin.sym} 2000 270 0 0 {name=l46 lab=vss}
 T {estimated wire load} 2040 280 0 0 0.2 0.2 {}

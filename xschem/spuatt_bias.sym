@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 100 -100 100 -100 -20 {}
-T {@symname} -60 105 0 0 0.3 0.3 {}
+P 4 5 -100 -20 100 -20 100 120 -100 120 -100 -20 {}
+T {@symname} -60 125 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.3 0.3 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=ibias dir=in}
 L 4 -100 0 -120 0 {}
@@ -16,12 +16,18 @@ T {ibias} -95 -6 0 0 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=vbp dir=out}
 L 4 100 0 120 0 {}
 T {vbp} 70 -6 0 0 0.2 0.2 {}
-B 5 117.5 17.5 122.5 22.5 {name=vbpc dir=out}
+B 5 117.5 17.5 122.5 22.5 {name=ibf dir=inout}
 L 4 100 20 120 20 {}
-T {vbpc} 70 14 0 0 0.2 0.2 {}
-B 5 117.5 37.5 122.5 42.5 {name=vdd dir=inout}
+T {ibf} 70 14 0 0 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=ref dir=inout}
 L 4 100 40 120 40 {}
-T {vdd} 70 34 0 0 0.2 0.2 {}
-B 5 117.5 57.5 122.5 62.5 {name=vss dir=inout}
+T {ref} 70 34 0 0 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=refg dir=inout}
 L 4 100 60 120 60 {}
-T {vss} 70 54 0 0 0.2 0.2 {}
+T {refg} 70 54 0 0 0.2 0.2 {}
+B 5 117.5 77.5 122.5 82.5 {name=vdd dir=inout}
+L 4 100 80 120 80 {}
+T {vdd} 70 74 0 0 0.2 0.2 {}
+B 5 117.5 97.5 122.5 102.5 {name=vss dir=inout}
+L 4 100 100 120 100 {}
+T {vss} 70 94 0 0 0.2 0.2 {}

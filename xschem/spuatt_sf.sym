@@ -22,12 +22,9 @@ T {outp} 70 -6 0 0 0.2 0.2 {}
 B 5 117.5 17.5 122.5 22.5 {name=outn dir=out}
 L 4 100 20 120 20 {}
 T {outn} 70 14 0 0 0.2 0.2 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=vbp dir=in}
+B 5 -122.5 37.5 -117.5 42.5 {name=ibf dir=inout}
 L 4 -100 40 -120 40 {}
-T {vbp} -95 34 0 0 0.2 0.2 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=vbpc dir=in}
-L 4 -100 60 -120 60 {}
-T {vbpc} -95 54 0 0 0.2 0.2 {}
+T {ibf} -95 34 0 0 0.2 0.2 {}
 B 5 117.5 37.5 122.5 42.5 {name=vdd dir=inout}
 L 4 100 40 120 40 {}
 T {vdd} 70 34 0 0 0.2 0.2 {}
