@@ -145,12 +145,12 @@ C {sky130_fd_pr/res_high_po.sym} 2720 720 0 0 {name=Rsn15 W=5.73 L=1 mult=1 mode
 C {lab_pin.sym} 2720 690 0 0 {name=l94 lab=sn_15}
 C {lab_pin.sym} 2720 750 0 0 {name=l95 lab=dn}
 C {lab_pin.sym} 2700 720 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 960 0 0 {name=Ms W=10 L=2 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 960 0 0 {name=Ms W=16 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 930 0 0 {name=l97 lab=dp}
 C {lab_pin.sym} 180 960 0 1 {name=l98 lab=vg}
 C {lab_pin.sym} 220 990 0 0 {name=l99 lab=dn}
 C {lab_pin.sym} 220 960 0 0 {name=l100 lab=vss}
-T {triode, W.L 20 um2 for 0.10 dB sigma against Mm at code 0} 240 1000 0 0 0.2 0.2 {}
+T {triode. W/L 8 keeps vg at 1.28 V or less at 1.62 V (10/2 needed 1.62 V). Four fingers, two each side of the centroid} 240 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 560 960 0 0 {name=Rmp0 W=5.73 L=1 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 560 930 0 0 {name=l101 lab=refp}
 C {lab_pin.sym} 560 990 0 0 {name=l102 lab=mp_1}
@@ -281,7 +281,7 @@ C {sky130_fd_pr/res_high_po.sym} 200 1920 0 0 {name=Rmn15 W=5.73 L=1 mult=1 mode
 C {lab_pin.sym} 200 1890 0 0 {name=l194 lab=mn_15}
 C {lab_pin.sym} 200 1950 0 0 {name=l195 lab=mn}
 C {lab_pin.sym} 180 1920 0 1 {name=l196 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 1920 0 0 {name=Mm W=10 L=2 nf=2 mult=1 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 1920 0 0 {name=Mm W=16 L=2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 1890 0 0 {name=l197 lab=mp}
 C {lab_pin.sym} 540 1920 0 1 {name=l198 lab=vg}
 C {lab_pin.sym} 580 1950 0 0 {name=l199 lab=mn}
