@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists gain summary test clean
+.PHONY: all netlists gain summary test crossings op clean
 
 all: netlists gain
 
@@ -28,6 +28,19 @@ summary:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Crossings that no locked corner reaches, each PROCESS:RC:TEMP:VDD with RC for both R and C.
+# Neither target below runs in CI.
+CROSSINGS        := ss:low:125:1.62 ff:high:-40:1.62 ss:high:-40:1.98
+CROSSING_BENCHES := gain core_dc taps_dc ea_loop sf_ac bias_dc
+
+# corners: tt (the deck copied), then the CROSSINGS
+crossings: netlists
+	$(PYTHON) tools/crossings.py --crossings $(CROSSINGS) --benches $(CROSSING_BENCHES)
+
+# corners: tt ss ff fs at -40 and 125 C, then the CROSSINGS
+op: netlists
+	$(PYTHON) tools/operating_points.py --corners tt,ss,ff,fs --temps=-40,125 --crossings $(CROSSINGS)
 
 clean:
 	rm -rf build
