@@ -1,10 +1,12 @@
-"""Phase margin of the master loop from Middlebrook's double injection at the amplifier output.
+"""Phase margin of a feedback loop from Middlebrook's double injection at a break.
 
-Each code has two AC plots: a voltage injected by Vprobe (from the amplifier output L to the gates R),
-then a current injected by Iprobe into R.
+Each code has two AC plots: a voltage injected by Vprobe (from the driving side L to the driven
+side R), then a current injected by Iprobe into R. The master loop breaks at the amplifier output
+(bench loop), the follower loop of spuatt_bias between ref and refg (bench bias_loop).
 """
 
 import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -14,11 +16,24 @@ from .crossing import first_fall
 CODES = 8
 
 
-def loop_gain(voltage_run, current_run):
+@dataclass(frozen=True)
+class Break:
+    left: str
+    right: str
+    probe: str
+
+
+BREAKS = {
+    "loop": Break("v(eaout)", "v(gate)", "i(vprobe)"),
+    "bias_loop": Break("v(ref)", "v(refg)", "i(vprobe)"),
+}
+
+
+def loop_gain(voltage_run, current_run, where=BREAKS["loop"]):
     """The return ratio T, with the loop's inversion taken out, so that a stable loop starts near 0 degrees."""
-    tv = -voltage_run["v(eaout)"] / voltage_run["v(gate)"]
+    tv = -voltage_run[where.left] / voltage_run[where.right]
     # ngspice's i(vprobe) flows from R through the source to L
-    driven = -current_run["i(vprobe)"]
+    driven = -current_run[where.probe]
     ti = -driven / (driven + 1)
     return (tv * ti - 1) / (tv + ti + 2)
 
@@ -37,9 +52,13 @@ def margin(frequency, gain):
     return 180 + at, crossing
 
 
-def measure(path):
+def measure(path, bench="loop"):
+    where = BREAKS[bench]
     plots = raw.expect(raw.read(path), 2 * CODES, "ac")
-    return [margin(plots[index].scale.real, loop_gain(plots[index], plots[index + 1])) for index in range(0, 2 * CODES, 2)]
+    return [
+        margin(plots[index].scale.real, loop_gain(plots[index], plots[index + 1], where))
+        for index in range(0, 2 * CODES, 2)
+    ]
 
 
 def lines(values):
@@ -47,7 +66,17 @@ def lines(values):
 
 
 def main(argv):
-    return cli.run("loop", measure, lines, argv)
+    """python3 -m meas.loop [--bench NAME] [RAW]; NAME is a key of BREAKS and names the raw file too."""
+    argv = list(argv)
+    bench = "loop"
+    if "--bench" in argv:
+        at = argv.index("--bench")
+        if at + 1 >= len(argv) or argv[at + 1] not in BREAKS:
+            print(f"loop: --bench takes one of {', '.join(BREAKS)}", file=sys.stderr)
+            return 2
+        bench = argv[at + 1]
+        del argv[at : at + 2]
+    return cli.run(bench, lambda path: measure(path, bench), lines, argv)
 
 
 if __name__ == "__main__":

@@ -7,14 +7,14 @@ from meas import loop, raw
 FREQUENCY = np.logspace(3, 9, 241)
 
 
-def probe_plots(forward, source=50.0, load=2e3):
-    """The two AC plots that the loop bench writes, for a loop whose driver gain is forward(s)."""
+def probe_plots(forward, source=50.0, load=2e3, where=loop.BREAKS["loop"]):
+    """The two AC plots that a loop bench writes, for a loop whose driver gain is forward(s)."""
     s = 2j * np.pi * FREQUENCY
     h = forward(s) * (load + source) / load
     gate = 1 / (1 + h + source / load)
-    voltage_run = {"v(eaout)": gate - 1, "v(gate)": gate, "i(vprobe)": -gate / load}
+    voltage_run = {where.left: gate - 1, where.right: gate, where.probe: -gate / load}
     node = load / (1 + load * (1 + h) / source)
-    current_run = {"v(eaout)": node, "v(gate)": node, "i(vprobe)": node * (1 + h) / source}
+    current_run = {where.left: node, where.right: node, where.probe: node * (1 + h) / source}
     scale = FREQUENCY.astype(complex)
     return [("AC Analysis", "frequency", scale, voltage_run), ("AC Analysis", "frequency", scale, current_run)]
 
@@ -51,4 +51,26 @@ def test_loop_under_unity_fails(cases):
 def test_missing_code_fails(cases, capsys):
     path = rawfile.write(cases / "loop.raw", probe_plots(integrator_and_pole(2e6, 4e6)) * 7)
     assert loop.main(["loop", str(path)]) == 1
+    assert "pm_deg" not in capsys.readouterr().out
+
+
+# bias loop, broken between ref and refg
+def test_bias_loop_known_answer(cases):
+    # unity gain at the pole: 51.83 degrees at 0.786 of the pole; T twice as large would read 38.7
+    plots = probe_plots(integrator_and_pole(5e6, 5e6), where=loop.BREAKS["bias_loop"]) * 8
+    for pm, crossing in loop.measure(rawfile.write(cases / "bias_loop.raw", plots), "bias_loop"):
+        assert pm == pytest.approx(51.83, abs=0.3)
+        assert crossing == pytest.approx(3.930e6, rel=0.01)
+
+
+def test_bias_loop_reads_its_own_vectors(cases, capsys):
+    path = rawfile.write(cases / "bias_loop.raw", probe_plots(integrator_and_pole(5e6, 5e6)) * 8)
+    assert loop.main(["loop", "--bench", "bias_loop", str(path)]) == 1
+    assert "pm_deg" not in capsys.readouterr().out
+
+
+def test_bias_loop_cut_short_fails(cases, capsys):
+    path = rawfile.write(cases / "bias_loop.raw", probe_plots(integrator_and_pole(5e6, 5e6), where=loop.BREAKS["bias_loop"]) * 8)
+    path.write_bytes(path.read_bytes()[:-1000])
+    assert loop.main(["loop", "--bench", "bias_loop", str(path)]) == 1
     assert "pm_deg" not in capsys.readouterr().out
