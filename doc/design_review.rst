@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any design work by reviewers who saw only the requirements and the plan.
 Each finding below came with a failing case worked by hand from the kit's model files. A second
-reading of the plan later added case 10. The last column names the test or run that covers each
-finding, or the part that will bring it.
+reading of the plan later added case 10. Cases 11 to 21 came from runs of the first build outside CI
+(crossings of the gain bench, 200 mismatch samples, an operating-point audit of every MOS) and from a
+reading of the plan for the drawn core and the model. The last column names the test or run that
+covers each finding, or the part that will bring it.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +89,87 @@ finding, or the part that will bring it.
      - The loop bench injects in series with the amplifier output, after the Miller capacitor's node and
        ahead of both gates, so both paths are broken together with every load in place.
      - loop bench; ``tests/test_loop.py`` checks the 39° case against the measurement code
+   * - 11
+     - The gate runs out of room. With fs or ss transistors, low resistors, 125 °C and 1.62 V, code 7
+       needed vg of 1.57 to 1.60 V, which put the amplifier's output PMOS in deep triode and starved
+       its second stage. Code 7 was 0.31 dB off before mismatch.
+     - serious
+     - fs (1.62 V, 125 °C, low R) is now a corner. Ms and Mm went from 10/2 to 16/2, which brings vg
+       at code 7 to 1.27 V there. An isolated p-well with its body on the string's midpoint was also
+       simulated and gave only 1.54 V. The amplifier's output load was redesigned to stay saturated
+       up to vdd − 0.15 V.
+     - ``gain_error`` at fs; ``make crossings`` (doc/crossings.md); ``make op``
+       (doc/operating_points.md); ``ea_loop`` prints A_0 at vdd − 0.15 V
+   * - 12
+     - The followers' cascodes were in triode at ss at both temperature ends, and at ss, −40 °C the
+       whole current-source stack had only 63 mV of slack.
+     - serious
+     - Each follower now has one low-density PMOS source (200/1) mirrored from its own diode, which
+       spuatt_bias feeds with 10 µA. The cascode and its bias line are gone. The followers' own
+       distortion (bench ``sf_ac``) was −94 dBc before and is below −110 dBc now, so they were not
+       the source of the worst THD.
+     - ``make op``; ``sf_ac``; ``thd`` row
+   * - 13
+     - The vbp sink had 18 mV of slack at ss, −40 °C (its current 5.6 % low), and the ibias pin sat at
+       1.47 V of 1.62 V.
+     - serious
+     - The input mirror is a wide-swing cascode with one diode at the pin and its cascode bias made
+       in a branch of its own. The NMOS mirror runs at a quarter of its old density.
+     - ``bias_dc`` prints the pin voltage, the unit current and each sink's slack; ``make op``
+   * - 14
+     - The follower loop inside spuatt_bias (ref, the NMOS follower, vbp, the unit's gate) is a
+       feedback loop with no margin figure.
+     - serious
+     - spuatt_bias brings the loop out at ref and refg, which the top level joins. The loop is
+       broken there by double injection with every vbp load in place.
+     - ``bias_margin`` row (``bias_loop`` bench); ``tests/test_loop.py``
+   * - 15
+     - A circuit fault planted in spuatt_core stops being caught once the core is drawn, because every
+       row then simulates the extraction and a patched schematic only moves LVS's reference. A slip
+       in the core's R, k_n or V_th is also refitted away by the model.
+     - serious
+     - Circuit faults go into blocks that stay schematic. The first is b0 and b1 swapped at the tap
+       multiplexers. The slip of one Mm finger becomes the layout fault.
+     - ``[[fault]]`` entries of ``signoff/spuatt.toml``; the layout fault comes with the layout (not
+       built yet)
+   * - 16
+     - A layout fault of one arm a unit short is not caught, because LVS merges series resistors and
+       does not compare resistor bodies.
+     - serious
+     - The layout fault is a slip that LVS sees (a missing finger, a gate off the strap, dp and dn
+       swapped).
+     - layout ``[[fault]]``, not built yet
+   * - 17
+     - A dummy gate between Ms's and Mm's diffusions extracts as a device from dp to mp, and an end
+       dummy on Ms's diffusion as one from dn to vss. Only shorted dummies are dropped, so LVS fails.
+     - serious
+     - Every finger group is its own diffusion island, and each dummy is its own island with every
+       terminal on vss.
+     - LVS of spuatt_core, not built yet
+   * - 18
+     - An isolated p-well under Ms and Mm needs a deep n-well ring on a positive supply and a body
+       node, which the core does not have. A wrong tie forward-biases a junction, and no check here
+       sees it.
+     - serious
+     - Not needed. The wider devices gave the gate more room than the p-well did, and keep the core's
+       ports.
+     - ``gain`` runs of both options at fs and the crossings (doc/design_notes.md)
+   * - 19
+     - Doubling Ms and Mm for the stretch adds about 83 fF to each divider node and would take the
+       slave divider near 300 MHz at ss, 125 °C before straps.
+     - serious
+     - Ms and Mm are sized for the gate's headroom and the binding rows (16/2, 1.6 times the old W/L).
+       The stretch's area goes to the amplifier's inputs first.
+     - ``core_ac`` on the schematic at every corner and both ends; ``core_bandwidth`` row once the
+       core is drawn
+   * - 20
+     - The gain moves about 0.035 dB per mV of input common mode off the reference midpoint, and the
+       100 Ω source is in series with each arm.
+     - minor
+     - Both are to be measured and stated in the datasheet.
+     - datasheet, not written yet
+   * - 21
+     - The PMOS halves of the tap switches never conduct (V_sg 0.24 to 0.36 V against about 0.97 V).
+     - minor
+     - Removed. The switches are NMOS only.
+     - ``taps_dc`` bench

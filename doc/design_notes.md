@@ -25,6 +25,34 @@ still cancels.
 against an ideal 0.2 V. The tap bench now divides by the voltage at the pins, which the master sees
 too.
 
+## Gate headroom
+
+**The gate ran into the supply at code 7.** With fs transistors, low resistors, 125 °C and 1.62 V,
+bench gain put vg at 1.568 V for code 7, 52 mV under vdd, and the error there was 0.286 dB with no
+mismatch. The amplifier's output PMOS was in deep triode, so the loop stopped regulating. Ms and Mm
+at 10/2 needed that much overdrive because k_n is lowest when hot and the low resistor corner asks
+for the lowest R_M.
+
+We tried both ways out by simulation on a scratch copy of the gain and core_dc decks. The vg that
+the master needs for code 7 (sweep of vg on core_dc, fs, low R, 125 °C, 1.62 V) was:
+
+| Ms and Mm | vg for code 7 |
+|---|---|
+| 10/2 (before) | 1.624 V |
+| 10/2, body on a 0.3 V p-well | 1.543 V |
+| 15/2 | 1.310 V |
+| 16/2, four fingers (chosen) | about 1.27 V |
+| 20/2 | 1.169 V |
+
+The p-well lowers V_th by the body effect of 0.3 V only, about 80 mV, which is not enough for the
+1.47 V needed, and it would add a deep n-well, two ports and a tie that no check sees. The wider
+device keeps the ports. 16/2 with four fingers splits evenly into the A B B A centroid, and bench
+gain now gives vg of 1.271 V at fs, 125 °C (1.273 V at the ss, low R, 125 °C crossing of `make
+crossings`). The cost is a smaller overdrive at code 0, so the master's level correction grew by
+about 0.1 dB and the loop factor at code 0 by 1.6 times (master loop margin 57.9° at ff, −40 °C,
+bench loop). The slave divider keeps at least 309 MHz (bench core_ac, ss, 125 °C), and THD at ss,
+125 °C fell from −48.5 to −45.5 dBc (bench thd), because the slave's overdrive at code 0 is smaller.
+
 ## Tap string and mux
 
 **Tap figure over 1 ns at ff.** With ten decoupling plates, Re(Z_tap)·C at 12 MHz came to 1.04 to
@@ -87,10 +115,31 @@ inversion) holds the drop at 0.56 to 0.74 V.
 
 **The bias loop rang with a large vbp load.** At 20 µA and 1 pF compensation a step of the bias current
 overshot 20 % with 10 pF on vbp (scratch step run, corner not recorded). 40 µA in the follower holds
-it to 5 % at tt, ss and ff. These were scratch step runs, not a bench, which is why the loop is on the pending list.
+it to 5 % at tt, ss and ff in the same scratch runs. Bench bias_loop now breaks the loop between ref
+and refg and gives 87.0 to 88.7° at every corner and both ends.
 
-**pfet_01v8 cascodes would need vbpc below ground** at ss, −40 °C (the run that showed it was not
-recorded). The cascodes and their diode are lvt.
+**Followers' cascodes in triode at ss.** The operating-point audit of the first build found the
+cascodes Mcp and Mcn 72 to 79 mV into triode at ss at both temperature ends. At ss, −40 °C the
+follower sources sit at 1.07 V, so a stack of a unit source and a cascode had 0.55 V and only 63 mV
+of slack. Each follower now has one PMOS source of 200/1, a low-density copy of its own diode (8/1),
+which spuatt_bias feeds with 10 µA, so vbpc is gone. The follower's own THD (bench sf_ac, ss) moved
+from −94 dBc to below −110 dBc, so the cascodes were not the source of the −48.5 dBc THD row at ss,
+125 °C.
+
+**The ibias pin at 1.47 V and the vbp sink at 18 mV** (bench bias_dc, ss, −40 °C). Two stacked diodes
+put the pin near vdd, and vbp at 0.149 V left Mn3 almost no room. The pin now sees one diode (a
+wide-swing cascode mirror with its cascode bias made by one more unit into a 3/4 diode), and the
+NMOS mirror runs at 40/1 per 10 µA. A first cut at 20/2 left Mn3 only 45 mV with sf transistors at
+−40 °C, where vbp falls to 0.120 V, below its ss value. At 40/1 (160/1 for Mn3) the worst slack is
+70 mV there and 97 mV at ss, −40 °C. With Mnc at 2/4 the cascode Mn1c had 54 mV at sf, 125 °C, and
+4/4 left Mn1 68 mV cold, so Mnc is 3/4.
+
+**ibf runs 4 to 11 % high** (bench bias_dc, every corner). Mn4 is not cascoded and sits at a much
+larger V_ds than Mn1. A cascode would not fit at sf, −40 °C, and the extra current only raises the
+followers' g_m, so it stays.
+
+**pfet_01v8 cascodes would have needed vbpc below ground** at ss, −40 °C (the run that showed it was
+not recorded), so the first build made the cascodes and their diode lvt. The cascodes are gone now.
 
 **Follower length.** In scratch runs of the follower (corner not recorded), L of 0.35 to 0.5 gave G_f of 0.93 to 0.96 and 0.1
 to 0.4 dB of spread. At L = 0.8,
