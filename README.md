@@ -16,7 +16,7 @@ ratio rather than mobility or threshold. PMOS source followers drive the output 
 refp, refn ──► spuatt_taps (b2 b1 b0) ──► tapp, tapn ──┐
 refp, refn ──► master divider, Mm ───────► mp, mn ─────┴──► spuatt_ea ──► vg ──► gates of Mm and Ms
 inp, inn ────► slave divider, Ms ────────► dp, dn ─────────► spuatt_sf ──► outp, outn
-ibias ───────► spuatt_bias ──► vbp, vbpc (to spuatt_ea and spuatt_sf)
+ibias ───────► spuatt_bias ──► vbp (to spuatt_ea), ibf (10 µA from the followers' diode)
 
 the master and slave dividers together are spuatt_core
 ```
@@ -65,7 +65,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 ```
 make          # netlists the cells and runs the gain bench at tt, printing the gain at each code
 make test     # the measurement code's tests
+make crossings  # gain and block benches at corner crossings, written to doc/crossings.md
+make op       # V_ds - V_dsat of every MOS that must be saturated, written to doc/operating_points.md
 ```
+
+The last two are not part of CI. They record what they ran, failed runs too.
 
 `signoff sim signoff/spuatt.toml BENCH --corner tt` runs one bench at one corner. CI (`.ci/run`)
 builds the netlists, runs `make test`, runs `signoff run` on each configuration in `signoff/` and
@@ -76,10 +80,10 @@ prints `signoff/pending`.
 | folder | contents |
 |---|---|
 | xschem/ | the five leaf cells, each a schematic and its symbol, edited in xschem |
-| tools/ | the tap-string calculation, which prints the spans that go into spuatt_taps.sch, and the results-table writer |
+| tools/ | the tap-string calculation, which prints the spans that go into spuatt_taps.sch, the results-table writer, and the crossing and operating-point runs |
 | netlist/ | spuatt.spice, the hand-written top level with the wire loads between blocks |
 | bench/ | ngspice testbenches, one for each row, and a short bench for each block |
 | meas/ | Python measurement code for THD, bandwidth, settling, loop gain and the function bench |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
 | tests/ | pytest cases, and the planted faults in tests/faults |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, the crossing runs and the operating-point table |
