@@ -19,13 +19,13 @@ C {lab_pin.sym} 180 0 0 1 {name=l2 lab=vbp}
 C {lab_pin.sym} 220 30 0 0 {name=l3 lab=tail1}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vdd}
 T {two units, 20 uA a pair} 240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=Min_mp W=84 L=4 nf=6 mult=1 ad=12.18 as=16.24 pd=85.74 ps=114.32 nrd=0.00345238 nrs=0.00345238 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=Min_mp W=84 L=8 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 -30 0 0 {name=l5 lab=tail1}
 C {lab_pin.sym} 540 0 0 1 {name=l6 lab=mp}
 C {lab_pin.sym} 580 30 0 0 {name=l7 lab=y}
 C {lab_pin.sym} 580 0 0 0 {name=l8 lab=vdd}
-T {336 um2 for offset, L=4 for first-stage gain} 600 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 0 0 0 {name=Min_tapp W=84 L=4 nf=6 mult=1 ad=12.18 as=16.24 pd=85.74 ps=114.32 nrd=0.00345238 nrs=0.00345238 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {L=8 for first-stage gain, as the drains have little room at fs, 125 C} 600 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 0 0 0 {name=Min_tapp W=84 L=8 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 940 -30 0 0 {name=l9 lab=tail1}
 C {lab_pin.sym} 900 0 0 1 {name=l10 lab=tapp}
 C {lab_pin.sym} 940 30 0 0 {name=l11 lab=diode}
@@ -37,25 +37,25 @@ C {lab_pin.sym} 1260 0 0 1 {name=l14 lab=vbp}
 C {lab_pin.sym} 1300 30 0 0 {name=l15 lab=tail2}
 C {lab_pin.sym} 1300 0 0 0 {name=l16 lab=vdd}
 T {two units, 20 uA a pair} 1320 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 0 0 0 {name=Min_tapn W=84 L=4 nf=6 mult=1 ad=12.18 as=16.24 pd=85.74 ps=114.32 nrd=0.00345238 nrs=0.00345238 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 0 0 0 {name=Min_tapn W=84 L=8 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1660 -30 0 0 {name=l17 lab=tail2}
 C {lab_pin.sym} 1620 0 0 1 {name=l18 lab=tapn}
 C {lab_pin.sym} 1660 30 0 0 {name=l19 lab=y}
 C {lab_pin.sym} 1660 0 0 0 {name=l20 lab=vdd}
-T {336 um2 for offset, L=4 for first-stage gain} 1680 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=Min_mn W=84 L=4 nf=6 mult=1 ad=12.18 as=16.24 pd=85.74 ps=114.32 nrd=0.00345238 nrs=0.00345238 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {L=8 for first-stage gain, as the drains have little room at fs, 125 C} 1680 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=Min_mn W=84 L=8 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=tail2}
 C {lab_pin.sym} 1980 0 0 1 {name=l22 lab=mn}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 lab=diode}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vdd}
 T {matched to its pair} 2040 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 0 0 0 {name=Mmirror_diode W=256 L=1 nf=16 mult=1 ad=37.12 as=41.76 pd=260.64 ps=293.22 nrd=0.00113281 nrs=0.00113281 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 0 0 0 {name=Mmirror_diode W=512 L=2 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2380 -30 0 0 {name=l25 lab=diode_low}
 C {lab_pin.sym} 2340 0 0 1 {name=l26 lab=diode}
 C {lab_pin.sym} 2380 30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 2380 0 0 0 {name=l28 lab=vss}
-T {256 um2 keeps its offset below the inputs, L=1 keeps its pole high} 2400 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2720 0 0 0 {name=Mmirror_y W=256 L=1 nf=16 mult=1 ad=37.12 as=41.76 pd=260.64 ps=293.22 nrd=0.00113281 nrs=0.00113281 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt sets the input drains low, 1024 um2 keeps its offset below the inputs} 2400 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2720 0 0 0 {name=Mmirror_y W=512 L=2 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2740 -30 0 0 {name=l29 lab=y_low}
 C {lab_pin.sym} 2700 0 0 1 {name=l30 lab=diode}
 C {lab_pin.sym} 2740 30 0 0 {name=l31 lab=vss}
@@ -79,33 +79,57 @@ C {lab_pin.sym} 900 240 0 1 {name=l42 lab=vbp}
 C {lab_pin.sym} 940 270 0 0 {name=l43 lab=cascode_bias}
 C {lab_pin.sym} 940 240 0 0 {name=l44 lab=vdd}
 T {one unit, 10 uA} 960 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 240 0 0 {name=Mcascode_bias W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 240 0 0 {name=Mcascode_bias W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 210 0 0 {name=l45 lab=cascode_bias}
 C {lab_pin.sym} 1260 240 0 1 {name=l46 lab=cascode_bias}
 C {lab_pin.sym} 1300 270 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1300 240 0 0 {name=l48 lab=vss}
-T {holds the mirror drains about 0.18 V up} 1320 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 240 0 0 {name=Mstage2 W=448 L=1 nf=28 mult=1 ad=64.96 as=69.6 pd=456.12 ps=488.7 nrd=0.000647321 nrs=0.000647321 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1660 210 0 0 {name=l49 lab=vg}
+T {puts the mirror drains midway between the mirror and cascode saturation edges} 1320 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 240 0 0 {name=Mstage2a W=512 L=2 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1660 210 0 0 {name=l49 lab=stage2_low}
 C {lab_pin.sym} 1620 240 0 1 {name=l50 lab=y}
 C {lab_pin.sym} 1660 270 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1660 240 0 0 {name=l52 lab=vss}
-T {7/8 of twice the mirror width, which sets y on the diode voltage} 1680 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 240 0 0 {name=Mload W=16 L=2 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {with Mstage2b, twice the mirror at twice its current, so y sits on the diode voltage} 1680 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 720 0 0 {name=Mstage2b W=512 L=2 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 690 0 0 {name=l72 lab=stage2_low}
+C {lab_pin.sym} 180 720 0 1 {name=l73 lab=y}
+C {lab_pin.sym} 220 750 0 0 {name=l74 lab=vss}
+C {lab_pin.sym} 220 720 0 0 {name=l75 lab=vss}
+T {second half of Mstage2a, the model stops short of 1024 um width} 240 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 720 0 0 {name=Mcascode_stage2 W=64 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 690 0 0 {name=l76 lab=vg}
+C {lab_pin.sym} 540 720 0 1 {name=l77 lab=cascode_bias}
+C {lab_pin.sym} 580 750 0 0 {name=l78 lab=stage2_low}
+C {lab_pin.sym} 580 720 0 0 {name=l79 lab=vss}
+T {twice Mcascode_y, so Mstage2a and Mstage2b see the mirror's drain voltage} 600 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 240 0 0 {name=Mload W=960 L=1.5 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 210 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 1980 240 0 1 {name=l54 lab=vbp}
+C {lab_pin.sym} 1980 240 0 1 {name=l54 lab=load_bias}
 C {lab_pin.sym} 2020 270 0 0 {name=l55 lab=vg}
 C {lab_pin.sym} 2020 240 0 0 {name=l56 lab=vdd}
-T {four units, 40 uA} 2040 280 0 0 0.2 0.2 {}
+T {40 uA in weak inversion, saturated with 0.15 V across it} 2040 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 720 0 0 {name=Mload_diode W=240 L=1.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 690 0 0 {name=l80 lab=vdd}
+C {lab_pin.sym} 900 720 0 1 {name=l81 lab=load_bias}
+C {lab_pin.sym} 940 750 0 0 {name=l82 lab=load_bias}
+C {lab_pin.sym} 940 720 0 0 {name=l83 lab=vdd}
+T {a quarter of Mload, so Mload carries four times the sink current} 960 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 720 0 0 {name=Mload_sink W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 690 0 0 {name=l84 lab=load_bias}
+C {lab_pin.sym} 1260 720 0 1 {name=l85 lab=cascode_bias}
+C {lab_pin.sym} 1300 750 0 0 {name=l86 lab=vss}
+C {lab_pin.sym} 1300 720 0 0 {name=l87 lab=vss}
+T {copy of Mcascode_bias, one unit's 10 uA} 1320 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2360 240 0 0 {name=Rzero W=1.41 L=24 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 2360 210 0 0 {name=l57 lab=y}
 C {lab_pin.sym} 2360 270 0 0 {name=l58 lab=miller}
 C {lab_pin.sym} 2340 240 0 1 {name=l59 lab=vss}
 T {about 5.8 kohm, zero in the left half plane} 2400 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 240 0 0 {name=Cmiller W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 240 0 0 {name=Cmiller W=38 L=38 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2720 210 0 0 {name=l60 lab=miller}
 C {lab_pin.sym} 2720 270 0 0 {name=l61 lab=vg}
-T {about 1 pF, bottom plate on vg} 2760 280 0 0 0.2 0.2 {}
+T {about 3 pF for margin with the larger input and mirror gates, bottom plate on vg} 2760 280 0 0 0.2 0.2 {}
 C {capa.sym} 200 480 0 0 {name=Cw_y value=10f}
 C {lab_pin.sym} 200 450 0 0 {name=l62 lab=y}
 C {lab_pin.sym} 200 510 0 0 {name=l63 lab=vss}
