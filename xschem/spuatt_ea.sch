@@ -121,11 +121,11 @@ C {lab_pin.sym} 1260 720 0 1 {name=l85 lab=cascode_bias}
 C {lab_pin.sym} 1300 750 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 1300 720 0 0 {name=l87 lab=vss}
 T {copy of Mcascode_bias, one unit's 10 uA} 1320 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2360 240 0 0 {name=Rzero W=1.41 L=24 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2360 240 0 0 {name=Rzero W=1.41 L=48 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 2360 210 0 0 {name=l57 lab=y}
 C {lab_pin.sym} 2360 270 0 0 {name=l58 lab=miller}
 C {lab_pin.sym} 2340 240 0 1 {name=l59 lab=vss}
-T {about 5.8 kohm, zero in the left half plane} 2400 280 0 0 0.2 0.2 {}
+T {about 11.6 kohm, zero in the left half plane. 5.8 kohm left 52.5 deg at ff, -40 C} 2400 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 240 0 0 {name=Cmiller W=38 L=38 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2720 210 0 0 {name=l60 lab=miller}
 C {lab_pin.sym} 2720 270 0 0 {name=l61 lab=vg}
