@@ -4,13 +4,15 @@ segment lengths from refp down to refn. The numbers go into xschem/spuatt_taps.s
 import math
 
 # Follower gain from bench sf_ac at tt, 27 C. The level correction centres each code's gain error
-# between its highest and lowest over bench gain (schematic, no mismatch) at tt 27/-40/125 C,
-# ss -40/125 C and ff -40/125 C, run with 0.97 and 1.0 here, less that string's rounding.
-FOLLOWER_GAIN = 0.978
-LEVEL_CORRECTION = [1.0394, 1.0293, 1.0205, 1.0134, 1.0078, 1.0037, 1.0008, 0.9988]
+# between its highest and lowest over bench gain (schematic, no mismatch) at tt, ss, ff and fs, each
+# at -40 and 125 C, run with the previous string, less that string's rounding.
+FOLLOWER_GAIN = 0.9756
+LEVEL_CORRECTION = [1.0548, 1.0455, 1.0371, 1.0286, 1.0215, 1.0148, 1.0100, 1.0056]
 
 UNIT_OHMS = 129  # res_high_po 5.73/1, the arms' unit
-MIN_UNITS, MAX_UNITS = 80, 160
+
+# near 14 kohm, so the tap impedance and the reference current stay as bench taps_dc has them
+MIN_UNITS, MAX_UNITS = 100, 120
 
 
 def targets():
