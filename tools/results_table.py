@@ -6,7 +6,6 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ("tt", "ss", "ff")
 BEGIN, END = "<!-- results: tools/results_table.py -->", "<!-- end of results -->"
 
 
@@ -23,11 +22,12 @@ def main(argv):
             row = next(spec for spec in limits["spec"] if spec["name"] == entry["row"])
             if key not in worst or (value < worst[key][0] if "min" in row else value > worst[key][0]):
                 worst[key] = (value, entry["where"], entry["netlist"])
-    lines = ["| Row | Bench | Limit | tt | ss | ff | Netlist |", "|---|---|---|---|---|---|---|"]
+    corners = [corner["name"] for corner in limits["corner"]]
+    lines = ["| Row | Bench | Limit | " + " | ".join(corners) + " | Netlist |", "|---" * (len(corners) + 4) + "|"]
     for row in limits["spec"]:
         bound = f"≥ {row['min']:g}" if "min" in row else f"≤ {row['max']:g}"
         cells, netlists = [], set()
-        for corner in CORNERS:
+        for corner in corners:
             found = worst.get((row["name"], corner))
             if found:
                 cells.append(f"{found[0]:.4g}")

@@ -13,12 +13,12 @@ C {opin.sym} -200 160 0 0 {name=p4 lab=vg}
 C {ipin.sym} -200 200 0 0 {name=p5 lab=vbp}
 C {iopin.sym} -200 240 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 280 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=Mtail1 W=8 L=2 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=Mtail1 W=480 L=1.5 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 180 0 0 1 {name=l2 lab=vbp}
+C {lab_pin.sym} 180 0 0 1 {name=l2 lab=load_bias}
 C {lab_pin.sym} 220 30 0 0 {name=l3 lab=tail1}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vdd}
-T {two units, 20 uA a pair} 240 40 0 0 0.2 0.2 {}
+T {twice Mload_diode, 20 uA a pair. Low density because a unit at vbp keeps only 47 mV at ss, -40 C} 240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=Min_mp W=84 L=8 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 -30 0 0 {name=l5 lab=tail1}
 C {lab_pin.sym} 540 0 0 1 {name=l6 lab=mp}
@@ -31,12 +31,12 @@ C {lab_pin.sym} 900 0 0 1 {name=l10 lab=tapp}
 C {lab_pin.sym} 940 30 0 0 {name=l11 lab=diode}
 C {lab_pin.sym} 940 0 0 0 {name=l12 lab=vdd}
 T {matched to its pair} 960 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=Mtail2 W=8 L=2 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=Mtail2 W=480 L=1.5 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 1260 0 0 1 {name=l14 lab=vbp}
+C {lab_pin.sym} 1260 0 0 1 {name=l14 lab=load_bias}
 C {lab_pin.sym} 1300 30 0 0 {name=l15 lab=tail2}
 C {lab_pin.sym} 1300 0 0 0 {name=l16 lab=vdd}
-T {two units, 20 uA a pair} 1320 40 0 0 0.2 0.2 {}
+T {matched to Mtail1} 1320 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 0 0 0 {name=Min_tapn W=84 L=8 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1660 -30 0 0 {name=l17 lab=tail2}
 C {lab_pin.sym} 1620 0 0 1 {name=l18 lab=tapn}
