@@ -106,8 +106,8 @@ covers each finding, or the part that will bring it.
      - serious
      - Each follower now has one low-density PMOS source (200/1) mirrored from its own diode, which
        spuatt_bias feeds with 10 µA. The cascode and its bias line are gone. The followers' own
-       distortion (bench ``sf_ac``) was −94 dBc before and is below −110 dBc now, so they were not
-       the source of the worst THD.
+       distortion (bench ``sf_ac``) was −94 dBc at ss before and is −100 dBc or lower at every corner
+       now, so they were not the source of the worst THD (−45.7 dBc, bench ``thd``, ss, 125 °C).
      - ``make op``; ``sf_ac``; ``thd`` row
    * - 13
      - The vbp sink had 18 mV of slack at ss, −40 °C (its current 5.6 % low), and the ibias pin sat at

@@ -24,7 +24,7 @@ the master and slave dividers together are spuatt_core
 | pin | level |
 |---|---|
 | inp, inn | 0.30 V common mode, up to 200 mVpp differential, 100 Ω source each |
-| outp, outn | 0.65 to 1.07 V common mode (bench sf_ac, tt, ss and ff at both temperature ends), 0.5 pF load each |
+| outp, outn | 0.60 to 1.07 V common mode (bench sf_ac, tt, ss, ff and fs at both temperature ends), 0.5 pF load each |
 | refp, refn | 0.40 V and 0.20 V |
 | ibias | 10 µA into the pin |
 | b2, b1, b0 | 0 or vdd, b2 is the MSB |

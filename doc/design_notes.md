@@ -25,6 +25,14 @@ still cancels.
 against an ideal 0.2 V. The tap bench now divides by the voltage at the pins, which the master sees
 too.
 
+**Level correction moved with the wider triode devices.** With Ms and Mm at 16/2 the nominal error
+rose by 0.03 to 0.16 dB (bench gain, no mismatch, tt, ss, ff and fs at both ends), because code 0's
+overdrive is smaller and the master's large-signal departure larger. c_k and the follower gain
+(0.9756, bench sf_ac, tt) were taken again from those runs, and the string is now 113.5 units, one
+unit longer at each end and a half unit longer in the middle (worst rounding 0.043 dB). The centred
+error is at most 0.144 dB with no mismatch (fs, 125 °C, code 5), and the worst of 20 samples is
+0.622 dB (ss, −40 °C, sample 12).
+
 ## Gate headroom
 
 **The gate ran into the supply at code 7.** With fs transistors, low resistors, 125 °C and 1.62 V,
@@ -50,8 +58,9 @@ device keeps the ports. 16/2 with four fingers splits evenly into the A B B A ce
 gain now gives vg of 1.271 V at fs, 125 °C (1.273 V at the ss, low R, 125 °C crossing of `make
 crossings`). The cost is a smaller overdrive at code 0, so the master's level correction grew by
 about 0.1 dB and the loop factor at code 0 by 1.6 times (master loop margin 57.9° at ff, −40 °C,
-bench loop). The slave divider keeps at least 309 MHz (bench core_ac, ss, 125 °C), and THD at ss,
-125 °C fell from −48.5 to −45.5 dBc (bench thd), because the slave's overdrive at code 0 is smaller.
+bench loop, before the amplifier changes below). The slave divider keeps at least 315 MHz (bench
+core_ac, ss, 125 °C), and THD at ss, 125 °C fell from −48.5 to −45.7 dBc (bench thd, code 0), because
+the slave's overdrive at code 0 is smaller.
 
 ## Tap string and mux
 
@@ -97,11 +106,46 @@ devices' g_m at the operating point of bench ea_loop, tt). It is 256 µm² now.
 
 **Amplifier offset 2.7 times its budget.** The budget took 5.86 mV·µm for the input devices, which is
 pfet_01v8, but the inputs had to be pfet_01v8_lvt for headroom, and that device mismatches by about
-10.89 mV·µm. A scratch run of 30 fixed-seed mismatch samples of bench ea_loop at tt gave σ = 1.77 mV, against the
-0.65 mV budgeted.
-The gain error still meets 0.8 dB (worst 0.668 dB, bench gain, ss, −40 °C, sample 10 of 20), but the
-0.4 dB stretch is missed at every corner. Nothing is changed yet. The ways out are about four times the
-input area, a mirror in stronger inversion so that its g_m falls against the inputs', or both.
+10.89 mV·µm. A run of 30 fixed-seed mismatch samples of bench ea_loop at tt gave σ = 1.77 mV, against
+the 0.65 mV budgeted. The gain error still met 0.8 dB (worst 0.668 dB, bench gain, ss, −40 °C, sample
+10 of 20) but missed the 0.4 dB stretch at every corner. One attempt at the stretch is recorded below.
+
+**The output load left saturation far below vdd − 0.15 V.** Four 4/2 units on vbp have a V_dsat of
+about 0.38 V, so with 0.15 V across them A_0 fell to 50 dB at tt, 125 °C and 40 dB at fs, 125 °C
+(bench ea_loop). The load is now a 960/1.5 PMOS in weak inversion (V_dsat about 75 mV) on its own
+240/1.5 diode, which one unit's 10 µA feeds through a copy of the cascode-bias sink.
+
+**First stage too weak at fs, 125 °C.** There the lvt inputs' threshold is lowest, so the y-side
+input drains sat only about 80 mV above their saturation edge, and A_0 was 67.6 dB even with the
+output at 0.8 V (bench ea_loop). The mirror is now nfet_01v8_lvt, which sets y and the diode node
+about 100 mV lower, and the inputs have L = 8. The first stage gives 39 to 41 dB.
+
+**The second stage's ceiling near the top.** A load in weak inversion with 0.15 V across it at 125 °C
+leaves the second stage about 35 dB, and the uncascoded second stage lost 3 to 4 dB more. The second
+stage is cascoded as a replica of the mirror branch (twice the mirror at twice its current, with a
+cascode of twice Mcascode_y), so y sits within about 1 mV of the diode node and the systematic
+offset is at most 0.014 mV (bench ea_loop, every corner). The kit has no nfet_01v8_lvt model 1024 µm
+wide, so the second stage is two 512/2 devices.
+
+**Offset attempt.** Inputs at four times the old area (168/8) took the master loop's margin at code 0,
+ff, −40 °C from 57.9° to 21.1° (bench loop), from their gates on the master nodes, so the inputs stay
+at twice the area (84/8). They cannot be made longer either, because the tails lose their room at ss,
+−40 °C. An lvt mirror of 256/1 took σ to 2.04 mV and the gain error to 0.790 dB (bench gain, ss, −40 °C,
+20 samples), so the mirror is 512/2. With the larger mirror and second stage on y the margin fell to
+34.6° with a 2 pF Miller capacitor, so it is about 3 pF. The offset is now σ = 1.30 mV (30 samples of
+ea_loop, tt), still twice the 0.65 mV that the stretch needs.
+
+**Margin and settling with the 3 pF Miller capacitor.** With the 5.8 kΩ nulling resistor the master
+loop had 52.5° at ff, −40 °C (bench loop). Doubling it to 11.6 kΩ gives 61.6° worst over the four
+corners, and settling stays at 0.083 dB (bench settling, fs, 125 °C, the step into code 7, where the
+loop crosses at only 0.36 MHz). Larger resistors or a smaller capacitor traded the one for the other:
+2.6 pF with 11.6 kΩ gave 55.8° and 0.063 dB, and 14 kΩ with 2.6 pF gave −10° at ss, −40 °C. Settling
+is now the row with the least room.
+
+**Tails at 47 mV of slack at ss, −40 °C** (`make op`, code 0). With the longer inputs the tails, two
+units at vbp (V_dsat 0.29 V), had 0.34 V across them. The tails now take the load's bias at its own
+low density (480/1.5 for 20 µA), and the lowest margin of any saturated device is 53 mV (the mirror
+at ff, −40 °C, `make op`).
 
 ## Bias and followers
 
