@@ -4,7 +4,6 @@ import os
 import re
 import shutil
 import subprocess
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -13,7 +12,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 SIMULATORS = 2
-MINUTES = 30
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 PROBLEM = re.compile(
@@ -152,25 +150,17 @@ def prepare(source, folder, setting, init):
 
 
 def _simulate(folder):
-    start = time.monotonic()
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(folder / "run.log", "w") as log:
-        try:
-            finished = subprocess.run(
-                ["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                env=environment, timeout=60 * MINUTES,
-            )
-            status = finished.returncode
-        except subprocess.TimeoutExpired:
-            status = "timeout"
-    return status, time.monotonic() - start
+        finished = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, env=environment)
+    return finished.returncode
 
 
 def simulate_all(folders):
     """ngspice -b in each folder, two at a time. Returns folder to exit status."""
     with ThreadPoolExecutor(SIMULATORS) as pool:
-        results = dict(zip(folders, pool.map(_simulate, folders)))
-    return {folder: status for folder, (status, _) in results.items()}
+        return dict(zip(folders, pool.map(_simulate, folders)))
 
 
 def figures(log):
@@ -186,10 +176,17 @@ def figures(log):
     return found
 
 
+def read_log(folder, status=0):
+    """(log text, why the run failed or None)."""
+    try:
+        log = (folder / "run.log").read_text(errors="replace")
+    except OSError:
+        return "", "no run.log"
+    return log, failure(log, status)
+
+
 def failure(log, status=0):
     """Why a run failed, from its log and exit status, or None."""
-    if status == "timeout":
-        return f"no result after {MINUTES} minutes"
     for line in log.splitlines():
         figure = FIGURE.match(line)
         if figure and figure.group(2).lower().lstrip("+-") in ("nan", "inf"):

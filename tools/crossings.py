@@ -4,7 +4,7 @@ import argparse
 import sys
 from collections import Counter
 
-from crossing_runs import (ROOT, Setting, failure, figures, parse_crossing, prepare, signoff_runs,
+from crossing_runs import (ROOT, Setting, figures, read_log, parse_crossing, prepare, signoff_runs,
                            signoff_sim, simulate_all)
 
 CONFIG = "signoff/spuatt.toml"
@@ -21,12 +21,7 @@ class Run:
     def read(self, status=0):
         if self.reason:
             return
-        try:
-            log = (self.folder / "run.log").read_text(errors="replace")
-        except OSError:
-            self.reason = "no run.log"
-            return
-        self.reason = failure(log, status)
+        log, self.reason = read_log(self.folder, status)
         for name, value in figures(log):
             self.values.setdefault(name, []).append(value)
         if not self.values and not self.reason:

@@ -7,7 +7,7 @@ import math
 import re
 import sys
 
-from crossing_runs import (ROOT, failure, locked_corners, parse_crossing, prepare, rewrite,
+from crossing_runs import (ROOT, locked_corners, read_log, parse_crossing, prepare, rewrite,
                            same_deck, signoff_runs, signoff_sim, simulate_all)
 
 CONFIG = "tools/op.toml"
@@ -107,12 +107,7 @@ def needs_saturation(cell, device):
 def read(run, status=0):
     if run.reason:
         return
-    try:
-        log = (run.folder / "run.log").read_text(errors="replace")
-    except OSError:
-        run.reason = "no run.log"
-        return
-    run.reason = failure(log, status)
+    log, run.reason = read_log(run.folder, status)
     if run.reason:
         return
 
