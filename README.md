@@ -32,26 +32,29 @@ the master and slave dividers together are spuatt_core
 
 ## Results
 
-The table gives the worst figure at each corner, over all eight codes and both temperature ends
-(and the 20 mismatch samples for the gain error). It is written by `tools/results_table.py` from
+The corners are the locked ones: tt (1.8 V), ss (1.62 V, resistors high), ff (1.98 V, resistors low)
+and fs (1.62 V, resistors low), the last for the gate's headroom at code 7. The table gives the worst
+figure at each corner, over all eight codes and both temperature ends (and the 20 mismatch samples
+for the gain error). It is written by `tools/results_table.py` from
 `build/signoff/spuatt/spec/values.csv` of `signoff run signoff/spuatt.toml`. Every figure so far is
 from the schematic: nothing is drawn yet, so no row has been run on an extracted layout. Stretch rows
 gate nothing.
 
 <!-- results: tools/results_table.py -->
-| Row | Bench | Limit | tt | ss | ff | Netlist |
-|---|---|---|---|---|---|---|
-| function_tt | function | ≤ 0.8 dB | 0.0755 | not run | not run | schematic |
-| function | function | ≤ 0.8 dB | 0.0755 | 0.0632 | 0.1609 | schematic |
-| gain_error | gain | ≤ 0.8 dB | 0.6584 | 0.6679 | 0.6294 | schematic |
-| gain_error_stretch (stretch) | gain | ≤ 0.4 dB | 0.6584 | 0.6679 | 0.6294 | schematic |
-| bandwidth | bandwidth | ≥ 100 MHz | 286.4 | 260.5 | 301.7 | schematic |
-| thd | thd | ≤ -40 dBc | -49.48 | -48.51 | -50.2 | schematic |
-| thd_stretch (stretch) | thd | ≤ -50 dBc | -49.48 | -48.51 | -50.2 | schematic |
-| settling | settling | ≤ 0.1 dB | 0.00859 | 0.01636 | 0.0089 | schematic |
-| phase_margin | loop | ≥ 50 deg | 70.01 | 74.67 | 65.72 | schematic |
-| supply_current | supply | ≤ 2.2 mA | 0.639 | not run | not run | schematic |
-| model_agreement | model | ≤ 0.2 dB | no value | not run | not run | none |
+| Row | Bench | Limit | tt | ss | ff | fs | Netlist |
+|---|---|---|---|---|---|---|---|
+| function_tt | function | ≤ 0.8 dB | 0.1199 | not run | not run | not run | schematic |
+| function | function | ≤ 0.8 dB | 0.1199 | 0.0625 | 0.18 | 0.2021 | schematic |
+| gain_error | gain | ≤ 0.8 dB | 0.5918 | 0.6224 | 0.5528 | 0.5523 | schematic |
+| gain_error_stretch (stretch) | gain | ≤ 0.4 dB | 0.5918 | 0.6224 | 0.5528 | 0.5523 | schematic |
+| bandwidth | bandwidth | ≥ 100 MHz | 280.5 | 265.9 | 296.9 | 282.7 | schematic |
+| thd | thd | ≤ -40 dBc | -46.26 | -45.69 | -47.07 | -47.16 | schematic |
+| thd_stretch (stretch) | thd | ≤ -50 dBc | -46.26 | -45.69 | -47.07 | -47.16 | schematic |
+| settling | settling | ≤ 0.1 dB | 0.05955 | 0.06629 | 0.0581 | 0.0832 | schematic |
+| phase_margin | loop | ≥ 50 deg | 66.41 | 65.4 | 61.58 | 62.55 | schematic |
+| bias_margin | bias_loop | ≥ 50 deg | 88.44 | 89.28 | 88.2 | 88.48 | schematic |
+| supply_current | supply | ≤ 2.2 mA | 0.7015 | not run | not run | not run | schematic |
+| model_agreement | model | ≤ 0.2 dB | no value | not run | not run | not run | none |
 <!-- end of results -->
 
 What is still open is listed, with its reason, in `signoff/pending`, which CI prints.

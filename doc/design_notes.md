@@ -160,7 +160,7 @@ inversion) holds the drop at 0.56 to 0.74 V.
 **The bias loop rang with a large vbp load.** At 20 µA and 1 pF compensation a step of the bias current
 overshot 20 % with 10 pF on vbp (scratch step run, corner not recorded). 40 µA in the follower holds
 it to 5 % at tt, ss and ff in the same scratch runs. Bench bias_loop now breaks the loop between ref
-and refg and gives 87.0 to 88.7° at every corner and both ends.
+and refg and gives at least 88.2° at every corner and both ends (signoff run of signoff/spuatt.toml).
 
 **Followers' cascodes in triode at ss.** The operating-point audit of the first build found the
 cascodes Mcp and Mcn 72 to 79 mV into triode at ss at both temperature ends. At ss, −40 °C the
