@@ -98,8 +98,8 @@ covers each finding, or the part that will bring it.
        at code 7 to 1.27 V there. An isolated p-well with its body on the string's midpoint was also
        simulated and gave only 1.54 V. The amplifier's output load was redesigned to stay saturated
        up to vdd − 0.15 V.
-     - ``gain_error`` at fs; ``make crossings`` (doc/crossings.md); ``make op``
-       (doc/operating_points.md); ``ea_loop`` prints A_0 at vdd − 0.15 V
+     - ``gain_error`` at fs; ``make crossings``; ``make op``; ``ea_loop`` prints A_0 at
+       vdd − 0.15 V
    * - 12
      - The followers' cascodes were in triode at ss at both temperature ends, and at ss, −40 °C the
        whole current-source stack had only 63 mV of slack.
@@ -153,7 +153,8 @@ covers each finding, or the part that will bring it.
      - serious
      - Not needed. The wider devices gave the gate more room than the p-well did, and keep the core's
        ports.
-     - ``gain`` runs of both options at fs and the crossings (doc/design_notes.md)
+     - scratch runs of the gain and core_dc decks for both options at fs and at ss with low
+       resistors, 125 °C (design notes, Gate headroom)
    * - 19
      - Doubling Ms and Mm for the stretch adds about 83 fF to each divider node and would take the
        slave divider near 300 MHz at ss, 125 °C before straps.
