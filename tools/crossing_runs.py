@@ -141,9 +141,8 @@ def prepare(source, folder, setting, init):
     except (OSError, ValueError) as problem:
         return f"deck not rewritten: {problem}"
     (folder / "run.sp").write_text(deck)
-    for name in ("cells.spice",):
-        if (source / name).exists():
-            shutil.copy(source / name, folder / name)
+    if (source / "cells.spice").exists():
+        shutil.copy(source / "cells.spice", folder / "cells.spice")
     # ngspice reads .spiceinit from the folder it starts in; signoff's sets one thread and its compatibility mode
     shutil.copy(init, folder / ".spiceinit")
     return None
