@@ -55,8 +55,8 @@ the master needs for code 7 (sweep of vg on core_dc, fs, low R, 125 °C, 1.62 V)
 The p-well lowers V_th by the body effect of 0.3 V only, about 80 mV, which is not enough for the
 1.47 V needed, and it would add a deep n-well, two ports and a tie that no check sees. The wider
 device keeps the ports. 16/2 with four fingers splits evenly into the A B B A centroid, and bench
-gain now gives vg of 1.271 V at fs, 125 °C (1.273 V at the ss, low R, 125 °C crossing of `make
-crossings`). The cost is a smaller overdrive at code 0, so the master's level correction grew by
+gain gave vg of 1.271 V at fs, 125 °C with the first string, and after the level correction below
+the ss, low R, 125 °C crossing of `make crossings` gives 1.279 V, 0.34 V under vdd. The cost is a smaller overdrive at code 0, so the master's level correction grew by
 about 0.1 dB and the loop factor at code 0 by 1.6 times (master loop margin 57.9° at ff, −40 °C,
 bench loop, before the amplifier changes below). The slave divider keeps at least 315 MHz (bench
 core_ac, ss, 125 °C), and THD at ss, 125 °C fell from −48.5 to −45.7 dBc (bench thd, code 0), because
