@@ -3,11 +3,12 @@
 CELLS    := spuatt_core spuatt_taps spuatt_ea spuatt_sf spuatt_bias
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists gain summary test crossings op clean
+.PHONY: all netlists layout layout-png gain summary test crossings op clean
 
-all: netlists gain
+all: netlists layout gain
 
 netlists: $(NETLISTS)
 
@@ -17,6 +18,22 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+# the drawn core: Magic runs the layout script in build/layout and writes the GDS there
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/spuatt_core.gds
+
+build/layout/spuatt_core.gds: layout/spuatt_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/spuatt_core.tcl \
+	    > spuatt_core.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no GDS; see build/layout/spuatt_core.log"; exit 1; }
+
+# picture of the drawn core for the docs (committed; written here only)
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py --gds build/layout/spuatt_core.gds --png doc/spuatt_core.png
 
 gain: netlists
 	signoff sim signoff/spuatt.toml gain --corner tt --samples 0

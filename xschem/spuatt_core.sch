@@ -287,23 +287,4 @@ C {lab_pin.sym} 540 1920 0 1 {name=l198 lab=vg}
 C {lab_pin.sym} 580 1950 0 0 {name=l199 lab=mn}
 C {lab_pin.sym} 580 1920 0 0 {name=l200 lab=vss}
 T {replica of Ms} 600 1960 0 0 0.2 0.2 {}
-C {capa.sym} 920 1920 0 0 {name=Cw_dp value=15f}
-C {lab_pin.sym} 920 1890 0 0 {name=l201 lab=dp}
-C {lab_pin.sym} 920 1950 0 0 {name=l202 lab=vss}
-T {estimated wire load} 960 1960 0 0 0.2 0.2 {}
-C {capa.sym} 1280 1920 0 0 {name=Cw_dn value=15f}
-C {lab_pin.sym} 1280 1890 0 0 {name=l203 lab=dn}
-C {lab_pin.sym} 1280 1950 0 0 {name=l204 lab=vss}
-T {estimated wire load} 1320 1960 0 0 0.2 0.2 {}
-C {capa.sym} 1640 1920 0 0 {name=Cw_mp value=15f}
-C {lab_pin.sym} 1640 1890 0 0 {name=l205 lab=mp}
-C {lab_pin.sym} 1640 1950 0 0 {name=l206 lab=vss}
-T {estimated wire load} 1680 1960 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1920 0 0 {name=Cw_mn value=15f}
-C {lab_pin.sym} 2000 1890 0 0 {name=l207 lab=mn}
-C {lab_pin.sym} 2000 1950 0 0 {name=l208 lab=vss}
-T {estimated wire load} 2040 1960 0 0 0.2 0.2 {}
-C {capa.sym} 2360 1920 0 0 {name=Cw_vg value=30f}
-C {lab_pin.sym} 2360 1890 0 0 {name=l209 lab=vg}
-C {lab_pin.sym} 2360 1950 0 0 {name=l210 lab=vss}
-T {estimated wire load} 2400 1960 0 0 0.2 0.2 {}
+T {no wire loads here: the drawn core's extraction (layout/spuatt_core.tcl) carries them} 920 1920 0 0 0.2 0.2 {}
