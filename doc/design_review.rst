@@ -130,29 +130,32 @@ covers each finding, or the part that will bring it.
      - serious
      - Circuit faults go into blocks that stay schematic. The first is b0 and b1 swapped at the tap
        multiplexers. The slip of one Mm finger becomes the layout fault.
-     - ``[[fault]]`` entries of ``signoff/spuatt.toml``; the layout fault comes with the layout (not
-       built yet)
+     - ``[[fault]]`` entries: b0 and b1 swapped in ``signoff/spuatt.toml`` (function_tt), and
+       ``core_mm_finger_short`` in ``signoff/spuatt_core.toml`` (lvs)
    * - 16
      - A layout fault of one arm a unit short is not caught, because LVS merges series resistors and
        does not compare resistor bodies.
      - serious
      - The layout fault is a slip that LVS sees (a missing finger, a gate off the strap, dp and dn
        swapped).
-     - layout ``[[fault]]``, not built yet
+     - ``[[fault]]`` ``core_mm_finger_short`` of ``signoff/spuatt_core.toml``: the layout script
+       with Mm's second finger group drawn as one finger, which LVS reports as W 12 against 16
    * - 17
      - A dummy gate between Ms's and Mm's diffusions extracts as a device from dp to mp, and an end
        dummy on Ms's diffusion as one from dn to vss. Only shorted dummies are dropped, so LVS fails.
      - serious
      - Every finger group is its own diffusion island, and each dummy is its own island with every
        terminal on vss.
-     - LVS of spuatt_core, not built yet
+     - LVS of spuatt_core in ``signoff/spuatt_core.toml`` (66 devices and 10 ports match; the two
+       transistor dummies and 36 resistor dummies are dropped as shorted)
    * - 18
      - An isolated p-well under Ms and Mm needs a deep n-well ring on a positive supply and a body
        node, which the core does not have. A wrong tie forward-biases a junction, and no check here
        sees it.
      - serious
      - Not needed. The wider devices gave the gate more room than the p-well did, and keep the core's
-       ports.
+       ports. The drawn core has no p-well of its own: Ms, Mm and the arms sit on the substrate,
+       tapped to vss by the rings.
      - scratch runs of the gain and core_dc decks for both options at fs and at ss with low
        resistors, 125 °C (design notes, Gate headroom)
    * - 19
@@ -161,8 +164,8 @@ covers each finding, or the part that will bring it.
      - serious
      - Ms and Mm are sized for the gate's headroom and the binding rows (16/2, 1.6 times the old W/L).
        The stretch's area goes to the amplifier's inputs first.
-     - ``core_ac`` on the schematic at every corner and both ends; ``core_bandwidth`` row once the
-       core is drawn
+     - ``core_ac`` on the schematic at every corner and both ends; ``core_bandwidth`` row of
+       ``signoff/spuatt_core.toml`` on the extracted core
    * - 20
      - The gain moves about 0.035 dB per mV of input common mode off the reference midpoint, and the
        100 Ω source is in series with each arm.

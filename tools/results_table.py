@@ -1,18 +1,37 @@
-"""Prints the README's results table from a sign-off run's spec/values.csv."""
+"""Prints the README's results table from a sign-off run's spec/values.csv.
+
+The Netlist column says what each bench's runs simulated, read from the cells.spice that the
+sign-off wrote into each run folder beside values.csv: a cell whose header line reads
+"* NAME, extracted by Magic" ran as its extraction, every other cell as its schematic.
+"""
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BEGIN, END = "<!-- results: tools/results_table.py -->", "<!-- end of results -->"
+CONFIGS = ("spuatt", "spuatt_core")
 
 
-def main(argv):
-    paths = [word for word in argv[1:] if not word.startswith("--")]
-    values = Path(paths[0]) if paths else ROOT / "build/signoff/spuatt/spec/values.csv"
-    limits = tomllib.loads((ROOT / "signoff/spuatt.limits.toml").read_text())
+def netlists_of(spec_dir, bench):
+    """'NAME extracted, others schematic' for one bench's runs, or None if none is found."""
+    extracted, runs = set(), 0
+    for cells in sorted(spec_dir.glob(f"{bench}/*/cells.spice")):
+        runs += 1
+        extracted |= set(re.findall(r"^\* (\w+), extracted by Magic$", cells.read_text(), re.M))
+    if not runs:
+        return None
+    if not extracted:
+        return "schematic"
+    return ", ".join(sorted(extracted)) + " extracted, other blocks schematic"
+
+
+def table(name, build):
+    """The results table of configuration NAME from BUILD/NAME/spec/values.csv."""
+    values = build / name / "spec/values.csv"
+    limits = tomllib.loads((ROOT / f"signoff/{name}.limits.toml").read_text())
     worst = {}
     with open(values) as stream:
         for entry in csv.DictReader(stream):
@@ -36,15 +55,28 @@ def main(argv):
                 cells.append("not run" if row.get("corners") and corner not in row["corners"] else "no value")
         stretch = " (stretch)" if row.get("stretch") else ""
         bench = row["figure"].split(".")[0]
-        lines.append(f"| {row['name']}{stretch} | {bench} | {bound} {row.get('unit', '')} | {' | '.join(cells)} | {', '.join(sorted(netlists)) or 'none'} |")
-    table = "\n".join(lines) + "\n"
+        ran = netlists_of(values.parent, bench) if netlists else None
+        netlist = ran or ", ".join(sorted(netlists)) or "none"
+        lines.append(f"| {row['name']}{stretch} | {bench} | {bound} {row.get('unit', '')} | {' | '.join(cells)} | {netlist} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    """results_table.py [--readme] [BUILD]: BUILD is the sign-off's build folder (build/signoff)."""
+    paths = [word for word in argv[1:] if not word.startswith("--")]
+    build = Path(paths[0]) if paths else ROOT / "build/signoff"
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    for name in CONFIGS:
+        begin, end = f"<!-- results: tools/results_table.py {name} -->", "<!-- end of results -->"
+        result = table(name, build)
+        if "--readme" in argv:
+            start = text.index(begin) + len(begin)
+            text = text[:start] + "\n" + result + text[text.index(end, start):]
+        else:
+            print(f"{name}:\n{result}")
     if "--readme" in argv:
-        readme = ROOT / "README.md"
-        text = readme.read_text()
-        start, end = text.index(BEGIN) + len(BEGIN), text.index(END)
-        readme.write_text(text[:start] + "\n" + table + text[end:])
-    else:
-        print(table, end="")
+        readme.write_text(text)
     return 0
 
 

@@ -33,14 +33,17 @@ the master and slave dividers together are spuatt_core
 ## Results
 
 The corners are the locked ones: tt (1.8 V), ss (1.62 V, resistors high), ff (1.98 V, resistors low)
-and fs (1.62 V, resistors low), the last for the gate's headroom at code 7. The table gives the worst
-figure at each corner, over all eight codes and both temperature ends (and the 20 mismatch samples
-for the gain error). It is written by `tools/results_table.py` from
-`build/signoff/spuatt/spec/values.csv` of `signoff run signoff/spuatt.toml`. Every figure so far is
-from the schematic: nothing is drawn yet, so no row has been run on an extracted layout. Stretch rows
-gate nothing.
+and fs (1.62 V, resistors low), the last for the gate's headroom at code 7. Each table gives the
+worst figure at each corner, over all eight codes and both temperature ends (and the 20 mismatch
+samples for the gain error). Both are written by `tools/results_table.py` (`make summary`) from
+`spec/values.csv` of `signoff run signoff/spuatt.toml` and `signoff run signoff/spuatt_core.toml`,
+and the Netlist column from the cells that those runs simulated: spuatt_core is drawn
+(`layout/spuatt_core.tcl`), and every row runs on its extraction (capacitance only), with the other
+four blocks as schematics. Stretch rows gate nothing.
 
-<!-- results: tools/results_table.py -->
+The whole attenuator (configuration spuatt):
+
+<!-- results: tools/results_table.py spuatt -->
 | Row | Bench | Limit | tt | ss | ff | fs | Netlist |
 |---|---|---|---|---|---|---|---|
 | function_tt | function | ≤ 0.8 dB | 0.1199 | not run | not run | not run | schematic |
@@ -57,16 +60,32 @@ gate nothing.
 | model_agreement | model | ≤ 0.2 dB | no value | not run | not run | not run | none |
 <!-- end of results -->
 
+The drawn core alone (configuration spuatt_core, which also checks its DRC and LVS): the slave
+divider from 100 Ω sources into the followers and 0.5 pF, the gate held at each code's operating
+point.
+
+<!-- results: tools/results_table.py spuatt_core -->
+<!-- end of results -->
+
+![spuatt_core as drawn](doc/spuatt_core.png)
+
+The drawn core (`doc/spuatt_core.png`, written by `tools/layout_png.py` with `make layout-png`):
+the arm array below, 64 units of res_high_po 5.73/1 in A B C D D C B A columns inside a ring of
+dummy units and a substrate ring; the channel of one met3 track a net; and the row of Ms and Mm
+above, A B B A with a dummy at each end, under one gate strap.
+
 What is still open is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine (see `signoff help`),
-besides ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads
+besides ngspice, xschem, Magic and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make          # netlists the cells and runs the gain bench at tt, printing the gain at each code
+make          # netlists the cells, draws the core and runs the gain bench at tt
+make layout   # the drawn core: build/layout/spuatt_core.gds from layout/spuatt_core.tcl
+make summary  # the results tables above, from the last signoff runs under build/signoff
 make test     # the measurement code's tests
 make crossings  # gain and block benches at corner crossings, written to doc/crossings.md
 make op       # V_ds - V_dsat of every MOS that must be saturated, written to doc/operating_points.md
@@ -75,18 +94,20 @@ make op       # V_ds - V_dsat of every MOS that must be saturated, written to do
 The last two are not part of CI. They record what they ran, failed runs too.
 
 `signoff sim signoff/spuatt.toml BENCH --corner tt` runs one bench at one corner. CI (`.ci/run`)
-builds the netlists, runs `make test`, runs `signoff run` on each configuration in `signoff/` and
-prints `signoff/pending`.
+builds the netlists and the core's GDS, runs `make test`, runs `signoff run` on each configuration
+in `signoff/` (spuatt, the whole attenuator; spuatt_core, the drawn core alone) and prints
+`signoff/pending`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | the five leaf cells, each a schematic and its symbol, edited in xschem |
-| tools/ | the tap-string calculation, which prints the spans that go into spuatt_taps.sch, the results-table writer, and the crossing and operating-point runs |
+| tools/ | the tap-string calculation, which prints the spans that go into spuatt_taps.sch, the results-table writer, the crossing and operating-point runs, and the layout picture |
 | netlist/ | spuatt.spice, the hand-written top level with the wire loads between blocks |
+| layout/ | spuatt_core.tcl, the Magic script that places the kit's devices for the core and wires them |
 | bench/ | ngspice testbenches, one for each row, and a short bench for each block |
 | meas/ | Python measurement code for THD, bandwidth, settling, loop gain and the function bench |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
 | tests/ | pytest cases, and the planted faults in tests/faults |
-| doc/ | design review table, design notes, the crossing runs and the operating-point table |
+| doc/ | design review table, design notes, the crossing runs, the operating-point table and the picture of the drawn core |

@@ -1,9 +1,11 @@
 # Design notes
 
-Each note is a failure met while designing, with its cause and the fix. Figures name the bench and
-corner that gave them; benches are the decks of signoff/spuatt.toml, run through `signoff sim`. Runs
-made outside a bench are called scratch runs, and where a note gives no corner, none was recorded.
-All runs so far are on the schematic.
+Each note is a failure met while designing, with its cause and the fix, or what a new view showed.
+Figures name the bench and corner that gave them; benches are the decks of signoff/spuatt.toml and
+signoff/spuatt_core.toml, run through `signoff sim`. Runs made outside a bench are called scratch
+runs, and where a note gives no corner, none was recorded. The notes before "Layout of the core"
+are from runs on the schematic. From there on, the rows simulate the extracted core, with the other
+blocks as schematics.
 
 ## Divider and level correction
 
@@ -188,6 +190,58 @@ not recorded), so the first build made the cascodes and their diode lvt. The cas
 **Follower length.** In scratch runs of the follower (corner not recorded), L of 0.35 to 0.5 gave G_f of 0.93 to 0.96 and 0.1
 to 0.4 dB of spread. At L = 0.8,
 W = 300 balances g_m at ff, 125 °C against bandwidth.
+
+## Layout of the core
+
+**Drawn as planned, clean at the first check.** `layout/spuatt_core.tcl` places the kit's own
+res_high_po 5.73/1 and nfet_01v8_lvt cells from Magic's sky130 device generator and wires them by
+hand. The first build gave zero DRC errors (the kit's KLayout deck and Magic's full rules) and an LVS
+match of 66 devices and 10 ports (`signoff run signoff/spuatt_core.toml --only drc,lvs`). The core
+measures 64.4 by 81.8 µm, 5268 µm².
+
+**Arms.** The 64 units are an 8 by 8 array with a dummy unit at every edge (100 units in all). Each
+row holds the arms as sp mp mn sn sn mn mp sp, and an arm runs down one column and back up its mirror
+column, so its two ends are at the top and all four centroids sit at the array's centre. The straps
+down a column are all one 0.6 µm met1 plate. The turn at each arm's foot is a met2 track below the
+array. The tracks nest (sn innermost), so none crosses another, and they differ in length: sp 7
+pitches, sn 1, mp 5, mn 3. Only the sums enter the gains (the slave's ratio holds R_sp + R_sn, the
+master's R_mp + R_mn), and both sums are 8 pitches. The dummies' heads are shorted by a met1 sheet
+and tied to the ring, so LVS drops them as shorted devices.
+
+**Ms and Mm.** They form one row, Ms Mm Mm Ms, in four islands of two 4/2 fingers each, with a
+one-finger dummy island at each end whose gate, drain and source are on vss (case 17). Each island
+has its bars in the order dn dp dn or dp dn dp (and mn mp mn or mp mn mp), so each node of a device
+has three diffusion strips. The drains and sources drop on met2 to a channel of met3 tracks, one for
+each net, between the row and the array. The gate contacts are on top only, under one met1 strap for
+vg. The stubs of columns 5 and 6 are moved 1.0 and 0.6 µm off the column centres, so that they clear
+the bars above them.
+
+**No p-well.** The gate's headroom came from W/L (16/2), so the core has no isolated p-well. It keeps
+its ports, and the well tie of case 18 does not arise.
+
+**Extracted loads against the estimates.** `signoff extract signoff/spuatt_core.toml` gives, to all
+other nets: dp 16.2 fF, dn 16.0 fF, mp 17.1 fF, mn 16.5 fF and vg 12.2 fF. The schematic's
+estimates were 15 fF on each divider node and 30 fF on vg. The largest couplings between ports are
+dp–mp 4.7 fF, dn–mn 4.3 fF and mp–mn 5.2 fF. Next come dn–inn at 2.6 fF and inn–refn at 2.1 fF,
+because the inn and dn tracks are neighbours in the channel. 2.6 fF across the 2.7 kΩ arm sits
+above 20 GHz.
+
+**Bandwidth on the extraction.** core_ac at ss, 125 °C gives 307.6 MHz at the worst code, against
+315 MHz on the schematic with the estimated loads (`signoff sim signoff/spuatt_core.toml core_ac
+--corner ss --at temp=-40,125`). The bandwidth row falls from 265.9 to 260.1 MHz at ss, 125 °C
+(`signoff sim signoff/spuatt.toml bandwidth --corner ss --at temp=-40,125`).
+
+**Mismatch samples are not the same draws after extraction.** The kit draws each device's mismatch
+in netlist order. The extraction renumbers the devices and adds the 38 dummies, so sample k of an
+extracted run is not sample k of a schematic run. The 20-sample worst of the gain bench moved from
+0.55 to 0.62 dB (schematic, CI run of c1ddc23) to 0.40 to 0.48 dB (extracted, `signoff sim ...
+gain --samples 20` at each corner). That is a different draw, not a better design. With 200 samples
+at ss, −40 °C (`signoff sim signoff/spuatt.toml gain --corner ss --at temp=-40 --samples 200`):
+
+| netlist | median of the per-sample worst | 90th percentile | worst | samples over 0.4 dB |
+|---|---|---|---|---|
+| extracted core | 0.202 dB | 0.392 dB | 0.644 dB | 19 of 200 |
+| schematic (`--schematic`) | 0.193 dB | 0.371 dB | 0.731 dB | 17 of 200 |
 
 ## Benches and measurement
 
