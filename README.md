@@ -39,24 +39,25 @@ samples for the gain error). Both are written by `tools/results_table.py` (`make
 `spec/values.csv` of `signoff run signoff/spuatt.toml` and `signoff run signoff/spuatt_core.toml`,
 and the Netlist column from the cells that those runs simulated: spuatt_core is drawn
 (`layout/spuatt_core.tcl`), and every row runs on its extraction (capacitance only), with the other
-four blocks as schematics. Stretch rows gate nothing.
+four blocks as schematics. Stretch rows gate nothing. The tables below are from the CI run
+(`.ci/run` in a clean clone, empty HOME) of commit c6128ff.
 
 The whole attenuator (configuration spuatt):
 
 <!-- results: tools/results_table.py spuatt -->
 | Row | Bench | Limit | tt | ss | ff | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_tt | function | ≤ 0.8 dB | 0.1199 | not run | not run | not run | schematic |
-| function | function | ≤ 0.8 dB | 0.1199 | 0.0625 | 0.18 | 0.2021 | schematic |
-| gain_error | gain | ≤ 0.8 dB | 0.5918 | 0.6224 | 0.5528 | 0.5523 | schematic |
-| gain_error_stretch (stretch) | gain | ≤ 0.4 dB | 0.5918 | 0.6224 | 0.5528 | 0.5523 | schematic |
-| bandwidth | bandwidth | ≥ 100 MHz | 280.5 | 265.9 | 296.9 | 282.7 | schematic |
-| thd | thd | ≤ -40 dBc | -46.26 | -45.69 | -47.07 | -47.16 | schematic |
-| thd_stretch (stretch) | thd | ≤ -50 dBc | -46.26 | -45.69 | -47.07 | -47.16 | schematic |
-| settling | settling | ≤ 0.1 dB | 0.05955 | 0.06629 | 0.0581 | 0.0832 | schematic |
-| phase_margin | loop | ≥ 50 deg | 66.41 | 65.4 | 61.58 | 62.55 | schematic |
-| bias_margin | bias_loop | ≥ 50 deg | 88.44 | 89.28 | 88.2 | 88.48 | schematic |
-| supply_current | supply | ≤ 2.2 mA | 0.7015 | not run | not run | not run | schematic |
+| function_tt | function | ≤ 0.8 dB | 0.1187 | not run | not run | not run | spuatt_core extracted, other blocks schematic |
+| function | function | ≤ 0.8 dB | 0.1187 | 0.0641 | 0.1787 | 0.201 | spuatt_core extracted, other blocks schematic |
+| gain_error | gain | ≤ 0.8 dB | 0.4026 | 0.4225 | 0.4357 | 0.4764 | spuatt_core extracted, other blocks schematic |
+| gain_error_stretch (stretch) | gain | ≤ 0.4 dB | 0.4026 | 0.4225 | 0.4357 | 0.4764 | spuatt_core extracted, other blocks schematic |
+| bandwidth | bandwidth | ≥ 100 MHz | 274.2 | 260.1 | 290.9 | 276.7 | spuatt_core extracted, other blocks schematic |
+| thd | thd | ≤ -40 dBc | -46.25 | -45.69 | -47.04 | -47.14 | spuatt_core extracted, other blocks schematic |
+| thd_stretch (stretch) | thd | ≤ -50 dBc | -46.25 | -45.69 | -47.04 | -47.14 | spuatt_core extracted, other blocks schematic |
+| settling | settling | ≤ 0.1 dB | 0.05798 | 0.06485 | 0.05624 | 0.08086 | spuatt_core extracted, other blocks schematic |
+| phase_margin | loop | ≥ 50 deg | 66.57 | 65.81 | 61.69 | 62.63 | spuatt_core extracted, other blocks schematic |
+| bias_margin | bias_loop | ≥ 50 deg | 88.44 | 89.28 | 88.2 | 88.48 | spuatt_core extracted, other blocks schematic |
+| supply_current | supply | ≤ 2.2 mA | 0.7015 | not run | not run | not run | spuatt_core extracted, other blocks schematic |
 | model_agreement | model | ≤ 0.2 dB | no value | not run | not run | not run | none |
 <!-- end of results -->
 
@@ -65,6 +66,9 @@ divider from 100 Ω sources into the followers and 0.5 pF, the gate held at each
 point.
 
 <!-- results: tools/results_table.py spuatt_core -->
+| Row | Bench | Limit | tt | ss | ff | fs | Netlist |
+|---|---|---|---|---|---|---|---|
+| core_bandwidth | core_ac | ≥ 250 MHz | 330.3 | 307.6 | 359.8 | 347 | spuatt_core extracted, other blocks schematic |
 <!-- end of results -->
 
 ![spuatt_core as drawn](doc/spuatt_core.png)
