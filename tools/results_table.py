@@ -16,7 +16,7 @@ CONFIGS = ("spuatt", "spuatt_core")
 
 
 def netlists_of(spec_dir, bench):
-    """'NAME extracted, others schematic' for one bench's runs, or None if none is found."""
+    """'NAME extracted, other blocks schematic' (or 'schematic') for one bench's runs; None if it has none."""
     extracted, runs = set(), 0
     for cells in sorted(spec_dir.glob(f"{bench}/*/cells.spice")):
         runs += 1
