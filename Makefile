@@ -6,9 +6,9 @@ PYTHON   ?= python3
 PYTHON_EXE ?= python3
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout-png gain summary test crossings op clean
+.PHONY: all netlists layout layout-png model gain gainmap twotone summary test crossings op clean
 
-all: netlists layout gain
+all: netlists layout model gain
 
 netlists: $(NETLISTS)
 
@@ -34,6 +34,13 @@ build/layout/spuatt_core.gds: layout/spuatt_core.tcl
 # picture of the drawn core for the docs (committed; written here only)
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py --gds build/layout/spuatt_core.gds --png doc/spuatt_core.png
+
+# Verilog-A model, compiled for ngspice
+model: build/model/spuatt.osdi
+
+build/model/spuatt.osdi: model/spuatt.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 gain: netlists
 	signoff sim signoff/spuatt.toml gain --corner tt --samples 0

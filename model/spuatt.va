@@ -18,7 +18,7 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, vdd, vss);
     parameter real kn = 1.0e-3 from (0:inf);
     parameter real vt0 = 0.45;
     parameter real n_slope = 1.3 from [1:inf);
-    parameter real theta = 0.0 from [0:inf);
+    parameter real sigma = 0.0 from [0:inf);
 
     // error amplifier
     parameter real ea_gain = 1.0e4 from (0:inf);
@@ -37,7 +37,7 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, vdd, vss);
     parameter real v_ibias = 0.6;
     parameter real r_ibias = 1.0e4 from (0:inf);
 
-    real ut, half_span, ratio, vp;
+    real ut, half_span, ratio, vps, vpm;
     real qdp, qdn, qmp, qmn, vsgp, vsgn;
     integer code;
 
@@ -84,17 +84,17 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, vdd, vss);
         I(dp, vss) <+ c_div * ddt(V(dp, vss));
         I(dn, vss) <+ c_div * ddt(V(dn, vss));
 
-        // triode law: I = 2 n kn ut^2 (q_s^2 - q_d^2) / (1 + theta * V_ov,mean), symmetric in its ends,
-        // so the v_ds^2 term cancels when the ends move in antiphase
-        vp = (V(vg, vss) - vt0) / n_slope;
-        qdp = charge((vp - V(dp, vss)) / ut);
-        qdn = charge((vp - V(dn, vss)) / ut);
-        qmp = charge((vp - V(mp, vss)) / ut);
-        qmn = charge((vp - V(mn, vss)) / ut);
-        I(dp, dn) <+ 2 * n_slope * kn * ut * ut * (qdn * qdn - qdp * qdp)
-                     / (1 + theta * n_slope * ut * (qdp + qdn));
-        I(mp, mn) <+ 2 * n_slope * kn * ut * ut * (qmn * qmn - qmp * qmp)
-                     / (1 + theta * n_slope * ut * (qmp + qmn));
+        // triode law, charge form: I = 2 n kn ut^2 (q_s^2 - q_d^2), symmetric in its ends, so the
+        // v_ds^2 term cancels when they move in antiphase. The kit's device keeps a term in |v_ds|,
+        // which sigma carries as a pinch-off voltage that rises with the drive.
+        vps = (V(vg, vss) - vt0 + sigma * sqrt(V(dp, dn) * V(dp, dn) + 1e-12)) / n_slope;
+        vpm = (V(vg, vss) - vt0 + sigma * sqrt(V(mp, mn) * V(mp, mn) + 1e-12)) / n_slope;
+        qdp = charge((vps - V(dp, vss)) / ut);
+        qdn = charge((vps - V(dn, vss)) / ut);
+        qmp = charge((vpm - V(mp, vss)) / ut);
+        qmn = charge((vpm - V(mn, vss)) / ut);
+        I(dp, dn) <+ 2 * n_slope * kn * ut * ut * (qdn * qdn - qdp * qdp);
+        I(mp, mn) <+ 2 * n_slope * kn * ut * ut * (qmn * qmn - qmp * qmp);
 
         // servo: the gate rises until the master's ratio equals the tap pair's
         V(vg, vss) <+ ea_gain * (V(mp, mn) - ratio * V(refp, refn));
