@@ -46,6 +46,22 @@ gain: netlists
 	signoff sim signoff/spuatt.toml gain --corner tt --samples 0
 	@grep -E '^(vg|gain_db|error_db) ' build/signoff/spuatt.sim.gain/spec/gain/tt/run.log
 
+# model records, written to doc/results/ with what missed or failed; neither runs in CI
+GAINMAP_TEMPS := -40,-10,27,60,90,125
+
+gainmap: netlists layout model
+	rm -rf build/gainmap
+	for corner in tt ss ff fs; do \
+	  signoff sim signoff/spuatt.toml model --corner $$corner --at temp=$(GAINMAP_TEMPS) \
+	    --out build/gainmap/$$corner > build/gainmap.$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) tools/model_results.py gainmap --runs build/gainmap --temps=$(GAINMAP_TEMPS) --out doc/results
+
+twotone: netlists layout model
+	rm -rf build/twotone
+	-signoff sim signoff/spuatt.toml twotone --corner tt --out build/twotone
+	$(PYTHON) tools/model_results.py twotone --run build/twotone/spec/twotone/tt --out doc/results
+
 # results table of the README, from the last signoff run
 summary:
 	$(PYTHON) tools/results_table.py --readme
