@@ -129,9 +129,12 @@ covers each finding, or the part that will bring it.
        in the core's R, k_n or V_th is also refitted away by the model.
      - serious
      - Circuit faults go into blocks that stay schematic. The first is b0 and b1 swapped at the tap
-       multiplexers. The slip of one Mm finger becomes the layout fault.
-     - ``[[fault]]`` entries: b0 and b1 swapped in ``signoff/spuatt.toml`` (function_tt), and
-       ``core_mm_finger_short`` in ``signoff/spuatt_core.toml`` (lvs)
+       multiplexers. The second ties the followers' n-wells to vdd, which moves a parameter that the
+       model takes (G_f from 0.976 to 0.841, model bench at tt). The slip of one Mm finger becomes
+       the layout fault.
+     - ``[[fault]]`` entries: b0 and b1 swapped and ``follower_well_on_vdd`` in
+       ``signoff/spuatt.toml`` (function_tt), and ``core_mm_finger_short`` in
+       ``signoff/spuatt_core.toml`` (lvs)
    * - 16
      - A layout fault of one arm a unit short is not caught, because LVS merges series resistors and
        does not compare resistor bodies.

@@ -243,6 +243,34 @@ at ss, −40 °C (`signoff sim signoff/spuatt.toml gain --corner ss --at temp=-4
 | extracted core | 0.202 dB | 0.392 dB | 0.644 dB | 19 of 200 |
 | schematic (`--schematic`) | 0.193 dB | 0.371 dB | 0.731 dB | 17 of 200 |
 
+## Model
+
+The Verilog-A model (`model/spuatt.va`) is the circuit in equations: the arms and the string as
+resistors of the fitted unit, Ms and Mm under one triode law, the gate set by an amplifier of
+80 dB until the master's ratio equals the tap pair's, and each follower as a PMOS law fed by a
+current source with an output conductance. The model bench (`model/fit.py`) fits it at the corner
+it is given from three block decks on the same netlists as the rows (the extracted core, the
+followers with their bias), then runs the model and the whole transistor circuit at every code.
+
+**Model 0.05 to 0.29 dB below the transistors with a symmetric triode law.** The first law was the
+charge-based one, in which the antiphase drive cancels every even term, and at tt it carried only
+half of the master's large-signal correction (0.24 dB of 0.47 at code 0, model bench, tt). A
+scratch deck of one nfet_01v8_lvt 16/2 with its ends at 0.3 V ± v/2 and the gate at 0.9 V (tt)
+showed why. Its chord conductance rises linearly with |v|, by 1.0 % at 10 mV and 5.5 % at 50 mV,
+and equally for either sign. The kit's device keeps a term in |v_ds| that the v_ds/2 argument of
+the plan does not see, which we take to come from its threshold being referred to whichever end is
+the source. We gave the
+law a pinch-off voltage that rises with the drive (σ·|v_ds|, σ about 0.05 at tt) and fit it on
+drives up to 0.16 V over the gate range that the codes use. A mobility term and a source-referenced
+law with a bulk-charge factor were tried on the same sweeps and fit worse. The model now agrees
+within 0.012 to 0.110 dB at tt (model bench, tt) and within 0.184 dB over every corner from −40 to
+125 °C (`make gainmap`, doc/results/gainmap.md).
+
+**The |v_ds| term is also the distortion.** A term in v·|v| gives third-order products that grow
+1 dB for each dB of level, not 2. The model's IM3 at code 0 rises 23 dB from 20 to 200 mVpp, and
+at 200 mVpp it is 1.6 dB under the transistors' −47.9 dBc (`make twotone`, tt,
+doc/results/twotone.md).
+
 ## Benches and measurement
 
 **Spurious codes at code edges.** Where two bits change in one edge they cross half the supply a
