@@ -44,3 +44,16 @@ def test_table_reads_worst_and_netlist(tmp_path):
     assert "| 307.6 |" in row
     assert row.endswith("| spuatt_core extracted, other blocks schematic |")
     assert "| no value |" in row
+
+
+def test_model_row_names_the_model_and_its_reference(tmp_path):
+    spec = tmp_path / "spuatt" / "spec"
+    write_run(spec, "model", "tt", [("spuatt_core", True), ("spuatt_sf", False)])
+    (spec / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "model_agreement,tt,0.02,dB,schematic\n"
+        "model_agreement,tt,0.11,dB,schematic\n")
+    table = results_table.table("spuatt", tmp_path)
+    row = next(line for line in table.splitlines() if line.startswith("| model_agreement"))
+    assert "| 0.11 |" in row
+    assert row.endswith("| Verilog-A model against spuatt_core extracted, other blocks schematic |")

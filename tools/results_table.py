@@ -2,7 +2,8 @@
 
 The Netlist column says what each bench's runs simulated, read from the cells.spice that the
 sign-off wrote into each run folder beside values.csv: a cell whose header line reads
-"* NAME, extracted by Magic" ran as its extraction, every other cell as its schematic.
+"* NAME, extracted by Magic" ran as its extraction, every other cell as its schematic. The model
+bench compares the Verilog-A model with those netlists.
 """
 
 import csv
@@ -57,6 +58,8 @@ def table(name, build):
         bench = row["figure"].split(".")[0]
         ran = netlists_of(values.parent, bench) if netlists else None
         netlist = ran or ", ".join(sorted(netlists)) or "none"
+        if bench == "model" and ran:
+            netlist = f"Verilog-A model against {ran}"
         lines.append(f"| {row['name']}{stretch} | {bench} | {bound} {row.get('unit', '')} | {' | '.join(cells)} | {netlist} |")
     return "\n".join(lines) + "\n"
 

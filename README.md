@@ -78,27 +78,43 @@ the arm array below, 64 units of res_high_po 5.73/1 in A B C D D C B A columns i
 dummy units and a substrate ring; the channel of one met3 track a net; and the row of Ms and Mm
 above, A B B A with a dummy at each end, under one gate strap.
 
+## Model
+
+`model/spuatt.va` is a Verilog-A model of the whole attenuator with the top level's pins, compiled
+by OpenVAF (`make model`). It holds the arms and the string as resistors, Ms and Mm under one triode
+law, the gate servoed until the master's ratio equals the tap pair's, and the followers' PMOS law
+with its bias source. The model bench (`model/fit.py`, bench `model`) fits it at the corner it is
+given from block decks on the same netlists as the rows, so it follows the extracted core, and then
+runs the model and the transistors at each code. The row model_agreement above is its figure.
+`make gainmap` runs it over every corner from −40 to 125 °C and `make twotone` runs a two-tone
+sweep on it with one level checked on the transistors. Both record their results, misses and
+failed runs too, in `doc/results/` (gainmap.md, twotone.md). Neither runs in CI.
+
 What is still open is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine (see `signoff help`),
-besides ngspice, xschem, Magic and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads
+besides ngspice, xschem, Magic, OpenVAF and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make          # netlists the cells, draws the core and runs the gain bench at tt
+make          # netlists the cells, draws the core, compiles the model and runs the gain bench at tt
 make layout   # the drawn core: build/layout/spuatt_core.gds from layout/spuatt_core.tcl
+make model    # the Verilog-A model: build/model/spuatt.osdi
+make gainmap  # model gain at every code, corner and temperature, written to doc/results/
+make twotone  # two-tone IM3 against level on the model, one level on the transistors, to doc/results/
 make summary  # the results tables above, from the last signoff runs under build/signoff
 make test     # the measurement code's tests
 make crossings  # gain and block benches at corner crossings, written to doc/crossings.md
 make op       # V_ds - V_dsat of every MOS that must be saturated, written to doc/operating_points.md
 ```
 
-The last two are not part of CI. They record what they ran, failed runs too.
+`make gainmap`, `make twotone`, `make crossings` and `make op` are not part of CI. They record what they
+ran, failed runs too.
 
 `signoff sim signoff/spuatt.toml BENCH --corner tt` runs one bench at one corner. CI (`.ci/run`)
-builds the netlists and the core's GDS, runs `make test`, runs `signoff run` on each configuration
+builds the netlists, the core's GDS and the model, runs `make test`, runs `signoff run` on each configuration
 in `signoff/` (spuatt, the whole attenuator; spuatt_core, the drawn core alone) and prints
 `signoff/pending`.
 
@@ -107,11 +123,12 @@ in `signoff/` (spuatt, the whole attenuator; spuatt_core, the drawn core alone) 
 | folder | contents |
 |---|---|
 | xschem/ | the five leaf cells, each a schematic and its symbol, edited in xschem |
-| tools/ | the tap-string calculation, which prints the spans that go into spuatt_taps.sch, the results-table writer, the crossing and operating-point runs, and the layout picture |
+| tools/ | the tap-string calculation, which prints the spans that go into spuatt_taps.sch, the results-table writer, the crossing and operating-point runs, the layout picture and the model's records |
 | netlist/ | spuatt.spice, the hand-written top level with the wire loads between blocks |
 | layout/ | spuatt_core.tcl, the Magic script that places the kit's devices for the core and wires them |
+| model/ | the Verilog-A model, its parameter bench (fit.py) and the two-tone bench |
 | bench/ | ngspice testbenches, one for each row, and a short bench for each block |
 | meas/ | Python measurement code for THD, bandwidth, settling, loop gain and the function bench |
 | signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
 | tests/ | pytest cases, and the planted faults in tests/faults |
-| doc/ | design review table, design notes, the crossing runs, the operating-point table and the picture of the drawn core |
+| doc/ | design review table, design notes, the crossing runs, the operating-point table, the picture of the drawn core, and the model's records in results/ |
