@@ -6,7 +6,7 @@ PYTHON   ?= python3
 PYTHON_EXE ?= python3
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout-png gain summary test crossings op clean
+.PHONY: all netlists layout layout-png gain summary datasheet test crossings op clean
 
 all: netlists layout gain
 
@@ -42,6 +42,27 @@ gain: netlists
 # results table of the README, from the last signoff run
 summary:
 	$(PYTHON) tools/results_table.py --readme
+
+# datasheet: the noise and sensitivity benches at every corner, then the tables and plots from
+# those runs and from the last sign-off runs under SIGNOFF_BUILD. Not part of CI. With make -j3
+# at most three runs go at once, each on one core.
+SIGNOFF_BUILD     ?= build/signoff
+DATASHEET_FLAGS   ?=
+DATASHEET_BENCHES := noise sensitivity
+DATASHEET_RUNS    := $(foreach bench,$(DATASHEET_BENCHES),$(foreach corner,tt ss ff fs,$(bench)_$(corner)))
+
+.PHONY: $(DATASHEET_RUNS:%=datasheet-%)
+
+datasheet: $(DATASHEET_RUNS:%=datasheet-%) layout
+	$(PYTHON) tools/datasheet.py $(SIGNOFF_BUILD) --runs build/datasheet --klayout-python $(PYTHON_EXE) $(DATASHEET_FLAGS)
+
+# tt also at its own 27 C, the other corners at both temperature ends only
+DATASHEET_TEMPS    := -40,125
+DATASHEET_TEMPS_tt := -40,27,125
+
+$(DATASHEET_RUNS:%=datasheet-%): datasheet-%: netlists layout
+	signoff sim signoff/spuatt.toml $(word 1,$(subst _, ,$*)) --corner $(word 2,$(subst _, ,$*)) \
+	    --at temp=$(or $(DATASHEET_TEMPS_$(word 2,$(subst _, ,$*))),$(DATASHEET_TEMPS)) -j 1 --out build/datasheet/$*
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,184 @@
+"""The datasheet generator's tables and its refusal of missing or garbled inputs."""
+
+import shutil
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import datasheet  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
+LIMITS = tomllib.loads((CASE / "limits.toml").read_text())
+
+# values.csv keeps ss's 290 once, so the worst of ss stands seventh there and is code 7 in the log
+BANDWIDTH_LINE = ("| bandwidth | spuatt | bandwidth | ≥ 100 MHz | 280.3 (tt, 125 °C, code 0) | 260.1 (ss, 125 °C, code 7) | "
+                  "290.9 (ff, −40 °C, codes 0 and 3) | 276.7 (fs, 125 °C, every code) | extracted | met |")
+
+
+def config(spec_dir):
+    figures = datasheet.read_values(spec_dir / "values.csv", LIMITS)
+    return datasheet.Config("spuatt", LIMITS, spec_dir, figures)
+
+
+def line_of(table, row):
+    return next(line for line in table.splitlines() if line.startswith(f"| {row} |"))
+
+
+@pytest.fixture
+def spec(tmp_path):
+    shutil.copytree(CASE / "spuatt", tmp_path / "spuatt")
+    return tmp_path / "spuatt" / "spec"
+
+
+# rows table
+
+def test_known_values_give_the_known_line(spec):
+    table = datasheet.rows_table([config(spec)], without_model=True)
+    assert line_of(table, "bandwidth") == BANDWIDTH_LINE
+    assert "spuatt_core ran as extracted by Magic" in table
+    assert "The rows are from signoff 1.6c runs of spuatt (OPEN)." in table
+
+
+def test_model_row_not_run_only_when_asked(spec):
+    with pytest.raises(datasheet.DatasheetError, match="--without-model"):
+        datasheet.rows_table([config(spec)])
+    table = datasheet.rows_table([config(spec)], without_model=True)
+    assert line_of(table, "model_agreement") == (
+        "| model_agreement | spuatt | model | ≤ 0.2 dB | not run | not run | not run | not run | "
+        "model, not run | not run |")
+
+
+def test_model_value_is_model_against_extracted(spec):
+    with open(spec / "values.csv", "a") as stream:
+        stream.write("model_agreement,tt,0.12,dB,schematic\n")
+    run = spec / "model" / "tt"
+    run.mkdir(parents=True)
+    shutil.copy(spec / "bandwidth" / "ss_temp_125" / "cells.spice", run)
+    (run / "command.log").write_text("".join(f"agree_db = {value}\n" for value in (0.01, 0.12, 0.1, 0, 0, 0, 0, 0.02)))
+    line = line_of(datasheet.rows_table([config(spec)]), "model_agreement")
+    assert line == ("| model_agreement | spuatt | model | ≤ 0.2 dB | 0.12 (tt, 27 °C, code 1) | not run | not run | not run | "
+                    "model against extracted | met |")
+
+
+def test_missing_corner_fails(spec):
+    values = spec / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True) if " ss " not in line and ",ss " not in line))
+    with pytest.raises(datasheet.DatasheetError, match="no value for bandwidth at ss"):
+        datasheet.rows_table([config(spec)], without_model=True)
+
+
+def test_garbled_value_fails(spec):
+    values = spec / "values.csv"
+    values.write_text(values.read_text().replace("260.1", "26O.1"))
+    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+        config(spec)
+
+
+def test_value_missing_from_its_log_fails(spec):
+    log = spec / "bandwidth" / "ss_temp_125" / "post.log"
+    log.write_text(log.read_text().replace("260.1000", "261.1000"))
+    with pytest.raises(datasheet.DatasheetError, match="never prints the f3db_mhz of 260.1"):
+        datasheet.rows_table([config(spec)], without_model=True)
+
+
+def test_missing_report_fails(spec):
+    (spec.parent / "report.json").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="report.json"):
+        datasheet.rows_table([config(spec)], without_model=True)
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.read_values(tmp_path / "values.csv", LIMITS)
+
+
+def test_netlists_that_differ_are_marked_in_each_cell(spec):
+    cells = spec / "bandwidth" / "ff_temp_-40" / "cells.spice"
+    cells.write_text(cells.read_text().replace("* spuatt_core, extracted by Magic", "* spuatt_core"))
+    line = line_of(datasheet.rows_table([config(spec)], without_model=True), "bandwidth")
+    assert "| 290.9 (ff, −40 °C, codes 0 and 3), schematic |" in line
+    assert "| 276.7 (fs, 125 °C, every code), extracted |" in line
+    assert line.endswith("| as marked | met |")
+
+
+def test_missing_cells_file_fails(spec):
+    (spec / "bandwidth" / "ss_temp_125" / "cells.spice").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="cells.spice"):
+        datasheet.rows_table([config(spec)], without_model=True)
+
+
+# run logs
+
+def test_run_log_gives_one_value_a_code():
+    found = datasheet.per_code(CASE / "noise_run.log", ["noise_uvrms", "density_nv"])
+    assert found["noise_uvrms"][0] == pytest.approx(84.387239522)
+    assert found["density_nv"][7] == pytest.approx(6.2425383593)
+
+
+def test_run_log_short_of_a_code_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASE / "noise_run.log").read_text().rsplit("noise_uvrms", 1)[0])
+    with pytest.raises(datasheet.DatasheetError, match="expected 8 values of noise_uvrms, found 7"):
+        datasheet.per_code(log, ["noise_uvrms"])
+
+
+@pytest.mark.parametrize("line", ["density_nv = 6.24e+00x", "density_nv = nan", "density_nv 6.24"])
+def test_garbled_figure_line_fails(tmp_path, line):
+    log = tmp_path / "run.log"
+    log.write_text((CASE / "noise_run.log").read_text().replace("density_nv = 6.2425383593e+00", line))
+    with pytest.raises(datasheet.DatasheetError, match="unreadable figure line"):
+        datasheet.per_code(log, ["density_nv"])
+
+
+def test_simulator_error_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text((CASE / "noise_run.log").read_text() + "Error: indexing a scalar (onoise_spectrum)\n")
+    with pytest.raises(datasheet.DatasheetError, match="the simulator reported"):
+        datasheet.read_log(log, ["noise_uvrms"])
+
+
+def test_run_folder_names():
+    assert datasheet.run_folder("fs temp=125 sample 9") == "fs_temp_125_sample_9"
+    assert datasheet.describe_run("fs_temp_125_sample_9", LIMITS, [3]) == "fs, 125 °C, code 3, sample 9"
+    assert datasheet.describe_run("ss", LIMITS) == "ss, −40 °C"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.parse_run("ss temp 125")
+
+
+# the whole run
+
+def test_missing_build_writes_nothing(tmp_path, capsys):
+    doc = tmp_path / "datasheet.md"
+    doc.write_text("".join(f"<!-- {name}: generated by tools/datasheet.py -->\n<!-- end of {name} -->\n"
+                           for name in datasheet.BLOCKS))
+    (tmp_path / "spuatt_core.png").write_bytes(b"")
+    before = doc.read_text()
+    code = datasheet.main(["datasheet.py", str(tmp_path / "nothing"), "--doc", str(doc), "--plots", str(tmp_path / "plots")])
+    assert code == 1
+    assert "cannot read" in capsys.readouterr().err
+    assert doc.read_text() == before
+    assert not (tmp_path / "plots").exists()
+
+
+def test_datasheet_without_a_block_fails(tmp_path, capsys):
+    doc = tmp_path / "datasheet.md"
+    doc.write_text("<!-- rows: generated by tools/datasheet.py -->\n<!-- end of rows -->\n")
+    assert datasheet.main(["datasheet.py", str(tmp_path), "--doc", str(doc)]) == 1
+    assert "has no '<!-- supply: generated by tools/datasheet.py -->'" in capsys.readouterr().err
+
+
+def test_runs_of_another_design_fail(spec, tmp_path):
+    gain = spec / "gain" / "tt_temp_-40_sample_1"
+    gain.mkdir(parents=True)
+    (gain / "cells.spice").write_text("* The cells of bench gain\n.subckt spuatt_core inp inn\n.ends\n")
+    noise = tmp_path / "noise_tt" / "spec" / "noise" / "tt_temp_27.0"
+    noise.mkdir(parents=True)
+    (noise / "cells.spice").write_text("* The cells of bench noise\n.subckt spuatt_core inp inn\n.ends\n")
+    datasheet.check_same_cells(config(spec), [("tt", noise, {})])
+    (noise / "cells.spice").write_text("* The cells of bench noise\n.subckt spuatt_core inp inn vss\n.ends\n")
+    with pytest.raises(datasheet.DatasheetError, match="other cells"):
+        datasheet.check_same_cells(config(spec), [("tt", noise, {})])

@@ -91,11 +91,13 @@ make          # netlists the cells, draws the core and runs the gain bench at tt
 make layout   # the drawn core: build/layout/spuatt_core.gds from layout/spuatt_core.tcl
 make summary  # the results tables above, from the last signoff runs under build/signoff
 make test     # the measurement code's tests
+make datasheet  # noise and sensitivity benches at every corner, then doc/datasheet.md and its plots
 make crossings  # gain and block benches at corner crossings, written to doc/crossings.md
 make op       # V_ds - V_dsat of every MOS that must be saturated, written to doc/operating_points.md
 ```
 
-The last two are not part of CI. They record what they ran, failed runs too.
+The last two are not part of CI. They record what they ran, failed runs too. `make datasheet` is
+not part of CI either, and it stops at the first input that is missing or unreadable.
 
 `signoff sim signoff/spuatt.toml BENCH --corner tt` runs one bench at one corner. CI (`.ci/run`)
 builds the netlists and the core's GDS, runs `make test`, runs `signoff run` on each configuration
@@ -114,4 +116,4 @@ in `signoff/` (spuatt, the whole attenuator; spuatt_core, the drawn core alone) 
 | meas/ | Python measurement code for THD, bandwidth, settling, loop gain and the function bench |
 | signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
 | tests/ | pytest cases, and the planted faults in tests/faults |
-| doc/ | design review table, design notes, the crossing runs, the operating-point table and the picture of the drawn core |
+| doc/ | the datasheet and its plots, design review table, design notes, the crossing runs, the operating-point table and the picture of the drawn core |
