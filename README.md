@@ -106,12 +106,14 @@ make gainmap  # model gain at every code, corner and temperature, written to doc
 make twotone  # two-tone IM3 against level on the model, one level on the transistors, to doc/results/
 make summary  # the results tables above, from the last signoff runs under build/signoff
 make test     # the measurement code's tests
+make datasheet  # noise and sensitivity benches at every corner, then doc/datasheet.md and its plots
 make crossings  # gain and block benches at corner crossings, written to doc/crossings.md
 make op       # V_ds - V_dsat of every MOS that must be saturated, written to doc/operating_points.md
 ```
 
 `make gainmap`, `make twotone`, `make crossings` and `make op` are not part of CI. They record what they
-ran, failed runs too.
+ran, failed runs too. `make datasheet` is not part of CI either, and it stops at the first input that
+is missing or unreadable.
 
 `signoff sim signoff/spuatt.toml BENCH --corner tt` runs one bench at one corner. CI (`.ci/run`)
 builds the netlists, the core's GDS and the model, runs `make test`, runs `signoff run` on each configuration
@@ -131,4 +133,4 @@ in `signoff/` (spuatt, the whole attenuator; spuatt_core, the drawn core alone) 
 | meas/ | Python measurement code for THD, bandwidth, settling, loop gain and the function bench |
 | signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
 | tests/ | pytest cases, and the planted faults in tests/faults |
-| doc/ | design review table, design notes, the crossing runs, the operating-point table, the picture of the drawn core, and the model's records in results/ |
+| doc/ | the datasheet and its plots, design review table, design notes, the crossing runs, the operating-point table, the picture of the drawn core, and the model's records in results/ |
