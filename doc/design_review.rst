@@ -173,8 +173,11 @@ covers each finding, or the part that will bring it.
      - The gain moves about 0.035 dB per mV of input common mode off the reference midpoint, and the
        100 Ω source is in series with each arm.
      - minor
-     - Both are to be measured and stated in the datasheet.
-     - datasheet, not written yet
+     - Both are measured and stated in the datasheet. At code 0 the gain moves 0.045 dB per mV at
+       tt and 0.060 at ss, −40 °C, more than the reading of the plan gave, and the source costs
+       0.145 (code 0) to 0.286 dB (code 7) per 100 Ω at tt.
+     - bench ``sensitivity`` at every corner and both ends (``make datasheet``), tables in the
+       datasheet's Sensitivities section
    * - 21
      - The PMOS halves of the tap switches never conduct (V_sg 0.24 to 0.36 V against about 0.97 V).
      - minor

@@ -245,14 +245,16 @@ Master loop gain at the corner of least phase margin (bench loop, ff, −40 °C,
 
 The noise and sensitivity figures have no mismatch samples, and no row of the specification
 bounds them. The noise is a small-signal estimate, with no transient noise run. The supply current
-was run at tt only, and the model was compared with the transistors at tt only. Supply rejection,
+was run at tt only, and the model's two-tone sweep was checked against the transistors at one level. Supply rejection,
 input impedance and output impedance were not measured. Only the core is drawn, so the other four
 blocks carry the estimated wire loads of the top-level netlist instead of an extraction.
 
 ## Model
 
-The Verilog-A model of the attenuator is fitted to the blocks at each corner and compared with the
-transistors at every code. Its gain map over corners and temperatures and its two-tone
-intermodulation are recorded in doc/results/, in gainmap.md and twotone.md, which the model's own
-make targets write. The model_agreement row above gives its worst difference from the transistors
-at tt.
+The Verilog-A model of the attenuator (`model/spuatt.va`) is fitted to the blocks at the corner it
+runs at and compared with the transistors at every code. In the sign-off it runs at tt, where the
+worst difference is the model_agreement row above. `make gainmap` runs the same bench at every
+corner from −40 to 125 °C, where the model's gain error stays within ±0.18 dB and its worst
+difference from the transistors is 0.184 dB (tt, −40 °C). `make twotone` drives it with two tones at
+4.8 and 5.2 MHz. At code 0 and 200 mVpp it gives −49.5 dBc of IM3 against −47.9 dBc on the
+transistors (tt). Both records, with every point, are in doc/results/ (gainmap.md and twotone.md).

@@ -197,7 +197,7 @@ W = 300 balances g_m at ff, 125 °C against bandwidth.
 res_high_po 5.73/1 and nfet_01v8_lvt cells from Magic's sky130 device generator and wires them by
 hand. The first build gave zero DRC errors (the kit's KLayout deck and Magic's full rules) and an LVS
 match of 66 devices and 10 ports (`signoff run signoff/spuatt_core.toml --only drc,lvs`). The core
-measures 64.4 by 81.8 µm, 5268 µm².
+measures 64.67 by 81.47 µm, 5268 µm² (the GDS's bounding box).
 
 **Arms.** The 64 units are an 8 by 8 array with a dummy unit at every edge (100 units in all). Each
 row holds the arms as sp mp mn sn sn mn mp sp, and an arm runs down one column and back up its mirror
