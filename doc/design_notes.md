@@ -243,6 +243,85 @@ at ss, −40 °C (`signoff sim signoff/spuatt.toml gain --corner ss --at temp=-4
 | extracted core | 0.202 dB | 0.392 dB | 0.644 dB | 19 of 200 |
 | schematic (`--schematic`) | 0.193 dB | 0.371 dB | 0.731 dB | 17 of 200 |
 
+## THD stretch attempt
+
+**The distortion is the triode law of Ms at code 0.** The output's distortion is almost all third
+harmonic, and it is already there on dp and dn with the gate held still. A scratch copy of bench thd
+at ss, 125 °C, code 0, on the extracted core, saved the inner nodes:
+
+| run (ss, 125 °C, code 0, extracted core) | THD | HD2 | HD3 | HD5 |
+|---|---|---|---|---|
+| whole circuit, outp − outn | −45.69 dBc | −81.8 dBc | −45.9 dBc | −59.9 dBc |
+| whole circuit, dp − dn | −45.68 dBc | −81.8 dBc | −45.9 dBc | −59.8 dBc |
+| gate held at 0.8508 V, followers in place | −45.50 dBc | −89.1 dBc | −45.6 dBc | −60.9 dBc |
+| gate held at 0.8508 V, no followers, dp − dn | −45.53 dBc | −89.1 dBc | −45.7 dBc | −61.0 dBc |
+
+0.8508 V is the gate that bench gain gives at code 0 there (extracted core). In the loop, vg moves
+by 41 µV at 5 MHz and 183 µV at 10 MHz, from the channel charge of Ms. Holding the gate ideal
+makes THD 0.2 dB worse, so the gate is not the cause. The followers add nothing, and the even
+orders are 35 dB under HD3, so neither the common mode of dp and dn nor the arms' voltage
+coefficient nor the follower's input capacitance matters. At code 0 Ms is in moderate inversion
+with 62 mV across it, and its conductance rises with the swing.
+
+A sweep of the held gate (scratch run, schematic core alone, ss, 125 °C) shows how quickly HD3
+falls with overdrive. HD3 stays in antiphase with the cube of the fundamental up to 1.2 V and has
+changed sign at 1.4 V, where mobility degradation takes over.
+
+| vg | dp − dn over the input | HD3 |
+|---|---|---|
+| 0.85 V | −3.98 dB | −45.7 dBc |
+| 0.90 V | −5.44 dB | −47.4 dBc |
+| 0.95 V | −6.80 dB | −50.5 dBc |
+| 1.00 V | −8.01 dB | −54.1 dBc |
+| 1.20 V | −11.58 dB | −71.0 dBc |
+
+**W/L alone cannot reach −50 dBc.** Code 0 needs 4.5 times the resistance of code 7, and code 7's
+gate at fs, 125 °C, 1.62 V caps the overdrive. Scratch copies of bench thd (ss, 125 °C, code 0)
+and bench gain (fs, 125 °C, no mismatch), with the schematic core and Ms and Mm both changed, gave:
+
+| Ms and Mm | THD at code 0, ss, 125 °C | vg at code 3, fs, 125 °C | vg at code 7, fs, 125 °C |
+|---|---|---|---|
+| 8/2 | −51.92 dBc | 1.291 V | 1.620 V |
+| 10/2 | −49.12 dBc | 1.178 V | 1.616 V |
+| 12/2 | −47.45 dBc | 1.106 V | 1.472 V |
+| 14/2 | −46.39 dBc | 1.056 V | 1.360 V |
+| 16/2 (drawn) | −45.72 dBc | 1.018 V | 1.279 V |
+
+With vg limited to 1.47 V, 12/2 is about the narrowest device, and it gives −47.5 dBc.
+
+**Attempt 1: half of Ms and Mm switched by b2.** We split Ms and Mm into two 8/2 halves each, two
+of the drawn 4/2 fingers per half. The first halves stay on vg. The gates of the second halves go to
+a new node, which a transmission gate joins to vg while b2 is high and an NMOS pulls to vss while
+b2 is low. Codes 0 to 3 then run on 8/2 and codes 4 to 7 on 16/2 as before. Code 3 puts vg at
+1.279 V at fs, 125 °C, the same as code 7. This needs a new core (a second gate net and port, and
+the switch), so it was simulated on a scratch copy of the project with the schematic core's netlist
+split by hand and the switch (minimum-length devices) added to the copy of netlist/spuatt.spice.
+Bench thd, schematic core, worst code (code 0 in every run):
+
+| corner | 16/2 | attempt 1 |
+|---|---|---|
+| ss, −40 °C | −46.38 dBc | −49.64 dBc |
+| ss, 125 °C | −45.72 dBc | −51.42 dBc |
+| fs, −40 °C | −47.76 dBc | −52.21 dBc |
+| fs, 125 °C | −47.18 dBc | −55.59 dBc |
+
+The attempt meets −50 dBc at ss, 125 °C but misses it by 0.36 dB at ss, −40 °C, where the same
+gain in overdrive buys only 3.3 dB. Codes 4 to 7 stay at −51.29 dBc or lower (ss, −40 °C,
+code 4). It was not landed, and it has these costs:
+
+| row (bench, corner, schematic core) | 16/2 | attempt 1 |
+|---|---|---|
+| gain error, codes 0 to 3, no mismatch (gain, fs, 125 °C) | 0.055 to 0.113 dB | 0.273 to 0.361 dB |
+| settling, steps into code 3 (settling, fs, 125 °C) | 0.002 dB | 0.081 dB |
+| settling, worst (settling, fs, 125 °C) | 0.083 dB | 0.083 dB |
+| bandwidth, worst code (bandwidth, ss, 125 °C) | 271.9 MHz | 284.4 MHz |
+
+The gain of codes 0 to 3 comes out 0.27 to 0.36 dB low because the master departs less from the
+slave at the larger overdrive, so c_k for those codes, and with them the string, would have to be
+taken again. Steps into code 3 now settle as slowly as those into code 7, which have the same gate.
+The tt and ff corners, bench loop, mismatch samples and an extraction were not run for the
+attempt.
+
 ## Benches and measurement
 
 **Spurious codes at code edges.** Where two bits change in one edge they cross half the supply a
