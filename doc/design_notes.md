@@ -70,8 +70,8 @@ the slave's overdrive at code 0 is smaller.
 1.08 ns (bench taps_dc, ff at both temperature ends), because the string is lower in resistance there and the plates already dominate.
 Fourteen plates (about 11.4 pF a side) brought it under 0.9 ns at tt, ss and ff at both temperature
 ends with the first 159-unit string. The level correction later shortened the string to 111 units,
-and the figure is now 0.91 to 0.95 ns at ff, 125 °C, and 0.54 to 0.60 ns at ss, 125 °C (bench taps_dc),
-still inside 1 ns. Tap settling is now at most 165 ns (ss, 125 °C).
+and then 113.5. With 113.5 units the figure is 0.90 to 0.96 ns at ff at both temperature ends (bench
+taps_dc), and it was 0.54 to 0.60 ns at ss, 125 °C with 111 units, still inside 1 ns. Tap settling is now at most 165 ns (ss, 125 °C).
 
 **Tap settling 250 ns at ss, 125 °C** (bench taps_dc). Switches of W = 8 were too slow at 1.62 V with body effect.
 W = 16 gives 230 ns against the 300 ns allowed.
@@ -229,7 +229,8 @@ above 20 GHz.
 **Bandwidth on the extraction.** core_ac at ss, 125 °C gives 307.6 MHz at the worst code, against
 315 MHz on the schematic with the estimated loads (`signoff sim signoff/spuatt_core.toml core_ac
 --corner ss --at temp=-40,125`). The bandwidth row falls from 265.9 to 260.1 MHz at ss, 125 °C
-(`signoff sim signoff/spuatt.toml bandwidth --corner ss --at temp=-40,125`).
+(`signoff sim signoff/spuatt.toml bandwidth --corner ss --at temp=-40,125`), where 265.9 MHz is the
+schematic with its estimated loads before they were taken out.
 
 **Mismatch samples are not the same draws after extraction.** The kit draws each device's mismatch
 in netlist order. The extraction renumbers the devices and adds the 38 dummies, so sample k of an
@@ -269,7 +270,86 @@ within 0.012 to 0.110 dB at tt (model bench, tt) and within 0.184 dB over every 
 **The |v_ds| term is also the distortion.** A term in v·|v| gives third-order products that grow
 1 dB for each dB of level, not 2. The model's IM3 at code 0 rises 23 dB from 20 to 200 mVpp, and
 at 200 mVpp it is 1.6 dB under the transistors' −47.9 dBc (`make twotone`, tt,
-doc/results/twotone.md).
+doc/results/twotone.md). The trace in the next section finds the same term on the transistors.
+
+## THD stretch attempt
+
+**The distortion is the triode law of Ms at code 0.** The output's distortion is almost all third
+harmonic, and it is already there on dp and dn with the gate held still. A scratch copy of bench thd
+at ss, 125 °C, code 0, on the extracted core, saved the inner nodes:
+
+| run (ss, 125 °C, code 0, extracted core) | THD | HD2 | HD3 | HD5 |
+|---|---|---|---|---|
+| whole circuit, outp − outn | −45.69 dBc | −81.8 dBc | −45.9 dBc | −59.9 dBc |
+| whole circuit, dp − dn | −45.68 dBc | −81.8 dBc | −45.9 dBc | −59.8 dBc |
+| gate held at 0.8508 V, followers in place | −45.50 dBc | −89.1 dBc | −45.6 dBc | −60.9 dBc |
+| gate held at 0.8508 V, no followers, dp − dn | −45.53 dBc | −89.1 dBc | −45.7 dBc | −61.0 dBc |
+
+0.8508 V is the gate that bench gain gives at code 0 there (extracted core). In the loop, vg moves
+by 41 µV at 5 MHz and 183 µV at 10 MHz, from the channel charge of Ms. Holding the gate ideal
+makes THD 0.2 dB worse, so the gate is not the cause. The followers add nothing, and the even
+orders are 35 dB under HD3, so neither the common mode of dp and dn nor the arms' voltage
+coefficient nor the follower's input capacitance matters. At code 0 Ms is in moderate inversion
+with 62 mV across it, and its conductance rises with the swing.
+
+A sweep of the held gate (scratch run, schematic core alone, ss, 125 °C) shows how quickly HD3
+falls with overdrive. HD3 stays in antiphase with the cube of the fundamental up to 1.2 V and has
+changed sign at 1.4 V, where mobility degradation takes over.
+
+| vg | dp − dn over the input | HD3 |
+|---|---|---|
+| 0.85 V | −3.98 dB | −45.7 dBc |
+| 0.90 V | −5.44 dB | −47.4 dBc |
+| 0.95 V | −6.80 dB | −50.5 dBc |
+| 1.00 V | −8.01 dB | −54.1 dBc |
+| 1.20 V | −11.58 dB | −71.0 dBc |
+
+**W/L alone cannot reach −50 dBc.** Code 0 needs 4.5 times the resistance of code 7, and code 7's
+gate at fs, 125 °C, 1.62 V caps the overdrive. Scratch copies of bench thd (ss, 125 °C, code 0)
+and bench gain (fs, 125 °C, no mismatch), with the schematic core and Ms and Mm both changed, gave:
+
+| Ms and Mm | THD at code 0, ss, 125 °C | vg at code 3, fs, 125 °C | vg at code 7, fs, 125 °C |
+|---|---|---|---|
+| 8/2 | −51.92 dBc | 1.291 V | 1.620 V |
+| 10/2 | −49.12 dBc | 1.178 V | 1.616 V |
+| 12/2 | −47.45 dBc | 1.106 V | 1.472 V |
+| 14/2 | −46.39 dBc | 1.056 V | 1.360 V |
+| 16/2 (drawn) | −45.72 dBc | 1.018 V | 1.279 V |
+
+With vg limited to 1.47 V, 12/2 is about the narrowest device, and it gives −47.5 dBc.
+
+**Attempt 1: half of Ms and Mm switched by b2.** We split Ms and Mm into two 8/2 halves each, two
+of the drawn 4/2 fingers per half. The first halves stay on vg. The gates of the second halves go to
+a new node, which a transmission gate joins to vg while b2 is high and an NMOS pulls to vss while
+b2 is low. Codes 0 to 3 then run on 8/2 and codes 4 to 7 on 16/2 as before. Code 3 puts vg at
+1.279 V at fs, 125 °C, the same as code 7. This needs a new core (a second gate net and port, and
+the switch), so it was simulated on a scratch copy of the project with the schematic core's netlist
+split by hand and the switch (minimum-length devices) added to the copy of netlist/spuatt.spice.
+Bench thd, schematic core, worst code (code 0 in every run):
+
+| corner | 16/2 | attempt 1 |
+|---|---|---|
+| ss, −40 °C | −46.38 dBc | −49.64 dBc |
+| ss, 125 °C | −45.72 dBc | −51.42 dBc |
+| fs, −40 °C | −47.76 dBc | −52.21 dBc |
+| fs, 125 °C | −47.18 dBc | −55.59 dBc |
+
+The attempt meets −50 dBc at ss, 125 °C but misses it by 0.36 dB at ss, −40 °C, where the same
+gain in overdrive buys only 3.3 dB. Codes 4 to 7 stay at −51.29 dBc or lower (ss, −40 °C,
+code 4). It was not landed, and it has these costs:
+
+| row (bench, corner, schematic core) | 16/2 | attempt 1 |
+|---|---|---|
+| gain error, codes 0 to 3, no mismatch (gain, fs, 125 °C) | 0.055 to 0.113 dB | 0.273 to 0.361 dB |
+| settling, steps into code 3 (settling, fs, 125 °C) | 0.002 dB | 0.081 dB |
+| settling, worst (settling, fs, 125 °C) | 0.083 dB | 0.083 dB |
+| bandwidth, worst code (bandwidth, ss, 125 °C) | 271.9 MHz | 284.4 MHz |
+
+The gain of codes 0 to 3 comes out 0.27 to 0.36 dB low because the master departs less from the
+slave at the larger overdrive, so c_k for those codes, and with them the string, would have to be
+taken again. Steps into code 3 now settle as slowly as those into code 7, which have the same gate.
+The tt and ff corners, bench loop, mismatch samples and an extraction were not run for the
+attempt.
 
 ## Benches and measurement
 
@@ -287,4 +367,6 @@ over 1 µs (five whole periods) with a rectangular window.
 
 **ngspice control-language traps.** A vector made with `let` disappears with the plot it was made in,
 so a value taken from an operating point must be printed before the next analysis. `meas` in a
-control block prints its own `name = value` line, which the sign-off reads as a figure.
+control block prints its own `name = value` line, which the sign-off reads as a figure. A run.sp
+copied out of a run folder needs the sign-off's .spiceinit beside it (ngbehavior=hsa among others).
+Without it, bench thd at ss, 125 °C, code 0 gave −46.40 dBc in place of −45.72 (schematic core).
