@@ -372,13 +372,18 @@ def environment():
         raise FitError(f"{missing} is not set; the model bench runs under signoff") from None
 
 
+def prepare():
+    """The run's folder, netlists and corner, with the compiled model checked and ngspice set up."""
+    folder, header, netlist, vdd, temp = environment()
+    if not OSDI.exists():
+        raise FitError(f"{OSDI} is missing; run make model")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder, header, netlist, vdd, temp
+
+
 def main():
     try:
-        folder, header, netlist, vdd, temp = environment()
-        if not OSDI.exists():
-            raise FitError(f"{OSDI} is missing; run make model")
-        (folder / ".spiceinit").write_text(SPICEINIT)
-
+        folder, header, netlist, vdd, temp = prepare()
         params, extra = fit(folder, header, netlist, temp)
         (folder / "model.spice").write_text(model_card(params))
         (folder / "fit.json").write_text(json.dumps({"params": params, "fit": extra}, indent=1))

@@ -3,12 +3,11 @@
 import csv
 import math
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from meas.raw import RawError, read
-from model.fit import OSDI, ROOT, SPICEINIT, FitError, environment, fit, model_card, simulate
+from model.fit import OSDI, ROOT, SPICEINIT, FitError, fit, model_card, prepare, simulate
 
 # tones 0.4 MHz apart, so that a 2.5 us record holds whole periods of both and of the products
 TONES_HZ = (4.8e6, 5.2e6)
@@ -100,10 +99,7 @@ def transistor_point(folder, header, netlist, level, code):
 
 def main():
     try:
-        folder, header, netlist, vdd, temp = environment()
-        if not OSDI.exists():
-            raise FitError(f"{OSDI} is missing; run make model")
-        (folder / ".spiceinit").write_text(SPICEINIT)
+        folder, header, netlist, vdd, temp = prepare()
         params, _ = fit(folder, header, netlist, temp)
 
         rows = []
