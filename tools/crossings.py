@@ -4,7 +4,7 @@ import argparse
 import sys
 from collections import Counter
 
-from crossing_runs import (ROOT, Setting, figures, read_log, parse_crossing, prepare, signoff_runs,
+from crossing_runs import (ROOT, figures, read_log, parse_crossing, prepare, signoff_runs,
                            signoff_sim, simulate_all)
 
 CONFIG = "signoff/spuatt.toml"
