@@ -40,7 +40,7 @@ samples for the gain error). Both are written by `tools/results_table.py` (`make
 and the Netlist column from the cells that those runs simulated: spuatt_core is drawn
 (`layout/spuatt_core.tcl`), and every row runs on its extraction (capacitance only), with the other
 four blocks as schematics. Stretch rows gate nothing. The tables below are from the CI run
-(`.ci/run` in a clean clone, empty HOME) of commit c6128ff.
+(`.ci/run` in a clean clone, empty HOME) of commit 962ea7a.
 
 The whole attenuator (configuration spuatt):
 
@@ -58,7 +58,7 @@ The whole attenuator (configuration spuatt):
 | phase_margin | loop | ≥ 50 deg | 66.57 | 65.81 | 61.69 | 62.63 | spuatt_core extracted, other blocks schematic |
 | bias_margin | bias_loop | ≥ 50 deg | 88.44 | 89.28 | 88.2 | 88.48 | spuatt_core extracted, other blocks schematic |
 | supply_current | supply | ≤ 2.2 mA | 0.7015 | not run | not run | not run | spuatt_core extracted, other blocks schematic |
-| model_agreement | model | ≤ 0.2 dB | no value | not run | not run | not run | none |
+| model_agreement | model | ≤ 0.2 dB | 0.1098 | not run | not run | not run | Verilog-A model against spuatt_core extracted, other blocks schematic |
 <!-- end of results -->
 
 The drawn core alone (configuration spuatt_core, which also checks its DRC and LVS): the slave
