@@ -24,6 +24,10 @@ DRIVE_EPS = 1e-6
 # slope factor of the followers' PMOS; it only shapes their residual distortion
 FOLLOWER_SLOPE = 1.3
 
+# the ibias pin as a Thevenin load that sits at the measured pin voltage at the bench's 10 uA
+BIAS_CURRENT = 10e-6
+IBIAS_OHMS = 1e4
+
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
@@ -145,7 +149,8 @@ op
 let ib_f = (i(Vsupply) - i(Vibf)) / 2
 let vout = (v(outp) + v(outn)) / 2
 let vsd_f = v(vdd) - vout
-print ib_f vout vsd_f
+let pin_v = v(ibias)
+print ib_f vout vsd_f pin_v
 
 ac dec 50 1e5 1e10
 let gain = abs((v(outp) - v(outn)) / (v(dp) - v(dn)))
@@ -269,7 +274,7 @@ def fit(folder, header, netlist, temp):
         sweeps[vd] = (vg, ids[:, 0])
 
     log = simulate("follower", follower_deck(header, netlist), folder)
-    ib_f, vout, vsd_f = (values(log, name, 1)[0] for name in ("ib_f", "vout", "vsd_f"))
+    ib_f, vout, vsd_f, pin_v = (values(log, name, 1)[0] for name in ("ib_f", "vout", "vsd_f", "pin_v"))
     gain, fp, cin_f, gout = (values(log, name, 1)[0] for name in ("gf", "fp", "cin_f", "gout"))
 
     # gate range of the codes: from a little under the smallest overdrive to above the largest
@@ -302,6 +307,8 @@ def fit(folder, header, netlist, temp):
         "go_f": go_f,
         "cin_f": cin_f,
         "cout_f": cout_f,
+        "v_ibias": pin_v - BIAS_CURRENT * IBIAS_OHMS,
+        "r_ibias": IBIAS_OHMS,
     }, {
         "arms_ohm": arms,
         "triode_rms_log": rms,

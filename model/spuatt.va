@@ -33,8 +33,8 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, vdd, vss);
     parameter real cin_f = 0.1e-12 from [0:inf);
     parameter real cout_f = 0.1e-12 from [0:inf);
 
-    // bias pin, a diode's drop under vdd
-    parameter real v_ibias = 0.6;
+    // bias pin, the NMOS diode of spuatt_bias as a source and a resistor to vss
+    parameter real v_ibias = 0.5;
     parameter real r_ibias = 1.0e4 from (0:inf);
 
     real ut, half_span, ratio, vps, vpm;
@@ -111,6 +111,6 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, vdd, vss);
         I(outp, vss) <+ cout_f * ddt(V(outp, vss));
         I(outn, vss) <+ cout_f * ddt(V(outn, vss));
 
-        I(ibias, vdd) <+ (V(ibias, vdd) + v_ibias) / r_ibias;
+        I(ibias, vss) <+ (V(ibias, vss) - v_ibias) / r_ibias;
     end
 endmodule
