@@ -25,6 +25,7 @@ from meas.bandwidth import gain as bandwidth_gain  # noqa: E402
 from meas.codes import segments  # noqa: E402
 from meas.loop import loop_gain  # noqa: E402
 from meas.settling import gain as settling_gain, step_errors  # noqa: E402
+from tools.results_table import extracted_in  # noqa: E402
 
 GENERATOR = "tools/datasheet.py"
 CODES = 8
@@ -35,7 +36,6 @@ POLY_NOISE_TOLERANCE = 0.01
 BLOCKS = ("rows", "supply", "common mode", "source", "noise", "density", "area", "plots")
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
-CELL_HEADER = re.compile(r"^\* (\w+), extracted by Magic$", re.M)
 
 
 class DatasheetError(Exception):
@@ -137,18 +137,16 @@ def corner_of(limits, name):
     raise DatasheetError(f"corner {name} is not in the limits")
 
 
+def extracted_cells(folder):
+    try:
+        return extracted_in(folder)
+    except OSError as error:
+        raise DatasheetError(f"cannot read {Path(folder) / 'cells.spice'}: {error.strerror}") from None
+
+
 def netlist_of(folder):
     """'extracted' when the run simulated a cell's extraction, else 'schematic', from its cells.spice."""
-    cells = Path(folder) / "cells.spice"
-    try:
-        text = cells.read_text()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {cells}: {error.strerror}") from None
-    return "extracted" if CELL_HEADER.search(text) else "schematic"
-
-
-def extracted_cells(folder):
-    return set(CELL_HEADER.findall((Path(folder) / "cells.spice").read_text()))
+    return "extracted" if extracted_cells(folder) else "schematic"
 
 
 def codes_of(folder, name, value):

@@ -7,6 +7,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tools.results_table import extracted_in  # noqa: E402
+
 CORNERS = ("tt", "ss", "ff", "fs")
 LIMIT_DB = 0.8
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -21,10 +25,10 @@ def figures(log, name):
 
 
 def netlist_of(folder):
-    cells = folder / "cells.spice"
-    if not cells.exists():
-        raise RecordError(f"{cells} is missing")
-    return "extracted" if "extracted by Magic" in cells.read_text() else "schematic"
+    try:
+        return "extracted" if extracted_in(folder) else "schematic"
+    except OSError:
+        raise RecordError(f"{folder / 'cells.spice'} is missing") from None
 
 
 def gainmap_points(runs, temps):

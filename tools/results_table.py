@@ -14,6 +14,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = ("spuatt", "spuatt_core")
+EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic$", re.M)
+
+
+def extracted_in(folder):
+    """The cells that a run folder's cells.spice names as extracted; OSError if it has no cells.spice."""
+    return set(EXTRACTED.findall((Path(folder) / "cells.spice").read_text()))
 
 
 def netlists_of(spec_dir, bench):
@@ -21,7 +27,7 @@ def netlists_of(spec_dir, bench):
     extracted, runs = set(), 0
     for cells in sorted(spec_dir.glob(f"{bench}/*/cells.spice")):
         runs += 1
-        extracted |= set(re.findall(r"^\* (\w+), extracted by Magic$", cells.read_text(), re.M))
+        extracted |= extracted_in(cells.parent)
     if not runs:
         return None
     if not extracted:
