@@ -4,8 +4,8 @@
 .include code.spice
 
 Vdd vdd 0 {vdd}
-Vip sp 0 0.3
-Vin sn 0 0.3
+Vip sp 0 {vicm}
+Vin sn 0 {vicm}
 
 * master loop closed, bias loop broken from the unit's drain (ref) to the follower's gate (refg)
 Vprobe refg ref DC 0 AC 1

@@ -1,11 +1,11 @@
-* gain: operating point and AC gain at 1 MHz at each code
+* gain: operating point, reference current and AC gain at 1 MHz at each code
 .include ../netlist/spuatt.spice
 .include pins.spice
 .include code.spice
 
 Vdd vdd 0 {vdd}
-Vip sp 0 DC 0.3 AC 0.5
-Vin sn 0 DC 0.3 AC -0.5
+Vip sp 0 DC {vicm} AC 0.5
+Vin sn 0 DC {vicm} AC -0.5
 Xdut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss spuatt
 
 .control
@@ -15,6 +15,8 @@ foreach k 0 1 2 3 4 5 6 7
   op
   let vg = v(xdut.vg)
   print vg
+  let iref_ua = 1e6*(abs(i(vrp)) + abs(i(vrn)) + abs(abs(i(vrp)) - abs(i(vrn))))/2
+  print iref_ua
   ac lin 1 1e6 1e6
   let gain_db = db((v(outp)-v(outn))/(v(inp)-v(inn)))
   let error_db = abs(gain_db + 4 + $k)

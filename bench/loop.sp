@@ -4,8 +4,8 @@
 .include code.spice
 
 Vdd vdd 0 {vdd}
-Vip sp 0 0.3
-Vin sn 0 0.3
+Vip sp 0 {vicm}
+Vin sn 0 {vicm}
 
 * the break sits after the Miller capacitor's node and ahead of both gates, so the paths
 * through mp and through mn are opened together

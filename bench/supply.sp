@@ -4,8 +4,8 @@
 .include code.spice
 
 Vdd vdd 0 {vdd}
-Vip sp 0 0.3
-Vin sn 0 0.3
+Vip sp 0 {vicm}
+Vin sn 0 {vicm}
 Xdut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss spuatt
 
 .control

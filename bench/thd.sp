@@ -5,8 +5,8 @@
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 Vdd vdd 0 {vdd}
-Vip sp 0 SIN(0.3 0.05 5e6)
-Vin sn 0 SIN(0.3 -0.05 5e6)
+Vip sp 0 SIN({vicm} 0.05 5e6)
+Vin sn 0 SIN({vicm} -0.05 5e6)
 Xdut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss spuatt
 
 .control
