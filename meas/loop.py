@@ -38,17 +38,30 @@ def loop_gain(voltage_run, current_run, where=BREAKS["loop"]):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
+# A negative-feedback loop starts between 0 and -90 degrees below its poles, and one of the wrong
+# sign between 180 and 90, so the bounds sit halfway between.
+NEGATIVE = (-135.0, 45.0)
+
+
 def margin(frequency, gain):
     """(phase margin in degrees, crossing in Hz) at the first fall of |T| through 1."""
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise raw.RawError(f"|T| is {magnitude[0]:.3g} at {frequency[0]:.3g} Hz, already under 1")
+    start = np.degrees(np.angle(gain[0]))
+    if not NEGATIVE[0] < start < NEGATIVE[1]:
+        raise raw.RawError(f"T starts at {start:.1f} deg at {frequency[0]:.3g} Hz, which is not negative feedback")
     found = first_fall(frequency, magnitude, 1.0)
     if found is None:
         raise raw.RawError("|T| never falls under 1")
     index, fraction, crossing = found
     phase = np.degrees(np.unwrap(np.angle(gain)))
     at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+
+    # wrap into (-360, 0], but never across a whole turn that the loop really made
+    if at <= -360:
+        raise raw.RawError(f"the phase has fallen a whole turn, to {at:.1f} deg, before |T| crosses 1 at {crossing:.4g} Hz")
+    at = -((-at) % 360.0)
     return 180 + at, crossing
 
 

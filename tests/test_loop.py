@@ -74,3 +74,37 @@ def test_bias_loop_cut_short_fails(cases, capsys):
     path.write_bytes(path.read_bytes()[:-1000])
     assert loop.main(["loop", "--bench", "bias_loop", str(path)]) == 1
     assert "pm_deg" not in capsys.readouterr().out
+
+
+# a loop of the wrong sign: T = -800/((1 + s/10 kHz)(1 + s/p2)) read 214 to 269 degrees before
+def wrong_sign(pole):
+    return lambda s: -800 / ((1 + s / (2 * np.pi * 10e3)) * (1 + s / (2 * np.pi * pole)))
+
+
+@pytest.mark.parametrize("pole", [4e6, 1e9])
+def test_wrong_sign_fails(cases, capsys, pole):
+    path = rawfile.write(cases / "loop.raw", probe_plots(wrong_sign(pole)) * 8)
+    with pytest.raises(raw.RawError, match="negative feedback"):
+        loop.measure(path)
+    assert loop.main(["loop", str(path)]) == 1
+    assert "pm_deg" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("pole", [4e6, 1e9])
+def test_right_sign_of_the_same_loop(cases, pole):
+    path = rawfile.write(cases / "loop.raw", probe_plots(lambda s: -wrong_sign(pole)(s)) * 8)
+    frequency = np.logspace(6, 8, 200001)
+    magnitude = 800 / np.abs((1 + 1j * frequency / 10e3) * (1 + 1j * frequency / pole))
+    crossing = frequency[np.argmin(np.abs(magnitude - 1))]
+    expected = 180 - np.degrees(np.arctan(crossing / 10e3) + np.arctan(crossing / pole))
+    for pm, found in loop.measure(path):
+        assert pm == pytest.approx(expected, abs=0.3)
+        assert found == pytest.approx(crossing, rel=0.01)
+
+
+def test_phase_past_a_whole_turn_fails():
+    # five poles: the phase is at -440 degrees where |T| crosses 1, and wrapping alone would read 100
+    s = 2j * np.pi * FREQUENCY
+    gain = 1e8 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 20e3)) ** 4)
+    with pytest.raises(raw.RawError, match="whole turn"):
+        loop.margin(FREQUENCY, gain)
