@@ -8,6 +8,9 @@ from . import cli, raw
 from .codes import segments
 
 AFTER = 1e-6
+TAIL = 0.5e-6
+STILL_DB = 0.001
+UNKNOWN_DB = 0.005
 CODES = 8
 
 
@@ -16,19 +19,53 @@ def gain(plot):
 
 
 def step_errors(plot, after=AFTER):
-    """[(from code, to code, |gain 1 us after the step / final gain| in dB)] for every code step."""
+    """[(from code, to code, largest |gain / final gain| in dB from 1 us after the step to the segment's end)].
+
+    The final gain is the segment's last value, so a segment must have stopped moving by then
+    (see unsettled_db)."""
     time, ratio = plot.scale.real, gain(plot)
     found = []
     runs = segments(plot)
     for (before, _, _), (code, start, end) in zip(runs, runs[1:]):
-        if end - start < after * 1.5:
+        if end - start < after + 3 * TAIL:
             raise raw.RawError(f"code {code} lasts {end - start:.3g} s, too short to judge {after:.3g} s after its step")
-        early = np.interp(start + after, time, ratio)
         final = np.interp(end, time, ratio)
-        if early / final <= 0:
+        window = (time >= start + after) & (time <= end)
+        judged = np.r_[np.interp(start + after, time, ratio), ratio[window]]
+        if np.any(judged / final <= 0):
             raise raw.RawError(f"the gain changes sign after the step into code {code}")
-        found.append((before, code, abs(20 * np.log10(early / final))))
+        unknown = unsettled_db(time, ratio, end)
+        if unknown > UNKNOWN_DB:
+            raise raw.RawError(f"the gain into code {code} is still moving at the end of its segment, "
+                               f"about {unknown:.4f} dB from its final value")
+        found.append((before, code, float(np.max(np.abs(20 * np.log10(judged / final))))))
     return found
+
+
+def unsettled_db(time, ratio, end, tail=TAIL):
+    """How far the gain at end may still be from its final value, in dB.
+
+    We take the mean gain over the last three 0.5 us of the segment. Means, not points, so that a
+    ringing tail that is dying out is not taken for a drift. Under 0.001 dB between the last two
+    the segment is still. Two drifts of one sign that shrink are summed on as a geometric series,
+    and one that does not shrink has no final value at all. Drifts of opposite sign are ringing,
+    bounded by the last one."""
+    means = [_mean(time, ratio, end - (3 - index) * tail, end - (2 - index) * tail) for index in range(3)]
+    first, last = (20 * np.log10(means[index + 1] / means[index]) for index in range(2))
+    if abs(last) <= STILL_DB or first * last < 0:
+        return abs(last)
+    shrink = last / first
+    if shrink >= 1:
+        return np.inf
+    return abs(last) * shrink / (1 - shrink)
+
+
+def _mean(time, values, start, end):
+    """Time average of a waveform between two instants, by the trapezoid rule on its own points."""
+    inside = (time > start) & (time < end)
+    t = np.r_[start, time[inside], end]
+    v = np.r_[np.interp(start, time, values), values[inside], np.interp(end, time, values)]
+    return np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (end - start)
 
 
 def worst_by_code(steps, codes=CODES):

@@ -58,3 +58,53 @@ def test_truncated_file_fails(cases, capsys):
     path.write_bytes(path.read_bytes()[:-8])
     assert settling.main(["settling", str(path)]) == 1
     assert "error_db" not in capsys.readouterr().out
+
+
+# tails that a reading at 1 us alone, against the value at 3 us, took for settled
+def tail_plot(error, codes=CODES):
+    """Each step's gain is final * (1 + (before / final - 1) * error(t)), t from the step.
+
+    The point at each edge keeps the tail before it, so that a segment's last point is not its
+    final value."""
+    time = np.arange(0, SEGMENT * len(codes), 2e-9)
+    edges = [index * SEGMENT for index in range(len(codes))]
+    gain = np.full(len(time), target(codes[0]))
+    for index in range(1, len(codes)):
+        start, before, after = edges[index], target(codes[index - 1]), target(codes[index])
+        inside = time > start
+        gain[inside] = after * (1 + (before / after - 1) * error(time[inside] - start))
+    vectors = {"v(outp)": 0.6 + 0.05 * gain, "v(outn)": 0.6 - 0.05 * gain,
+               "v(inp)": np.full(len(time), 0.35), "v(inn)": np.full(len(time), 0.25),
+               **code_pins(codes, edges, time), "v(vdd)": np.full(len(time), VDD)}
+    return ("Transient Analysis", "time", time, vectors)
+
+
+def ringing(t):
+    return np.exp(-t / 0.5e-6) * np.cos(2 * np.pi * 2.25e6 * t)
+
+
+def worst_after(error, previous, code):
+    """|gain / final| in dB, largest from 1 us to the end of the segment, on a fine grid."""
+    t = np.linspace(1e-6, SEGMENT, 200001)
+    ratio = 1 + (target(previous) / target(code) - 1) * error(t)
+    return np.max(np.abs(20 * np.log10(ratio / ratio[-1])))
+
+
+def test_ringing_tail_read_at_its_worst(cases):
+    # 2.25 MHz puts a zero of the ringing exactly 1 us after the step, so one reading there sees little
+    found = settling.measure(rawfile.write(cases / "settling.raw", [tail_plot(ringing)]))
+    for code in range(8):
+        steps = [worst_after(ringing, code - 1, code)] * (code > 0) + [worst_after(ringing, code + 1, code)] * (code < 7)
+        assert found[code] == pytest.approx(max(steps), rel=0.02), code
+    assert found[1] == pytest.approx(0.117, abs=0.003)
+
+
+def test_slow_tail_still_moving_fails(cases, capsys):
+    def slow(t):
+        return 0.85 * np.exp(-t / 0.1e-6) + 0.15 * np.exp(-t / 10e-6)
+
+    path = rawfile.write(cases / "settling.raw", [tail_plot(slow)])
+    with pytest.raises(raw.RawError, match="still moving"):
+        settling.measure(path)
+    assert settling.main(["settling", str(path)]) == 1
+    assert "error_db" not in capsys.readouterr().out
