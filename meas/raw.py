@@ -5,6 +5,10 @@ from dataclasses import dataclass, field
 import numpy as np
 
 
+# bound on a node voltage of a 1.98 V design; currents are not bounded
+VOLTAGE_LIMIT = 10.0
+
+
 class RawError(ValueError):
     pass
 
@@ -57,7 +61,7 @@ def _header(blob, start):
         count, points = int(fields["no. variables"]), int(fields["no. points"])
     except ValueError:
         raise RawError("the header's counts are not numbers") from None
-    names = []
+    names, kinds = [], []
     for _ in range(count):
         end = blob.find(b"\n", position)
         if end < 0:
@@ -67,11 +71,12 @@ def _header(blob, start):
         if len(words) < 3 or words[0] != str(len(names)):
             raise RawError(f"unreadable variable line: {' '.join(words)!r}")
         names.append(words[1].lower())
+        kinds.append(words[2].lower())
     end = blob.find(b"\n", position)
     marker = blob[position:end].decode("latin-1").strip() if end >= 0 else ""
     if marker not in ("Values:", "Binary:"):
         raise RawError(f"expected Values: or Binary:, found {marker!r}")
-    return fields, names, points, marker, end + 1
+    return fields, names, kinds, points, marker, end + 1
 
 
 def _binary(blob, position, names, points, is_complex):
@@ -112,8 +117,29 @@ def _ascii(blob, position, names, points, is_complex):
     return {name: table[:, index].copy() for index, name in enumerate(names)}, end
 
 
+def _plausible(plot, names, kinds, data, is_complex):
+    """A damaged value that is still a number: time or frequency that fails to increase, or a node
+    voltage far outside the supply. AC responses are left alone, since an injected 1 A makes volts of ohms."""
+    scale = names[0]
+    if scale in ("time", "frequency"):
+        steps = np.diff(data[scale].real)
+        if np.any(steps <= 0):
+            point = int(np.flatnonzero(steps <= 0)[0]) + 1
+            raise RawError(f"{scale} of plot '{plot}' does not increase at point {point} "
+                           f"({data[scale].real[point - 1]:.6g} then {data[scale].real[point]:.6g})")
+    if is_complex:
+        return
+    for name, kind in zip(names[1:], kinds[1:]):
+        if kind != "voltage" or name.startswith("i(") or "#branch" in name:
+            continue
+        largest = float(np.max(np.abs(data[name])))
+        if largest > VOLTAGE_LIMIT:
+            raise RawError(f"vector {name} of plot '{plot}' reaches {largest:.4g} V, beyond {VOLTAGE_LIMIT:g} V")
+
+
 def read(path):
-    """Every plot in the file, in the order written. A file that is cut short or garbled raises RawError."""
+    """Every plot in the file, in the order written. A file that is cut short or garbled raises RawError,
+    and so does one whose time or frequency fails to increase or whose node voltages are implausible."""
     try:
         blob = open(path, "rb").read()
     except OSError as error:
@@ -124,13 +150,14 @@ def read(path):
             break
         if not blob.startswith(b"Title:", position):
             raise RawError(f"expected a plot's Title: at byte {position}")
-        fields, names, points, marker, position = _header(blob, position)
+        fields, names, kinds, points, marker, position = _header(blob, position)
         is_complex = "complex" in fields["flags"]
         reader = _binary if marker == "Binary:" else _ascii
         data, position = reader(blob, position, names, points, is_complex)
         for name, vector in data.items():
             if not np.all(np.isfinite(vector)):
                 raise RawError(f"vector {name} of plot '{fields['plotname']}' holds a value that is not finite")
+        _plausible(fields["plotname"], names, kinds, data, is_complex)
         plots.append(Plot(fields["plotname"], fields["flags"], names, data))
     if not plots:
         raise RawError(f"{path} holds no plot")
