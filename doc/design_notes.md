@@ -370,3 +370,57 @@ so a value taken from an operating point must be printed before the next analysi
 control block prints its own `name = value` line, which the sign-off reads as a figure. A run.sp
 copied out of a run folder needs the sign-off's .spiceinit beside it (ngbehavior=hsa among others).
 Without it, bench thd at ss, 125 °C, code 0 gave −46.40 dBc in place of −45.72 (schematic core).
+
+**A loop of the wrong sign read as well damped.** The loop measurement takes the loop's inversion
+out of T, so a stable loop starts near 0° and the margin is 180° plus the phase where |T| falls
+through 1. A loop of the wrong sign starts near 180° instead, and T = −800/((1 + s/10 kHz)(1 + s/p2))
+read 218.8° of margin with p2 at 4 MHz and 269.6° with p2 at 1 GHz (`tests/test_loop.py`). The
+measurement now refuses a loop whose phase at the lowest frequency lies outside −135° to +45°,
+halfway between the two signs, and wraps the phase at the crossing into (−360°, 0]. A phase that
+has fallen a whole turn before the crossing is refused rather than wrapped, because wrapping would
+make that unstable loop read well. The master loop starts at −86.8° to −88.5° at 1 kHz (bench loop,
+ss, −40 and 125 °C, with 8, 10 and 12 µA into ibias), and its worst margin with 10 µA is still
+65.8° there.
+
+**Settling judged at one instant.** The error was read 1 µs after the step against the segment's
+last point, 3 µs after it. A tail ringing at 2.25 MHz with τ = 0.5 µs crosses zero exactly 1 µs
+after the step and read 0.002 dB for a true 0.117 dB, and a tail holding 15 % of the step with
+τ = 10 µs read 0.026 dB for 0.143 dB (`tests/test_settling.py`). The figure is now the largest
+error from 1 µs after the step to the end of the segment, against its last value. That value
+stands in for the final one only if the segment has stopped moving, so we take the mean gain over
+each of its last three 0.5 µs and estimate how far the end still is from the final value (drifts
+of one sign that shrink are summed on as a geometric series). A segment more than 0.005 dB from
+its final value by that estimate is refused, and the slow tail above is refused at 0.12 dB. Bench
+settling at fs, 125 °C gives 0.0809 dB as before, and 0.1088 dB with 8 µA into ibias, whose step
+into code 7 ends 0.0027 dB from its estimated final value. Note that this already uses half of the
+0.005 dB, because 3 µs segments leave a slow loop little time to finish.
+
+**A damaged time value passed the raw reader.** One flipped byte moved a stored time value 33 ns
+back, and the THD of that code went from −45.00 to −44.65 dBc with exit 0, because the resampling
+interpolates on the points in whatever order they come (`tests/test_raw.py`). The reader now
+requires each plot's time or frequency to increase strictly (appended plots each start their own),
+and every node voltage of a transient or operating point to stay within 10 V. Currents and AC
+responses are not bounded, since the loop benches inject 1 A and their node voltages are then
+impedances.
+
+**Supply ripple.** Bench ripple is bench thd with a sine on vdd, `SIN({vdd} {vripple} {fripple})`,
+which starts at its offset, so the operating point sees vdd. Each code runs 3 µs, and the last
+1 µs holds whole periods of the tone, of each ripple frequency of row ripple_spur (1, 12 and
+47 MHz) and of every sideband. `meas/ripple.py` takes the largest output component at f_ripple,
+5 MHz − f_ripple and 5 MHz + f_ripple against the tone, with fripple from `$SIGNOFF_FRIPPLE` or
+from the run's deck, and refuses a ripple frequency that puts a spur on the tone or one of its
+harmonics. The first runs, before the amplifier's repair, with 10 mV of ripple:
+
+| run (bench ripple, 10 mV on vdd) | worst code | spur | code 2 |
+|---|---|---|---|
+| ss, −40 °C, 12 MHz | 0 | −33.6 dBc | −36.6 dBc |
+| fs, 125 °C, 1 MHz | 0 | −76.2 dBc | −76.8 dBc |
+| fs, 125 °C, 12 MHz | 0 | −53.3 dBc | −54.1 dBc |
+| fs, 125 °C, 47 MHz | 0 | −45.0 dBc | −46.2 dBc |
+
+The two sidebands are within 1 dB of each other and the spur at f_ripple itself is 44 to 57 dB
+lower, so the ripple reaches the output as a modulation of the gain through the gate, and the
+outputs carry almost no differential ripple of their own. A window from 1 to 2 µs gives the same
+figures within 0.03 dB in all four runs, so the 2 µs before the window are enough for the loop to
+settle from the start of the ripple. With no ripple (vripple = 0, ss, −40 °C, 12 MHz) the bench
+prints a floor of −169 dBc or lower at every code.
