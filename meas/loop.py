@@ -38,8 +38,8 @@ def loop_gain(voltage_run, current_run, where=BREAKS["loop"]):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
-# A negative-feedback loop starts between 0 and -90 degrees below its poles, and one of the wrong
-# sign between 180 and 90, so the bounds sit halfway between.
+# Below its poles a negative-feedback loop sits between 0 and -90 degrees and a loop of the wrong
+# sign between 180 and 90, so the bounds lie halfway between the two.
 NEGATIVE = (-135.0, 45.0)
 
 

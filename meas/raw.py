@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 
-# bound on a node voltage of a 1.98 V design; currents are not bounded
+# node voltages of a 1.98 V design stay well inside this bound
 VOLTAGE_LIMIT = 10.0
 
 

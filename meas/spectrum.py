@@ -26,7 +26,7 @@ def tones(time, signal, frequencies, window, end):
     if np.any(np.abs(cycles - bins) > 1e-6) or np.any(bins < 1):
         odd = [f"{frequency:.6g} Hz" for frequency, count, whole in zip(frequencies, cycles, bins)
                if abs(count - whole) > 1e-6 or whole < 1]
-        raise RawError(f"{', '.join(odd)} make no whole number of periods in {window:.4g} s")
+        raise RawError(f"no whole number of periods of {', '.join(odd)} fits in {window:.4g} s")
     periods = bins[0]
     inside = np.count_nonzero((time >= start) & (time <= end))
     if inside < 8 * bins.max():
