@@ -4,7 +4,7 @@
 .include code.spice
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14
 
-* ripple frequency and amplitude on vdd; the rows set both
+* ripple on vdd, set by the rows
 .param fripple = 1meg
 .param vripple = 0
 
