@@ -1,6 +1,6 @@
 # spuatt: build, benches, tests
 
-CELLS    := spuatt_core spuatt_taps spuatt_ea spuatt_sf spuatt_bias
+CELLS    := spuatt_core spuatt_taps spuatt_ea spuatt_sf spuatt_bias spuatt_ref
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 PYTHON_EXE ?= python3

@@ -26,6 +26,8 @@ class Break:
 BREAKS = {
     "loop": Break("v(eaout)", "v(gate)", "i(vprobe)"),
     "bias_loop": Break("v(ref)", "v(refg)", "i(vprobe)"),
+    # spuatt_ref's two drivers, rp's then rn's at each code
+    "ref_loop": (Break("v(rpd)", "v(rpl)", "i(vprobep)"), Break("v(rnd)", "v(rnl)", "i(vproben)")),
 }
 
 
@@ -53,11 +55,11 @@ def margin(frequency, gain):
 
 
 def measure(path, bench="loop"):
-    where = BREAKS[bench]
-    plots = raw.expect(raw.read(path), 2 * CODES, "ac")
+    breaks = BREAKS[bench] if isinstance(BREAKS[bench], tuple) else (BREAKS[bench],)
+    plots = raw.expect(raw.read(path), 2 * CODES * len(breaks), "ac")
     return [
-        margin(plots[index].scale.real, loop_gain(plots[index], plots[index + 1], where))
-        for index in range(0, 2 * CODES, 2)
+        margin(plots[index].scale.real, loop_gain(plots[index], plots[index + 1], breaks[index // 2 % len(breaks)]))
+        for index in range(0, len(plots), 2)
     ]
 
 

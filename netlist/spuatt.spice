@@ -1,11 +1,13 @@
 * spuatt top level, hand-written
 
-* spuatt_open brings out apart the amplifier output (eaout) and the triode gates (gate), and the
-* bias's reference node (ref) and its follower's gate (refg), so that the loop benches can break
-* either loop there. spuatt joins both pairs.
-.subckt spuatt_open inp inn outp outn refp refn ibias b2 b1 b0 vdd vss eaout gate ref refg
-Xcore inp inn dp dn refp refn mp mn gate vss spuatt_core
-Xtaps refp refn b2 b1 b0 tapp tapn vdd vss spuatt_taps
+* spuatt_open brings out apart the amplifier output (eaout) and the triode gates (gate), the
+* bias's reference node (ref) and its follower's gate (refg), and each reference driver's output
+* (rpd, rnd) and the net it drives (rp, rn), so that the loop benches can break any loop there.
+* spuatt joins every pair.
+.subckt spuatt_open inp inn outp outn refp refn ibias b2 b1 b0 vdd vss eaout gate ref refg rpd rp rnd rn
+Xref refp refn inp inn rp rn rpd rnd vbp vdd vss spuatt_ref
+Xcore inp inn dp dn rp rn mp mn gate vss spuatt_core
+Xtaps rp rn b2 b1 b0 tapp tapn vdd vss spuatt_taps
 Xea mp mn tapp tapn eaout vbp vdd vss spuatt_ea
 Xsf dp dn outp outn ibf vdd vss spuatt_sf
 Xbias ibias vbp ibf ref refg vdd vss spuatt_bias
@@ -23,8 +25,12 @@ Cw_vbp vbp vss 40f
 Cw_ibf ibf vss 30f
 Cw_outp outp vss 10f
 Cw_outn outn vss 10f
+Cw_rp rp vss 40f
+Cw_rn rn vss 40f
+Cw_rpd rpd vss 10f
+Cw_rnd rnd vss 10f
 .ends
 
 .subckt spuatt inp inn outp outn refp refn ibias b2 b1 b0 vdd vss
-Xopen inp inn outp outn refp refn ibias b2 b1 b0 vdd vss vg vg ref ref spuatt_open
+Xopen inp inn outp outn refp refn ibias b2 b1 b0 vdd vss vg vg ref ref rp rp rn rn spuatt_open
 .ends
