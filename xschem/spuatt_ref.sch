@@ -14,7 +14,8 @@ T {rp sources and their gate filter} 2460 -720 0 0 0.4 0.4 {}
 N 660 -560 820 -560 {lab=vdd}
 N 820 -560 1620 -560 {lab=vdd}
 N 1620 -560 2020 -560 {lab=vdd}
-N 2020 -560 2540 -560 {lab=vdd}
+N 2020 -560 2260 -560 {lab=vdd}
+N 2260 -560 2540 -560 {lab=vdd}
 N 2540 -560 2620 -560 {lab=vdd}
 N 2620 -560 2720 -560 {lab=vdd}
 N 2720 -560 2820 -560 {lab=vdd}
@@ -32,8 +33,10 @@ N 1000 200 1120 200 {lab=vss}
 N 1120 200 1520 200 {lab=vss}
 N 1520 200 1680 200 {lab=vss}
 N 1680 200 2180 200 {lab=vss}
-N 2180 200 2320 200 {lab=vss}
-N 2320 200 2460 200 {lab=vss}
+N 2180 200 2240 200 {lab=vss}
+N 2240 200 2320 200 {lab=vss}
+N 2320 200 2360 200 {lab=vss}
+N 2360 200 2460 200 {lab=vss}
 C {iopin.sym} 660 -560 0 1 {name=p9 lab=vdd}
 C {iopin.sym} 0 200 0 1 {name=p10 lab=vss}
 C {ipin.sym} 100 -160 0 0 {name=p2 lab=inp}
@@ -97,23 +100,21 @@ N 820 -400 840 -400 {lab=vdd}
 N 840 -400 840 -430 {lab=vdd}
 N 840 -430 820 -430 {lab=vdd}
 N 820 -370 820 -350 {lab=tail_cm}
-N 720 -350 740 -350 {lab=tail_cm}
-N 740 -350 820 -350 {lab=tail_cm}
-N 820 -350 860 -350 {lab=tail_cm}
-N 860 -350 880 -350 {lab=tail_cm}
+N 720 -350 820 -350 {lab=tail_cm}
+N 820 -350 880 -350 {lab=tail_cm}
 N 720 -350 720 -330 {lab=tail_cm}
 N 880 -350 880 -330 {lab=tail_cm}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -300 0 0 {name=Min_vm W=80 L=12 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -300 0 0 {name=Min_vm W=240 L=8 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {960 um2 each: this pair sets the common-mode error, sigma about 0.5 mV} 560 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 1 {name=Min_vc W=80 L=12 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {lvt for tail room at ss, -40 C, wells on the tail} 800 -330 0 0 0.2 0.2 {}
-N 720 -300 740 -300 {lab=tail_cm}
-N 740 -300 740 -350 {lab=tail_cm}
-N 880 -300 860 -300 {lab=tail_cm}
-N 860 -300 860 -350 {lab=tail_cm}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 -150 0 1 {name=Mmirror_cm_a W=16 L=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt keeps the pair's drains low, L=16 keeps its g_m and offset small} 560 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 -150 0 0 {name=Mmirror_cm_b W=16 L=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 1 {name=Min_vc W=240 L=8 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt for tail room at ss, -40 C} 800 -330 0 0 0.2 0.2 {}
+N 720 -300 740 -300 {lab=well}
+N 740 -300 740 -500 {lab=well}
+N 880 -300 860 -300 {lab=well}
+N 860 -300 860 -500 {lab=well}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 -150 0 1 {name=Mmirror_cm_a W=100 L=15 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {weak inversion leaves the pair 0.2 V at fs, 125 C. 900 um2 of nfet_01v8 keeps its offset at half the pair's} 560 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 -150 0 0 {name=Mmirror_cm_b W=100 L=15 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 720 -270 720 -210 {lab=mirror_cm}
 N 720 -210 720 -180 {lab=mirror_cm}
 N 720 -210 760 -210 {lab=mirror_cm}
@@ -130,7 +131,7 @@ N 900 -120 880 -120 {lab=vss}
 N 720 -120 720 200 {lab=vss}
 N 880 -120 880 200 {lab=vss}
 N 880 -220 1040 -220 {lab=stage_cm}
-C {sky130_fd_pr/res_high_po.sym} 1040 -280 0 0 {name=Rzero_cm W=1 L=92 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1040 -280 0 0 {name=Rzero_cm W=1 L=123 mult=1 model=res_high_po spiceprefix=X}
 T {30 kohm: the zero's phase lead holds both loops over 60 deg} 1060 -300 0 0 0.2 0.2 {}
 N 1040 -250 1040 -220 {lab=stage_cm}
 N 1040 -220 1040 -100 {lab=stage_cm}
@@ -143,7 +144,7 @@ N 1040 -310 1040 -340 {lab=zero_cm}
 N 1040 -340 1200 -340 {lab=zero_cm}
 N 1200 -340 1200 -310 {lab=zero_cm}
 N 1200 -250 1200 -160 {lab=rnd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -100 0 0 {name=Mout_rn W=16 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -100 0 0 {name=Mout_rn W=200 L=1 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {sinks the string and master current, 25 to 60 uA, at the mirror's current density} 1150 -60 0 0 0.2 0.2 {}
 N 1120 -130 1120 -160 {lab=rnd}
 N 1120 -160 1200 -160 {lab=rnd}
@@ -153,6 +154,20 @@ N 1120 -100 1140 -100 {lab=vss}
 N 1140 -100 1140 -70 {lab=vss}
 N 1140 -70 1120 -70 {lab=vss}
 N 1120 -70 1120 200 {lab=vss}
+T {Pair wells} 1000 -660 0 0 0.4 0.4 {}
+N 740 -500 860 -500 {lab=well}
+N 860 -500 1540 -500 {lab=well}
+N 1540 -500 1660 -500 {lab=well}
+N 1660 -500 1940 -500 {lab=well}
+N 1940 -500 2060 -500 {lab=well}
+N 2060 -500 2260 -500 {lab=well}
+N 2260 -500 2360 -500 {lab=well}
+C {sky130_fd_pr/res_high_po.sym} 2260 -530 0 0 {name=Rwell W=0.35 L=400 mult=1 model=res_high_po spiceprefix=X}
+T {about 370 kohm: the wells carry no current, and on the tails the pairs leave saturation at ff and fs, 125 C} 1800 -640 0 0 0.2 0.2 {}
+N 2240 -530 2240 200 {lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2360 -470 0 0 {name=Cwell W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {about 2 pF: the wells follow vdd only below 0.2 MHz, so vdd does not reach rp, rn, vc and vm through the gates} 2380 -520 0 0 0.2 0.2 {}
+N 2360 -440 2360 200 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=Mtail_diff1 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {one vbp unit} 1650 -420 0 0 0.2 0.2 {}
 N 1580 -460 1580 -400 {lab=vbp}
@@ -168,19 +183,17 @@ N 2020 -400 2040 -400 {lab=vdd}
 N 2040 -400 2040 -430 {lab=vdd}
 N 2040 -430 2020 -430 {lab=vdd}
 N 1620 -370 1620 -350 {lab=tail_diff1}
-N 1520 -350 1540 -350 {lab=tail_diff1}
-N 1540 -350 1620 -350 {lab=tail_diff1}
-N 1620 -350 1660 -350 {lab=tail_diff1}
-N 1660 -350 1680 -350 {lab=tail_diff1}
+N 1520 -350 1620 -350 {lab=tail_diff1}
+N 1620 -350 1680 -350 {lab=tail_diff1}
 N 1520 -350 1520 -330 {lab=tail_diff1}
 N 1680 -350 1680 -330 {lab=tail_diff1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=Min_rp W=40 L=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=Min_rp W=160 L=8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {320 um2: this amplifier's offset is rp - rn error only, 2 % is 4 mV} 1360 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 1 {name=Min_refp W=40 L=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 1520 -300 1540 -300 {lab=tail_diff1}
-N 1540 -300 1540 -350 {lab=tail_diff1}
-N 1680 -300 1660 -300 {lab=tail_diff1}
-N 1660 -300 1660 -350 {lab=tail_diff1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 1 {name=Min_refp W=160 L=8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 1520 -300 1540 -300 {lab=well}
+N 1540 -300 1540 -500 {lab=well}
+N 1680 -300 1660 -300 {lab=well}
+N 1660 -300 1660 -500 {lab=well}
 C {lab_pin.sym} 1440 -300 0 1 {name=l1 lab=rp}
 N 1440 -300 1480 -300 {lab=rp}
 C {ipin.sym} 1760 -300 0 1 {name=p0 lab=refp}
@@ -188,24 +201,22 @@ N 1720 -300 1760 -300 {lab=refp}
 C {ipin.sym} 1840 -300 0 0 {name=p1 lab=refn}
 N 1840 -300 1880 -300 {lab=refn}
 N 2020 -370 2020 -350 {lab=tail_diff2}
-N 1920 -350 1940 -350 {lab=tail_diff2}
-N 1940 -350 2020 -350 {lab=tail_diff2}
-N 2020 -350 2060 -350 {lab=tail_diff2}
-N 2060 -350 2080 -350 {lab=tail_diff2}
+N 1920 -350 2020 -350 {lab=tail_diff2}
+N 2020 -350 2080 -350 {lab=tail_diff2}
 N 1920 -350 1920 -330 {lab=tail_diff2}
 N 2080 -350 2080 -330 {lab=tail_diff2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -300 0 0 {name=Min_refn W=40 L=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -300 0 0 {name=Min_refn W=160 L=8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {both pairs sit near balance, so rp - rn follows refp - refn whatever their curvature} 1840 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -300 0 1 {name=Min_rn W=40 L=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-N 1920 -300 1940 -300 {lab=tail_diff2}
-N 1940 -300 1940 -350 {lab=tail_diff2}
-N 2080 -300 2060 -300 {lab=tail_diff2}
-N 2060 -300 2060 -350 {lab=tail_diff2}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -300 0 1 {name=Min_rn W=160 L=8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 1920 -300 1940 -300 {lab=well}
+N 1940 -300 1940 -500 {lab=well}
+N 2080 -300 2060 -300 {lab=well}
+N 2060 -300 2060 -500 {lab=well}
 C {lab_pin.sym} 2160 -300 0 0 {name=l2 lab=rn}
 N 2120 -300 2160 -300 {lab=rn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1540 -150 0 1 {name=Mmirror_diff_a W=16 L=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {twice Mmirror_cm's density at twice its current} 1360 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 -150 0 0 {name=Mmirror_diff_b W=16 L=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1540 -150 0 1 {name=Mmirror_diff_a W=100 L=15 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {as Mmirror_cm, at twice its current} 1360 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 -150 0 0 {name=Mmirror_diff_b W=100 L=15 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 1520 -270 1520 -240 {lab=mirror_diff}
 N 1520 -240 1520 -210 {lab=mirror_diff}
 N 1520 -210 1520 -180 {lab=mirror_diff}
@@ -239,7 +250,7 @@ N 2200 -310 2200 -340 {lab=zero_diff}
 N 2200 -340 2400 -340 {lab=zero_diff}
 N 2400 -340 2400 -310 {lab=zero_diff}
 N 2400 -250 2400 -160 {lab=rpd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -100 0 0 {name=Mout_rp W=16 L=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -100 0 0 {name=Mout_rp W=64 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {takes what the sources give beyond the load, 20 to 55 uA} 2350 -60 0 0 0.2 0.2 {}
 N 2320 -130 2320 -160 {lab=rpd}
 N 2320 -160 2400 -160 {lab=rpd}
