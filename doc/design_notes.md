@@ -370,3 +370,92 @@ so a value taken from an operating point must be printed before the next analysi
 control block prints its own `name = value` line, which the sign-off reads as a figure. A run.sp
 copied out of a run folder needs the sign-off's .spiceinit beside it (ngbehavior=hsa among others).
 Without it, bench thd at ss, 125 °C, code 0 gave −46.40 dBc in place of −45.72 (schematic core).
+
+## Reference block
+
+spuatt_ref drives the master arms and the tap string from rp and rn, which sit on the input common
+mode rather than on the midpoint of refp and refn. Two amplifiers share the work. The difference
+amplifier drives rp and holds rp − rn at refp − refn. It has two lvt PMOS pairs into one mirror,
+(rp against refp) and (refn against rn), and because both pairs see the same input, v_icm − 0.30 V,
+rp − rn follows refp − refn whatever the pairs' curvature. The common-mode amplifier drives rn. It
+compares vm, the midpoint of a 20 kΩ pair across rp and rn, with vc, the midpoint of a 20 kΩ pair
+between inp and inn, and so holds (rp + rn)/2 at the input common mode. Its offset alone sets the
+common-mode error, and the difference amplifier's offset moves only rp − rn, because the
+common-mode loop re-centres whatever rp does. refp and refn reach gates only.
+
+Each output stage is an lvt NMOS with Miller compensation and a nulling resistor. The string and
+the master always carry current from rp to rn, so rn needs only a sink, and rp gets eight vbp units
+(80 µA) with a sink that takes what the load leaves. The load takes 27 to 57 µA (iref_ua of bench gain
+before this block, tt, ss and ff at both ends). The units' gates are fed from vbp through 190 kΩ with 2 pF
+to vdd, so that their V_sg holds above 0.4 MHz, where vbp no longer follows vdd. The sense pairs
+carry 1 pF across each resistor, so that vc and vm see the same impedance.
+
+| port | use |
+|---|---|
+| refp, refn | reference, gates only |
+| inp, inn | input pins, through the 20 kΩ sense pair |
+| rp, rn | the nets that the master arms and the string hang on, sensed |
+| rpd, rnd | driver outputs, joined to rp and rn at the top level; the ref_loop bench breaks the loops there |
+| vbp | gate line of spuatt_bias's PMOS units |
+| vdd, vss | supply |
+
+The block takes 0.11 mA: bench supply at tt gives 0.812 mA for the IP against 0.701 mA before it.
+Bench ref_dc prints the common-mode error and the error of rp − rn at each code, and the worst
+common mode against vdd from 1 to 12 MHz.
+
+| figure (schematic, four corners at both ends) | vicm 0.30 V | vicm 0.25 and 0.35 V |
+|---|---|---|
+| common-mode error, no mismatch (ref_dc) | −0.20 to 0.15 mV | −0.20 to 0.18 mV |
+| rp − rn against refp − refn, no mismatch (ref_dc) | −1.24 to 0.11 % | −1.07 to 1.52 % |
+| common-mode error, 20 samples, tt, 27 °C (ref_dc) | σ 0.44 mV | |
+| rp − rn, 20 samples, tt, 27 °C (ref_dc) | σ 0.35 % | |
+| 2f of a 200 mVpp, 5 MHz tone on the common mode (scratch tran, tt, codes 0 and 7) | 10.5 µV and 0.17 µV | |
+
+**The pairs that the plan suggested.** The first plan had two difference-difference amplifiers,
+each with three pairs: (rp, inp), (rp, inn) and (refn, refp) for rp. Those pairs balance at 0.1 V
+and 0.2 V of differential input, so rp − rn would follow the ratio of their large-signal currents
+at 0.1 and 0.2 V, about 9 % low for a square-law pair at 0.2 V of overdrive, and degeneration costs
+either headroom or offset. This was worked through on paper and not simulated.
+
+**No room with pfet_01v8 inputs.** In the first draft the rp amplifier's tail sat at 1.584 V of
+1.8 V (scratch op, tt), with V_sg of 1.18 V at 5 µA. The pairs are pfet_01v8_lvt, whose mismatch
+(10.89 mV·µm) sets their area.
+
+**First stage gain of about 3.** An nfet_01v8 mirror of 6/12 put the pair drains at 0.81 V against
+tails at 0.97 V (scratch op, tt). The common-mode error was 18.8 to 33.6 mV and the difference
+error −4.6 to 14.2 % (ref_dc, tt). An lvt mirror fixed it at tt.
+
+**Both loops unstable.** With 1 pF Miller capacitors, 20 kΩ nulling resistors and 50 kΩ sense pairs
+the margins were −206 to −15° (ref_loop, tt, 125 °C), both loops crossing near 2 MHz. vm sat behind
+25 kΩ against the gate of the large common-mode pair, and the drivers see the string as an RC load
+(spuatt_taps has about 11 pF of MIM capacitance at each tap node). A 20 kΩ pair across rp and rn
+with 2 pF across each half, Miller capacitors of 6 pF (rn) and 3 pF (rp) so that the rn loop crosses below the rp
+loop, and 30 kΩ nulling resistors gave 62 to 116° over the four corners at both ends (ref_loop, draft
+with the pair wells on the tails). The rn
+nulling resistor went to 40 kΩ later, which took the worst margin from 51° to 53° (fs, 125 °C).
+
+**Pair wells on the tails.** With the wells on their sources the pairs left saturation when hot:
+the common-mode error reached −13.5 mV and the difference error ±8.6 % (ref_dc, ff, 125 °C), and
+−13.9 mV and ±12.6 % at fs, 125 °C, where the tail sat at 0.66 V against a 0.57 V mirror. Body
+effect on the wells is needed for the room.
+
+**vdd through the pair wells.** With the wells on vdd, vc and vm followed vdd at −16 dB at 1 MHz
+(scratch ac, tt) through the gate-to-well capacitance of the large pairs, and the rp amplifier's
+pairs coupled vdd straight into rp and rn. The wells now sit on a node fed from vdd through
+370 kΩ with 2 pF to vss, which carries no current and follows vdd only below 0.2 MHz. That brought
+(rp + rn)/2 against vdd from −19 dB to −41 dB at 1 MHz (ref_dc, tt).
+
+**Pairs starved at fs, 125 °C.** An lvt mirror of 16/16 at 5 µA sat at 0.62 V against a 0.765 V
+tail, and the common-mode error was ±2.7 mV with ±5.4 % on rp − rn (ref_dc, fs, 125 °C). An
+nfet_01v8 mirror of 60/15 sat at 0.594 V, no better. The mirrors are now lvt 100/15 in weak
+inversion (0.40 V there), the pairs are at W/L = 30 so that their g_m stays near the mirror's, and
+each output device is sized to sit at the mirror's V_gs at the middle of its load (the rn sink
+200/1, the rp sink 64/1). A mirror at the output's length would be about 1500 µm wide.
+
+**Still open: the common mode against vdd above 1.5 MHz.** ref_dc prints the worst of
+(rp + rn)/2 against vdd from 1 to 12 MHz: −9.4 to −3.8 dB over the four corners, against −34 dB.
+It is −41 dB at 1 MHz (tt), but the loops cross at 1.5 to 5 MHz and above that the drivers hold rp
+and rn only through their output impedance. Part of what they must hold comes from other blocks:
+with the error amplifier's input wells moved from vdd to its tails in a scratch copy, the ratio at
+100 MHz fell from −16 to −28 dB (scratch ac, tt), and the tap string's switch gates follow vdd
+through their inverters. The 2 to 10 MHz part was not traced to one path.
