@@ -10,7 +10,7 @@ T {Common-mode amplifier, drives rn} 660 -720 0 0 0.4 0.4 {}
 T {Difference amplifier, drives rp} 1440 -720 0 0 0.4 0.4 {}
 T {Compensation} 1000 -440 0 0 0.4 0.4 {}
 T {Output stages} 1100 20 0 0 0.4 0.4 {}
-T {rp sources and their gate filter} 2460 -720 0 0 0.4 0.4 {}
+T {rp sources} 2460 -720 0 0 0.4 0.4 {}
 N 660 -560 820 -560 {lab=vdd}
 N 820 -560 1620 -560 {lab=vdd}
 N 1620 -560 2020 -560 {lab=vdd}
@@ -26,7 +26,8 @@ N 3120 -560 3220 -560 {lab=vdd}
 N 3220 -560 3320 -560 {lab=vdd}
 N 0 200 60 200 {lab=vss}
 N 60 200 360 200 {lab=vss}
-N 360 200 720 200 {lab=vss}
+N 360 200 620 200 {lab=vss}
+N 620 200 720 200 {lab=vss}
 N 720 200 880 200 {lab=vss}
 N 880 200 1000 200 {lab=vss}
 N 1000 200 1120 200 {lab=vss}
@@ -36,7 +37,6 @@ N 1680 200 2180 200 {lab=vss}
 N 2180 200 2240 200 {lab=vss}
 N 2240 200 2320 200 {lab=vss}
 N 2320 200 2360 200 {lab=vss}
-N 2360 200 2460 200 {lab=vss}
 C {iopin.sym} 660 -560 0 1 {name=p9 lab=vdd}
 C {iopin.sym} 0 200 0 1 {name=p10 lab=vss}
 C {ipin.sym} 100 -160 0 0 {name=p2 lab=inp}
@@ -87,14 +87,18 @@ N 360 20 360 200 {lab=vss}
 N 400 -40 600 -40 {lab=vm}
 N 600 -40 600 -300 {lab=vm}
 N 600 -300 680 -300 {lab=vm}
-C {ipin.sym} 700 -460 0 0 {name=p8 lab=vbp}
-N 700 -460 780 -460 {lab=vbp}
-N 780 -460 780 -400 {lab=vbp}
-N 780 -460 1580 -460 {lab=vbp}
-N 1580 -460 1980 -460 {lab=vbp}
-N 1980 -460 2480 -460 {lab=vbp}
+C {ipin.sym} 600 -400 0 0 {name=p8 lab=vbp}
+N 600 -400 640 -400 {lab=vbp}
+C {sky130_fd_pr/res_high_po.sym} 640 -430 0 0 {name=Rfilter W=0.35 L=200 mult=1 model=res_high_po spiceprefix=X}
+T {about 190 kohm} 480 -440 0 0 0.2 0.2 {}
+N 620 -430 620 200 {lab=vss}
+N 640 -460 780 -460 {lab=source_gate}
+N 780 -460 780 -400 {lab=source_gate}
+N 780 -460 1580 -460 {lab=source_gate}
+N 1580 -460 1980 -460 {lab=source_gate}
+N 1980 -460 2540 -460 {lab=source_gate}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=Mtail_cm W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {one vbp unit, 10 uA} 850 -420 0 0 0.2 0.2 {}
+T {a vbp unit, 10 uA} 850 -420 0 0 0.2 0.2 {}
 N 820 -430 820 -560 {lab=vdd}
 N 820 -400 840 -400 {lab=vdd}
 N 840 -400 840 -430 {lab=vdd}
@@ -170,14 +174,14 @@ T {about 2 pF: the wells follow vdd only below 0.2 MHz, so vdd does not reach rp
 N 2360 -440 2360 200 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=Mtail_diff1 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {one vbp unit} 1650 -420 0 0 0.2 0.2 {}
-N 1580 -460 1580 -400 {lab=vbp}
+N 1580 -460 1580 -400 {lab=source_gate}
 N 1620 -430 1620 -560 {lab=vdd}
 N 1620 -400 1640 -400 {lab=vdd}
 N 1640 -400 1640 -430 {lab=vdd}
 N 1640 -430 1620 -430 {lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=Mtail_diff2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {matched to Mtail_diff1} 2050 -420 0 0 0.2 0.2 {}
-N 1980 -460 1980 -400 {lab=vbp}
+N 1980 -460 1980 -400 {lab=source_gate}
 N 2020 -430 2020 -560 {lab=vdd}
 N 2020 -400 2040 -400 {lab=vdd}
 N 2040 -400 2040 -430 {lab=vdd}
@@ -262,14 +266,8 @@ N 2320 -100 2340 -100 {lab=vss}
 N 2340 -100 2340 -70 {lab=vss}
 N 2340 -70 2320 -70 {lab=vss}
 N 2320 -70 2320 200 {lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2480 -430 0 0 {name=Rfilter W=0.35 L=200 mult=1 model=res_high_po spiceprefix=X}
-T {about 190 kohm} 2300 -400 0 0 0.2 0.2 {}
-N 2480 -400 2480 -380 {lab=source_gate}
-N 2480 -380 2540 -380 {lab=source_gate}
-N 2540 -380 2540 -460 {lab=source_gate}
-N 2460 -430 2460 200 {lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 -510 2 0 {name=Cfilter W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {about 2 pF to vdd: above 0.4 MHz the sources' V_sg holds where vbp does not follow vdd} 2560 -640 0 0 0.2 0.2 {}
+T {about 2 pF to vdd: above 0.4 MHz the tails' and sources' V_sg holds where vbp does not follow vdd} 2560 -640 0 0 0.2 0.2 {}
 N 2540 -480 2540 -460 {lab=source_gate}
 N 2540 -540 2540 -560 {lab=vdd}
 N 2540 -460 2580 -460 {lab=source_gate}
