@@ -109,7 +109,7 @@ N 820 -350 880 -350 {lab=tail_cm}
 N 720 -350 720 -330 {lab=tail_cm}
 N 880 -350 880 -330 {lab=tail_cm}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -300 0 0 {name=Min_vm W=240 L=8 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {960 um2 each: this pair sets the common-mode error, sigma about 0.5 mV} 560 -260 0 0 0.2 0.2 {}
+T {1920 um2 each: this pair's offset is the common-mode error, sigma about 0.35 mV} 560 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 1 {name=Min_vc W=240 L=8 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt for tail room at ss, -40 C} 800 -330 0 0 0.2 0.2 {}
 N 720 -300 740 -300 {lab=well}
@@ -117,7 +117,7 @@ N 740 -300 740 -500 {lab=well}
 N 880 -300 860 -300 {lab=well}
 N 860 -300 860 -500 {lab=well}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 -150 0 1 {name=Mmirror_cm_a W=100 L=15 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {weak inversion leaves the pair 0.2 V at fs, 125 C. 900 um2 of nfet_01v8 keeps its offset at half the pair's} 560 -100 0 0 0.2 0.2 {}
+T {lvt in weak inversion sits at 0.40 V at fs, 125 C, which leaves the pair its room. 1500 um2 for the offset} 560 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 860 -150 0 0 {name=Mmirror_cm_b W=100 L=15 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 N 720 -270 720 -210 {lab=mirror_cm}
 N 720 -210 720 -180 {lab=mirror_cm}
@@ -136,20 +136,20 @@ N 720 -120 720 200 {lab=vss}
 N 880 -120 880 200 {lab=vss}
 N 880 -220 1040 -220 {lab=stage_cm}
 C {sky130_fd_pr/res_high_po.sym} 1040 -280 0 0 {name=Rzero_cm W=1 L=123 mult=1 model=res_high_po spiceprefix=X}
-T {30 kohm: the zero's phase lead holds both loops over 60 deg} 1060 -300 0 0 0.2 0.2 {}
+T {40 kohm, phase lead at the crossing. 30 kohm left 51 deg at fs, 125 C} 1060 -300 0 0 0.2 0.2 {}
 N 1040 -250 1040 -220 {lab=stage_cm}
 N 1040 -220 1040 -100 {lab=stage_cm}
 N 1040 -100 1080 -100 {lab=stage_cm}
 N 1020 -280 1000 -280 {lab=vss}
 N 1000 -280 1000 200 {lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -280 0 0 {name=Cmiller_cm W=54 L=54 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {about 6 pF: the rn loop crosses below the rp loop, 0.6 to 1.8 MHz} 1220 -240 0 0 0.2 0.2 {}
+T {about 6 pF, so the rn loop crosses below the rp loop} 1220 -240 0 0 0.2 0.2 {}
 N 1040 -310 1040 -340 {lab=zero_cm}
 N 1040 -340 1200 -340 {lab=zero_cm}
 N 1200 -340 1200 -310 {lab=zero_cm}
 N 1200 -250 1200 -160 {lab=rnd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -100 0 0 {name=Mout_rn W=200 L=1 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {sinks the string and master current, 25 to 60 uA, at the mirror's current density} 1150 -60 0 0 0.2 0.2 {}
+T {sinks the string and master current, sized to sit at the mirror's V_gs at mid load} 1150 -60 0 0 0.2 0.2 {}
 N 1120 -130 1120 -160 {lab=rnd}
 N 1120 -160 1200 -160 {lab=rnd}
 N 1200 -160 1300 -160 {lab=rnd}
@@ -192,7 +192,7 @@ N 1620 -350 1680 -350 {lab=tail_diff1}
 N 1520 -350 1520 -330 {lab=tail_diff1}
 N 1680 -350 1680 -330 {lab=tail_diff1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=Min_rp W=160 L=8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {320 um2: this amplifier's offset is rp - rn error only, 2 % is 4 mV} 1360 -260 0 0 0.2 0.2 {}
+T {1280 um2: this amplifier's offset moves only rp - rn, and 2 % is 4 mV} 1360 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 1 {name=Min_refp W=160 L=8 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1520 -300 1540 -300 {lab=well}
 N 1540 -300 1540 -500 {lab=well}
@@ -243,7 +243,7 @@ N 1520 -120 1520 200 {lab=vss}
 N 1680 -120 1680 200 {lab=vss}
 N 2080 -220 2200 -220 {lab=stage_diff}
 C {sky130_fd_pr/res_high_po.sym} 2200 -280 0 0 {name=Rzero_diff W=1 L=92 mult=1 model=res_high_po spiceprefix=X}
-T {30 kohm, as Rzero_cm} 2220 -300 0 0 0.2 0.2 {}
+T {30 kohm} 2220 -300 0 0 0.2 0.2 {}
 N 2200 -250 2200 -220 {lab=stage_diff}
 N 2200 -220 2200 -100 {lab=stage_diff}
 N 2200 -100 2280 -100 {lab=stage_diff}
@@ -255,7 +255,7 @@ N 2200 -340 2400 -340 {lab=zero_diff}
 N 2400 -340 2400 -310 {lab=zero_diff}
 N 2400 -250 2400 -160 {lab=rpd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -100 0 0 {name=Mout_rp W=64 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {takes what the sources give beyond the load, 20 to 55 uA} 2350 -60 0 0 0.2 0.2 {}
+T {takes what the sources give beyond the load, sized like Mout_rn} 2350 -60 0 0 0.2 0.2 {}
 N 2320 -130 2320 -160 {lab=rpd}
 N 2320 -160 2400 -160 {lab=rpd}
 N 2400 -160 2500 -160 {lab=rpd}

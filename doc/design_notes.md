@@ -386,8 +386,9 @@ common-mode loop re-centres whatever rp does. refp and refn reach gates only.
 Each output stage is an lvt NMOS with Miller compensation and a nulling resistor. The string and
 the master always carry current from rp to rn, so rn needs only a sink, and rp gets eight vbp units
 (80 µA) with a sink that takes what the load leaves. The load takes 27 to 57 µA (iref_ua of bench gain
-before this block, tt, ss and ff at both ends). The units' gates are fed from vbp through 190 kΩ with 2 pF
-to vdd, so that their V_sg holds above 0.4 MHz, where vbp no longer follows vdd. The sense pairs
+before this block, tt, ss and ff at both ends). The units' gates, and the three tails', are fed from vbp
+through 190 kΩ with 2 pF to vdd, so that their V_sg holds above 0.4 MHz, where vbp no longer
+follows vdd. The sense pairs
 carry 1 pF across each resistor, so that vc and vm see the same impedance.
 
 | port | use |
@@ -452,10 +453,33 @@ inversion (0.40 V there), the pairs are at W/L = 30 so that their g_m stays near
 each output device is sized to sit at the mirror's V_gs at the middle of its load (the rn sink
 200/1, the rp sink 64/1). A mirror at the output's length would be about 1500 µm wide.
 
+**Tail current following vdd.** With the tails' gates on vbp, which drops 1.7 dB below vdd at
+10 MHz (scratch ac, tt), the tail currents carried the difference into the pairs, and above the
+pole of the large mirrors it no longer cancels. Moving the tails onto the filtered gate line of the
+rp sources took the worst of (rp + rn)/2 against vdd from 1 to 12 MHz from −9.5 to −13.6 dB at tt
+and from −3.8 to −10.7 dB at ss (ref_dc).
+
 **Still open: the common mode against vdd above 1.5 MHz.** ref_dc prints the worst of
-(rp + rn)/2 against vdd from 1 to 12 MHz: −9.4 to −3.8 dB over the four corners, against −34 dB.
-It is −41 dB at 1 MHz (tt), but the loops cross at 1.5 to 5 MHz and above that the drivers hold rp
-and rn only through their output impedance. Part of what they must hold comes from other blocks:
-with the error amplifier's input wells moved from vdd to its tails in a scratch copy, the ratio at
-100 MHz fell from −16 to −28 dB (scratch ac, tt), and the tap string's switch gates follow vdd
-through their inverters. The 2 to 10 MHz part was not traced to one path.
+(rp + rn)/2 against vdd from 1 to 12 MHz: −10.7 dB (ss, −40 °C) to −18.2 dB over the four corners
+at both ends, against −34 dB. It is −41 dB at 1 MHz and −33 dB at 1.6 MHz (tt), but the loops
+cross at 1.6 to 5.5 MHz, and above that the drivers hold rp and rn only through their output
+impedance. With the block on a supply of its own in a scratch copy (tt), vdd through the other
+blocks gives −18 dB at 10 MHz and vdd through this block −32 dB, so above about 5 MHz the
+remainder comes in through the string and the master: the error amplifier's input wells sit on vdd
+(moved to its tails in a scratch copy, the ratio at 100 MHz fell from −16 to −28 dB), and the
+tap switches' gates follow vdd through their inverters. 20 pF on each of rp and rn took only 7 dB
+off at 10 MHz (scratch ac, tt).
+
+| row (schematic blocks, extracted core, 20 samples, four corners at both ends) | before this block | with it |
+|---|---|---|
+| gain_error_cm (bench gain, vicm 0.25 and 0.35 V) | 2.98 to 3.52 dB | 0.47 to 0.56 dB |
+| gain_error (bench gain, vicm 0.30 V) | 0.40 to 0.48 dB | 0.45 to 0.55 dB |
+| ref_input_current (bench gain, iref_ua) | 27 to 57 µA | 0 |
+| ref_margin (bench ref_loop, no mismatch) | | 52.8° (fs, 125 °C) |
+| master loop margin (bench loop, no mismatch) | 61.7° (ff, −40 °C) | 70.5° (fs, −40 °C) |
+| supply current (bench supply, tt) | 0.701 mA | 0.812 mA |
+
+Bench loop instantiates spuatt_open without the four new break ends, so the master loop figures
+above come from its run deck with `rpj rpj rnj rnj` added to the instance (scratch runs at each
+corner). The worst gain error with the block sits on one mismatch sample (sample 11 at every
+corner), where the common-mode amplifier's draw is largest.
