@@ -430,28 +430,28 @@ error −4.6 to 14.2 % (ref_dc, tt). An lvt mirror fixed it at tt.
 the margins were −206 to −15° (ref_loop, tt, 125 °C), both loops crossing near 2 MHz. vm sat behind
 25 kΩ against the gate of the large common-mode pair, and the drivers see the string as an RC load
 (spuatt_taps has about 11 pF of MIM capacitance at each tap node). A 20 kΩ pair across rp and rn
-with 2 pF across each half, Miller capacitors of 6 pF (rn) and 3 pF (rp) so that the rn loop crosses below the rp
-loop, and 30 kΩ nulling resistors gave 62 to 116° over the four corners at both ends (ref_loop, draft
-with the pair wells on the tails). The rn
-nulling resistor went to 40 kΩ later, which took the worst margin from 51° to 53° (fs, 125 °C).
+with 2 pF across each half, Miller capacitors of 6 pF (rn) and 3 pF (rp) so that the rn loop
+crosses below the rp loop, and 30 kΩ nulling resistors gave 62 to 116° over the four corners at
+both ends (ref_loop, draft with the pair wells on vdd). The rn nulling resistor went to
+40 kΩ later, which took the worst margin from 51° to 53° (fs, 125 °C).
 
 **Pair wells on the tails.** With the wells on their sources the pairs left saturation when hot:
 the common-mode error reached −13.5 mV and the difference error ±8.6 % (ref_dc, ff, 125 °C), and
-−13.9 mV and ±12.6 % at fs, 125 °C, where the tail sat at 0.66 V against a 0.57 V mirror. Body
+−13.9 mV and ±12.6 % at fs, 125 °C. At ff, 125 °C the tail sat at 0.66 V against a 0.57 V mirror. Body
 effect on the wells is needed for the room.
 
 **vdd through the pair wells.** With the wells on vdd, vc and vm followed vdd at −16 dB at 1 MHz
 (scratch ac, tt) through the gate-to-well capacitance of the large pairs, and the rp amplifier's
 pairs coupled vdd straight into rp and rn. The wells now sit on a node fed from vdd through
 370 kΩ with 2 pF to vss, which carries no current and follows vdd only below 0.2 MHz. That brought
-(rp + rn)/2 against vdd from −19 dB to −41 dB at 1 MHz (ref_dc, tt).
+(rp + rn)/2 against vdd from −19 dB to −41 dB at 1 MHz (scratch ac on the ref_dc deck, tt).
 
 **Pairs starved at fs, 125 °C.** An lvt mirror of 16/16 at 5 µA sat at 0.62 V against a 0.765 V
 tail, and the common-mode error was ±2.7 mV with ±5.4 % on rp − rn (ref_dc, fs, 125 °C). An
 nfet_01v8 mirror of 60/15 sat at 0.594 V, no better. The mirrors are now lvt 100/15 in weak
 inversion (0.40 V there), the pairs are at W/L = 30 so that their g_m stays near the mirror's, and
 each output device is sized to sit at the mirror's V_gs at the middle of its load (the rn sink
-200/1, the rp sink 64/1). A mirror at the output's length would be about 1500 µm wide.
+200/1, the rp sink 64/1). An output device at the mirror's length would be about 1600 µm wide.
 
 **Tail current following vdd.** With the tails' gates on vbp, which drops 1.7 dB below vdd at
 10 MHz (scratch ac, tt), the tail currents carried the difference into the pairs, and above the
@@ -460,9 +460,9 @@ rp sources took the worst of (rp + rn)/2 against vdd from 1 to 12 MHz from −9.
 and from −3.8 to −10.7 dB at ss (ref_dc).
 
 **Still open: the common mode against vdd above 1.5 MHz.** ref_dc prints the worst of
-(rp + rn)/2 against vdd from 1 to 12 MHz: −10.7 dB (ss, −40 °C) to −18.2 dB over the four corners
-at both ends, against −34 dB. It is −41 dB at 1 MHz and −33 dB at 1.6 MHz (tt), but the loops
-cross at 1.6 to 5.5 MHz, and above that the drivers hold rp and rn only through their output
+(rp + rn)/2 against vdd from 1 to 12 MHz, and its worst code gives −10.7 dB (ss, −40 °C) to
+−14.1 dB (fs, 125 °C) over the four corners at both ends, against −34 dB. It is −41 dB at 1 MHz
+and −33 dB at 1.6 MHz (scratch ac, tt), but the loops cross at 1.6 to 5.5 MHz, and above that the drivers hold rp and rn only through their output
 impedance. With the block on a supply of its own in a scratch copy (tt), vdd through the other
 blocks gives −18 dB at 10 MHz and vdd through this block −32 dB, so above about 5 MHz the
 remainder comes in through the string and the master: the error amplifier's input wells sit on vdd
@@ -470,16 +470,15 @@ remainder comes in through the string and the master: the error amplifier's inpu
 tap switches' gates follow vdd through their inverters. 20 pF on each of rp and rn took only 7 dB
 off at 10 MHz (scratch ac, tt).
 
-| row (schematic blocks, extracted core, 20 samples, four corners at both ends) | before this block | with it |
+| row (schematic blocks, extracted core, 20 samples, four corners at both ends) | before this block (3db2b82) | with it |
 |---|---|---|
-| gain_error_cm (bench gain, vicm 0.25 and 0.35 V) | 2.98 to 3.52 dB | 0.47 to 0.56 dB |
-| gain_error (bench gain, vicm 0.30 V) | 0.40 to 0.48 dB | 0.45 to 0.55 dB |
-| ref_input_current (bench gain, iref_ua) | 27 to 57 µA | 0 |
+| gain_error_cm (bench gain, vicm 0.25 and 0.35 V) | 2.98 to 3.52 dB | 0.46 to 0.55 dB |
+| gain_error (bench gain, vicm 0.30 V) | 0.40 to 0.48 dB (CI of 962ea7a) | 0.45 to 0.54 dB |
+| ref_input_current (bench gain, iref_ua) | 27 to 57 µA | 0 µA |
 | ref_margin (bench ref_loop, no mismatch) | | 52.8° (fs, 125 °C) |
 | master loop margin (bench loop, no mismatch) | 61.7° (ff, −40 °C) | 70.5° (fs, −40 °C) |
 | supply current (bench supply, tt) | 0.701 mA | 0.812 mA |
 
 Bench loop instantiates spuatt_open without the four new break ends, so the master loop figures
 above come from its run deck with `rpj rpj rnj rnj` added to the instance (scratch runs at each
-corner). The worst gain error with the block sits on one mismatch sample (sample 11 at every
-corner), where the common-mode amplifier's draw is largest.
+corner). The worst gain error with the block comes from one mismatch sample, 11, at every corner.
