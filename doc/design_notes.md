@@ -482,3 +482,12 @@ off at 10 MHz (scratch ac, tt).
 Bench loop instantiates spuatt_open without the four new break ends, so the master loop figures
 above come from its run deck with `rpj rpj rnj rnj` added to the instance (scratch runs at each
 corner). The worst gain error with the block comes from one mismatch sample, 11, at every corner.
+At ss, −40 °C with the inputs at 0.35 V, 200 samples reach 0.651 dB (bench gain, sample 171),
+against 0.644 dB at 0.30 V before the block.
+
+The drivers are not stiff above their crossings. The impedance at rp and rn, with the string and
+the master across them, is 0.16 to 0.85 kΩ at 1 MHz and peaks at 1.6 to 2.3 kΩ near 10 MHz (the
+current-injection plots of ref_loop, tt, both ends, codes 0 and 7), where the reference source
+was 10 Ω before. It adds to the string's Thevenin resistance at the tap nodes, and the master
+loop's margin above is the figure that it feeds.
+
