@@ -5,8 +5,11 @@ The plan was reviewed before any design work by reviewers who saw only the requi
 Each finding below came with a failing case worked by hand from the kit's model files. A second
 reading of the plan later added case 10. Cases 11 to 21 came from runs of the first build outside CI
 (crossings of the gain bench, 200 mismatch samples, an operating-point audit of every MOS) and from a
-reading of the plan for the drawn core and the model. The last column names the test or run that
-covers each finding, or the part that will bring it.
+reading of the plan for the drawn core and the model. Cases 22 to 39 came from runs of the drawn
+build outside CI (probe decks copied from the sign-off runs, an RC extraction of the core, the model
+at held-out corners, 52 raw files with known answers and 24 damaged ones for the measurement code,
+200 mismatch samples at four corner ends) and from a reading of the second-phase plan. The last
+column names the test or run that covers each finding, or the part that will bring it.
 
 .. list-table::
    :header-rows: 1
@@ -183,3 +186,127 @@ covers each finding, or the part that will bring it.
      - minor
      - Removed. The switches are NMOS only.
      - ``taps_dc`` bench
+   * - 22
+     - The gain follows the input common mode. With the inputs at 0.35 V the error is 1.5 to 2.35 dB
+       at tt with no mismatch, and 0.046 to 0.063 dB per mV at ss, −40 °C. Every first-phase row runs
+       with the inputs at exactly 0.30 V.
+     - serious
+     - spuatt_ref drives the master and the tap string from the common mode sensed at inp and inn.
+     - ``gain_error_cm`` row (bench gain at vicm 0.25 and 0.35 V, 20 samples, four corners, both
+       ends)
+   * - 23
+     - Supply ripple modulates the gate. vg/vdd is −20 dB at 5.6 MHz and −9 dB at 32 MHz (fs,
+       125 °C, code 0), and 10 mV at 23 MHz puts sidebands at −48 dBc beside a 200 mVpp, 5 MHz tone.
+       No bench puts ripple on vdd.
+     - serious
+     - @RIPPLE_FIX@
+     - ``ripple_spur`` row (bench ripple, 10 mV at 1, 12 and 47 MHz, every code, corner and end);
+       bench ``gate_ripple`` (vg/vdd from 1 to 50 MHz)
+   * - 24
+     - The master loop's speed follows ibias. At fs, 125 °C the step from code 6 to 7 settles to
+       0.081 dB at 10 µA, 0.093 at 9 µA and 0.109 at 8 µA (crossing 0.4 MHz, τ 0.39 µs). Half the
+       Miller capacitor leaves 40.6° at ff, −40 °C, code 4, and twice the amplifier's current 12 to
+       65° at codes 0 to 3.
+     - serious
+     - @BIAS_FIX@
+     - ``settling_bias`` and ``phase_margin_bias`` rows (8 and 12 µA)
+   * - 25
+     - The row's 20 samples understate the tail. 200 samples reach 0.651 dB at fs, 125 °C (sample 54)
+       and 0.644 dB at ss, −40 °C, where the 20 give 0.476 dB, so a new offset has 0.15 dB of room,
+       not 0.32.
+     - serious
+     - spuatt_ref's common-mode error is sized to σ ≤ 0.7 mV, and each offset term against the
+       200-sample figure.
+     - ``gain_error_cm`` row; the 200-sample runs of the gain bench recorded in the design notes
+   * - 26
+     - A loop of the wrong sign passes the margin rows: T = −800/((1 + s/10 kHz)(1 + s/p2)) reads
+       214 to 269°.
+     - serious
+     - The loop measurement refuses a low-frequency phase that is not negative feedback and wraps
+       the phase into (−360°, 0].
+     - ``tests/test_loop.py``
+   * - 27
+     - Settling was judged at one instant. A tail ringing at 2.25 MHz (τ 0.5 µs) read 0.020 dB for a
+       true 0.117 dB, and a 15 % tail with τ 10 µs read 0.042 dB for 0.159 dB.
+     - serious
+     - The largest error from 1 µs after the step to the end of the segment is taken, and a segment
+       still moving at its end fails.
+     - ``tests/test_settling.py``
+   * - 28
+     - The raw reader took a file whose time did not increase. One flipped byte moved THD from
+       −45.00 to −45.55 dBc with exit 0.
+     - minor
+     - The abscissa must increase strictly and node voltages must be plausible.
+     - ``tests/test_raw.py``
+   * - 29
+     - The model has no servo dynamics, its two-tone IM3 is up to 6.3 dB low at 20 mVpp, its f−3dB is
+       16 % high at code 0, and refitting at each temperature does worse at −40 °C than the 27 °C card.
+       The AGC loop will run on it.
+     - serious
+     - The model becomes the AGC's plant, with the fine stage.
+     - none yet (``model_plant`` in ``signoff/pending``)
+   * - 30
+     - Every series path of the core runs through single via cuts, 100 to 112 Ω per arm, with sp and
+       sn 8.6 Ω apart, and one open cut breaks an arm.
+     - minor
+     - Two cuts at every via, when the core is drawn again with every block.
+     - none yet (``core_repairs`` in ``signoff/pending``)
+   * - 31
+     - A one-field slip in the core's finger list (Ms's bars as dn dp dn) passes DRC and LVS, and so
+       does an arm one unit short.
+     - serious
+     - Finger and arm lists derived from one definition in the layout script.
+     - none yet (``core_repairs`` in ``signoff/pending``); the layout fault stays one that LVS sees
+   * - 32
+     - The core's channel couples dn to inn (2.56 fF) with no twin on dp, and each slave node to a
+       master node (4.3 to 4.7 fF), so common mode appears differentially at −39 dB at code 7.
+     - minor
+     - vss tracks between inn and dn and between the slave's and the master's tracks.
+     - none yet (``core_repairs`` in ``signoff/pending``)
+   * - 33
+     - With no ibias the outputs sit near 0 V and 21 mVpp of a 50 mVpp input leaks through. No
+       power-down state is defined.
+     - minor
+     - A power-down mode later.
+     - none yet (``power_down`` in ``signoff/pending``)
+   * - 34
+     - The first ripple budget (−26 dB) was set where the gain is least sensitive to the gate (25 dB
+       per V at fs, 125 °C). At ss, −40 °C, codes 0 to 3 it is 52 to 56 dB per V, and −26 dB gives
+       −55.9 dBc. spuatt_ref's common mode is a second ripple path.
+     - serious
+     - vg/vdd ≤ −34 dB, and spuatt_ref holds its common mode against vdd to −34 dB up to the master
+       loop's crossing.
+     - ``ripple_spur`` row at every corner, end and code; bench ``ref_dc``
+   * - 35
+     - Drawing every block stops the circuit faults from being caught, since a patch to a drawn
+       block's schematic moves only LVS's reference and G_f is refitted from the extraction.
+     - serious
+     - Each circuit fault patches the schematic and the layout script together.
+     - none yet: the blocks other than the core are schematics (``blocks_drawn`` in
+       ``signoff/pending``)
+   * - 36
+     - The fine stage's rounding was computed with 10·log. 0.5/(0.287 × 113.5) is 0.132 dB, and 250
+       to 320 units leave 0.058 to 0.117 dB per step.
+     - serious
+     - A coarse string with a sub-string, or interpolation inside the amplifier, with a step budget of
+       0.03 dB each for rounding, c_k and random terms.
+     - ``fine_step`` row, pending until the fine stage is built
+   * - 37
+     - Code 31 (k = 7, f = 3) is the new worst code. vg is 1.345 V at 0.30 V and 1.406 V at 0.35 V
+       of input common mode (fs, 125 °C, 1.62 V), plus σ 21 mV from the amplifier's offset, and its
+       crossing is 18 % below code 7's.
+     - serious
+     - Budgets named at code 31. The worst sample at 0.35 V stays under 1.47 V.
+     - ``gain_error_cm`` and ``settling_bias`` at code 7 now; at code 31 with the fine stage
+   * - 38
+     - ±5 % on rp − rn costs ±0.047 dB at ss, −40 °C, code 0, because c_k follows the master's drive.
+     - minor
+     - ±2 % allowed.
+     - ``gain_error_cm``; bench ``ref_dc`` prints the differential error
+   * - 39
+     - Code bits that arrive apart pass through other codes. Stepping 3 to 4 with b2 late by 2, 5 and
+       20 ns takes the gain 0.017, 0.12 and 1.1 dB above code 3's before it settles (tt, −40 °C).
+     - minor now, serious for the AGC
+     - The AGC controller updates every code bit from one register, and the datasheet states the
+       skew that the pins allow.
+     - none yet (``agc_loop`` in ``signoff/pending``)

@@ -7,26 +7,29 @@ from −4 to −11 dB in 1 dB steps, and the gain must hold within 0.8 dB over p
 
 Each side has a res_high_po arm from its input pin to a divider node, and one nfet_01v8_lvt in deep
 triode sits between the two divider nodes. Because the device is driven symmetrically, its v_ds/2 term
-cancels. A master copy of the divider is driven from refp and refn (0.40 and 0.20 V), and an error
-amplifier servos its gate until the master's ratio equals the ratio of a tap pair on a logarithmic
-resistor string across the same reference. The slave shares the gate, so its gain follows a resistor
-ratio rather than mobility or threshold. PMOS source followers drive the output pins.
+cancels. A master copy of the divider is driven from rp and rn, and an error amplifier servos its
+gate until the master's ratio equals the ratio of a tap pair on a logarithmic resistor string across
+the same two nets. The slave shares the gate, so its gain follows a resistor ratio rather than
+mobility or threshold. spuatt_ref puts rp and rn on the input common mode, 0.1 V either side of it
+for refp and refn at 0.40 and 0.20 V, so that the master sees the overdrive that the slave sees
+wherever the driver puts the inputs. PMOS source followers drive the output pins.
 
 ```
-refp, refn ──► spuatt_taps (b2 b1 b0) ──► tapp, tapn ──┐
-refp, refn ──► master divider, Mm ───────► mp, mn ─────┴──► spuatt_ea ──► vg ──► gates of Mm and Ms
-inp, inn ────► slave divider, Ms ────────► dp, dn ─────────► spuatt_sf ──► outp, outn
-ibias ───────► spuatt_bias ──► vbp (to spuatt_ea), ibf (10 µA from the followers' diode)
+refp, refn, inp, inn ──► spuatt_ref ──► rp, rn
+rp, rn ──► spuatt_taps (b2 b1 b0) ──► tapp, tapn ──┐
+rp, rn ──► master divider, Mm ───────► mp, mn ─────┴──► spuatt_ea ──► vg ──► gates of Mm and Ms
+inp, inn ► slave divider, Ms ────────► dp, dn ─────────► spuatt_sf ──► outp, outn
+ibias ───► spuatt_bias ──► vbp (to spuatt_ea and spuatt_ref), ibf (10 µA from the followers' diode)
 
 the master and slave dividers together are spuatt_core
 ```
 
 | pin | level |
 |---|---|
-| inp, inn | 0.30 V common mode, up to 200 mVpp differential, 100 Ω source each |
+| inp, inn | 0.25 to 0.35 V common mode, up to 200 mVpp differential, 100 Ω source each |
 | outp, outn | 0.60 to 1.07 V common mode (bench sf_ac, tt, ss, ff and fs at both temperature ends), 0.5 pF load each |
-| refp, refn | 0.40 V and 0.20 V |
-| ibias | 10 µA into the pin |
+| refp, refn | 0.40 V and 0.20 V, into gates only, so a resistor divider can drive them |
+| ibias | 10 µA ± 20 % into the pin |
 | b2, b1, b0 | 0 or vdd, b2 is the MSB |
 | vdd, vss | 1.62 to 1.98 V |
 
