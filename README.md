@@ -127,13 +127,13 @@ in `signoff/` (spuatt, the whole attenuator; spuatt_core, the drawn core alone) 
 
 | folder | contents |
 |---|---|
-| xschem/ | the five leaf cells, each a schematic and its symbol, edited in xschem |
+| xschem/ | the six leaf cells, each a schematic and its symbol, edited in xschem |
 | tools/ | the tap-string calculation, which prints the spans that go into spuatt_taps.sch, the results-table writer, the crossing and operating-point runs, the layout picture and the model's records |
 | netlist/ | spuatt.spice, the hand-written top level with the wire loads between blocks |
 | layout/ | spuatt_core.tcl, the Magic script that places the kit's devices for the core and wires them |
 | model/ | the Verilog-A model, its parameter bench (fit.py) and the two-tone bench |
 | bench/ | ngspice testbenches, one for each row, and a short bench for each block |
-| meas/ | Python measurement code for THD, bandwidth, settling, loop gain and the function bench |
+| meas/ | Python measurement code for THD, bandwidth, settling, loop gain, supply-ripple spurs and the function bench |
 | signoff/ | the two sign-off configurations, the copies of the locked limits and the pending list |
 | tests/ | pytest cases, and the planted faults in tests/faults |
 | doc/ | the datasheet and its plots, design review table, design notes, the crossing runs, the operating-point table, the picture of the drawn core, and the model's records in results/ |
