@@ -108,3 +108,33 @@ def test_phase_past_a_whole_turn_fails():
     gain = 1e8 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 20e3)) ** 4)
     with pytest.raises(raw.RawError, match="whole turn"):
         loop.margin(FREQUENCY, gain)
+
+
+# spuatt_ref's two drivers, rp's loop then rn's at each code
+def ref_loop_plots(rp_pole, rn_pole):
+    rp, rn = loop.BREAKS["ref_loop"]
+    return (probe_plots(integrator_and_pole(2e6, rp_pole), where=rp)
+            + probe_plots(integrator_and_pole(2e6, rn_pole), where=rn))
+
+
+def test_ref_loop_reads_both_drivers_in_order(cases):
+    # 38.67 degrees with the pole at half the unity gain, 51.83 with it at the unity gain
+    plots = [plot for _ in range(8) for plot in ref_loop_plots(1e6, 2e6)]
+    found = [pm for pm, _ in loop.measure(rawfile.write(cases / "ref_loop.raw", plots), "ref_loop")]
+    assert len(found) == 16
+    assert found[0::2] == pytest.approx([38.67] * 8, abs=0.3)
+    assert found[1::2] == pytest.approx([51.83] * 8, abs=0.3)
+
+
+def test_ref_loop_drivers_swapped(cases):
+    plots = [plot for _ in range(8) for plot in ref_loop_plots(2e6, 1e6)]
+    found = [pm for pm, _ in loop.measure(rawfile.write(cases / "ref_loop.raw", plots), "ref_loop")]
+    assert found[0::2] == pytest.approx([51.83] * 8, abs=0.3)
+    assert found[1::2] == pytest.approx([38.67] * 8, abs=0.3)
+
+
+def test_ref_loop_one_driver_missing_fails(cases, capsys):
+    rp, _ = loop.BREAKS["ref_loop"]
+    plots = [plot for _ in range(8) for plot in probe_plots(integrator_and_pole(2e6, 2e6), where=rp)]
+    assert loop.main(["loop", "--bench", "ref_loop", str(rawfile.write(cases / "ref_loop.raw", plots))]) == 1
+    assert "pm_deg" not in capsys.readouterr().out
