@@ -18,8 +18,12 @@ Vtapn tapn_source 0 0.235
 Rtapp tapp_source tapp 4k
 Rtapn tapn_source tapn 4k
 
+* code bits of the amplifier's compensation, set at each code below
+Vb2 b2 0 0
+Vb1 b1 0 0
+
 * master loop, broken at the gate by Vprobe and Iprobe
-Xea mp mn tapp tapn gate_ea vbp vdd vss spuatt_ea
+Xea mp mn tapp tapn gate_ea vbp b2 b1 vdd vss spuatt_ea
 Vprobe gate_ea gate_core dc 0 ac 1
 Iprobe 0 gate_core dc 0 ac 0
 Xcore refp refn dp dn refp refn mp mn gate_core vss spuatt_core
@@ -27,7 +31,8 @@ Xcore refp refn dp dn refp refn mp mn gate_core vss spuatt_core
 * open-loop copy for A_0 and offset
 * The servo holds gate_open at the target at DC. Its 1 Gohm and 1 F filter opens it far below
 * 1 Hz, so the AC runs see the bare amplifier.
-Xea_open mp_open mn_open tapp_open tapn_open gate_open vbp vdd_fixture vss spuatt_ea
+* its bits at code 7, the smallest compensation capacitor
+Xea_open mp_open mn_open tapp_open tapn_open gate_open vbp vdd_fixture vdd_fixture vdd_fixture vss spuatt_ea
 Vtarget target 0 1.0
 Eservo servo_in 0 target gate_open 1
 Rservo servo_in servo 1e9
@@ -41,12 +46,20 @@ Vmn_open mn_open mn_dc dc 0 ac 0
 Cgate_open gate_open 0 0.36p
 
 .control
+op
+let supply = v(vdd)
+set supply = "$&supply"
+destroy all
 foreach code 0 1 2 3 4 5 6 7
   let a = 10^(-(4 + $code)/20)/0.97
   let tapp_level = 0.3 + 0.1*a
   let tapn_level = 0.3 - 0.1*a
   alter Vtapp dc = $&tapp_level
   alter Vtapn dc = $&tapn_level
+  let bit2 = $supply*floor($code/4)
+  let bit1 = $supply*(floor($code/2) - 2*floor($code/4))
+  alter Vb2 dc = $&bit2
+  alter Vb1 dc = $&bit1
 
   * settled ratio
   * Each analysis starts a new plot, so a is computed again inside it.

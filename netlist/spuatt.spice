@@ -6,7 +6,7 @@
 .subckt spuatt_open inp inn outp outn refp refn ibias b2 b1 b0 vdd vss eaout gate ref refg
 Xcore inp inn dp dn refp refn mp mn gate vss spuatt_core
 Xtaps refp refn b2 b1 b0 tapp tapn vdd vss spuatt_taps
-Xea mp mn tapp tapn eaout vbp vdd vss spuatt_ea
+Xea mp mn tapp tapn eaout vbp b2 b1 vdd vss spuatt_ea
 Xsf dp dn outp outn ibf vdd vss spuatt_sf
 Xbias ibias vbp ibf ref refg vdd vss spuatt_bias
 

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 120 -100 120 -100 -20 {}
-T {@symname} -60 125 0 0 0.3 0.3 {}
+P 4 5 -100 -20 100 -20 100 160 -100 160 -100 -20 {}
+T {@symname} -60 165 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.3 0.3 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=mp dir=in}
 L 4 -100 0 -120 0 {}
@@ -28,6 +28,12 @@ T {vg} 70 -6 0 0 0.2 0.2 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=vbp dir=in}
 L 4 -100 80 -120 80 {}
 T {vbp} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=b2 dir=in}
+L 4 -100 120 -120 120 {}
+T {b2} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=b1 dir=in}
+L 4 -100 140 -120 140 {}
+T {b1} -95 134 0 0 0.2 0.2 {}
 B 5 117.5 17.5 122.5 22.5 {name=vdd dir=inout}
 L 4 100 20 120 20 {}
 T {vdd} 70 14 0 0 0.2 0.2 {}

@@ -370,3 +370,114 @@ so a value taken from an operating point must be printed before the next analysi
 control block prints its own `name = value` line, which the sign-off reads as a figure. A run.sp
 copied out of a run folder needs the sign-off's .spiceinit beside it (ngbehavior=hsa among others).
 Without it, bench thd at ss, 125 °C, code 0 gave −46.40 dBc in place of −45.72 (schematic core).
+
+## Amplifier against supply ripple and bias current
+
+Runs outside the sign-off found two failures of the amplifier that a receiver meets: ripple on vdd
+reached the gate (vg/vdd of −40 dB at 1 MHz, −20 dB at 5.6 MHz and −9 dB at 32 MHz, fs, 125 °C,
+code 0), and the master loop's speed followed ibias (0.32 MHz at code 7 with 8 µA at fs, 125 °C,
+bench loop, and the step into code 7 settled only to 0.109 dB). Bench gate_ripple (new) prints the
+largest |vg/vdd| from 1 to 50 MHz at each code with the loop closed. The budget is −34 dB. Worst
+code at each corner and end (bench gate_ripple, 10 µA, before on the old amplifier):
+
+| corner | before, −40 °C | before, 125 °C | after, −40 °C | after, 125 °C | after, 8 and 12 µA, worst |
+|---|---|---|---|---|---|
+| tt | −7.62 dB | −7.29 dB | −38.41 dB | −38.86 dB | −38.15 dB |
+| ss | −1.98 dB | −6.56 dB | −38.00 dB | −39.07 dB | −36.71 dB (12 µA, −40 °C) |
+| ff | −8.48 dB | −8.11 dB | −38.16 dB | −38.81 dB | −37.85 dB |
+| fs | −7.84 dB | −7.37 dB | −37.90 dB | −38.08 dB | −37.60 dB |
+
+**The coupling came from three places at once.** A scratch copy of the loop with vdd split into
+domains, each with its own AC source, gave at fs, 125 °C and 10 MHz: the output load with its diode
+and the tails on the same bias −7.5 dB, the bias that the NMOS cascodes and sinks took from a PMOS
+on vbp −8.5 dB, the input devices' wells on vdd −13.5 dB. Each is as large as the total, and they
+partly cancel. Filtering vbp alone (200 kΩ and 2 pF to vdd) made the total worse, +7.8 dB at ss,
+−40 °C, because the cascode bias's ripple had been cancelling part of the load's. Every path had to
+go together.
+
+**A cascode on the load with its gate on a vss-referred voltage did not help.** With the load's
+V_sg held and its cascode's gate fixed, the load's source, gate and well still move with vdd while
+its drain sits still, so its drain capacitance and its output conductance feed a current into the
+cascode's source, and the cascode passes it on to vg (scratch run: +11 dB at 125 °C). The cascode
+whose gate follows vdd (a diode to vdd, bypassed by a capacitor) moves the load's drain with vdd as
+well, so the load feeds vg no ripple, and only the small cascode's own drain (96/0.5, about 50 fF)
+couples vdd into vg. Its n-well is on its source. An lvt cascode did worse than a pfet_01v8 one:
+at 0.16 V and 125 °C its g_m/g_ds was about 4, and the load domain read −31 dB flat from 1 to
+100 MHz (scratch split, fs, 125 °C, code 7) against −36 to −42 dB with the pfet_01v8.
+
+**The nulling resistor left vg held by 1 pF above 4.6 MHz.** With 11.6 kΩ in series with the Miller
+capacitor the closed loop's output impedance at vg was 15 to 29 kΩ at 10 MHz (scratch run, ss,
+−40 °C). The resistor is now 8/1.41 (about 2 kΩ), so above the crossing vg sits on the second
+stage's g_m through the Miller capacitor, about 4 kΩ, and a 2 pF plate (Cgate) holds it above
+20 MHz. The old 2 × 512/2 second stage on y also divided that g_m by (C_m + C_y)/C_m. Devices of L = 1
+cut C_y but put y 3 to 20 mV off the diode node; one 512/2 at the load's 40 µA, the mirror's own
+device and density, keeps y within 1 mV (scratch operating-point run, every corner and end) with
+half the old gate.
+
+**The tails' common-mode current reached y above the mirror's pole.** The tails' drain capacitance
+to vdd puts a common-mode current into both pairs. The mirror cancels it at y only below its pole, a
+few MHz with 2 × 1024 µm² of lvt gate, and above it the current lands on the Miller node (−22 dB
+at 10 MHz, scratch split, fs, 125 °C). The tails are now cascoded the same way as the load (a lvt
+72/0.5 whose gate follows vdd), and their gate bias is held to vdd by 6 pF: with 2 pF the tail
+domain still read −32.5 dB at ss, −40 °C, code 6, and −42.5 dB with an ideal bypass. Putting the
+tails' n-well on a filtered vdd was tried and is worse (−3 dB): the body effect then makes the tail
+current follow vdd.
+
+**Input wells.** The wells had been on vdd for headroom. On the tails they removed their path but
+the inputs moved towards strong inversion and the first stage lost gain at fs, 125 °C (A_0 at 0.8 V
+from 111 to 97 dB, systematic offset 0.47 mV, bench ea_loop). They are now on vwell, vdd through a
+200/0.35 poly resistor with 5 pF to vss: the wells carry no current, keep their body effect, and
+their ripple falls 20 dB a decade above about 0.3 MHz.
+
+**Start-up.** The first filter on vbp (200 kΩ with 10 pF to vdd) held the bias sources off for
+about 6 µs after the supply ramp, since the capacitor to vdd starts vbpf at vdd: bench function read
+3.8 dB at code 0 (tt, ss at both ends, 2.1 to 2.4 dB at ff and fs, −40 °C). The filter is now
+200/0.35 with 35 × 35 µm (about 0.5 µs), and function reads at most 0.208 dB (fs, 125 °C).
+
+**The loop's speed spreads with temperature more than with ibias.** At one code the crossing is 3.5
+to 4 times higher at −40 °C than at 125 °C: 1.7 from the input pairs' g_m (weak inversion, I/nU_T)
+and about 2.4 from the loop factor, which is set by Mm's overdrive and so follows its mobility. The
+phase margin is limited by the mirror's pole, which moves with the first stage's current, so scaling
+every current with the code or with ibias leaves the ratio of crossing to pole as it was. Three ways
+were tried on scratch copies:
+
+| attempt | result |
+|---|---|
+| Widlar tail current, to make g_m flat over temperature | rises only 1.16 times from −40 to 125 °C (res_high_po's temperature coefficient, the reference device in moderate inversion), not the 1.7 needed |
+| tail current from a replica of Mm (I ∝ (vg − V_t)²), a g_m that follows the loop factor | flattens the codes, but at code 7 the current is 23.6 µA cold and 24.8 µA hot at fs, so the temperature spread stays |
+| Miller capacitor switched by b2 and b1, first stage at twice the current (chosen) | about 3.5 pF at codes 6 and 7, 4.9 at 4 and 5, 6.2 at 2 and 3, 7.6 pF at 0 and 1; tails 40 µA each |
+
+Each switched plate has an NMOS switch from an inverter on its bit, and a keeper (1/20 NMOS whose
+gate is on nbias, weakly on) that holds the plate at the Miller node's level while the switch is
+open, so the plate joins without a step. A keeper driven by the bit itself (about 0.1 to 0.3 MΩ)
+put its R-C branch in the crossing region at codes 4 to 7 and cut code 7's crossing to 0.36 MHz at
+fs, 125 °C; a 0.42/20 keeper has no model at ss (the operating point fails with NaN). A 512/4 mirror
+took the offset to 1.06 mV but the margin to 49° and the ripple to −27 dB. Inputs of 168/8 (twice the
+area) at twice the current keep the offset below the old one (next paragraph) and, with the
+capacitors scaled, the margin: bench loop at 8, 10 and 12 µA gives at least 57.8°, 59.2° and 60.5°
+(ff, −40 °C, code 2), and the crossing at code 7, fs, 125 °C is 0.51, 0.58 and 0.65 MHz, against
+0.317 MHz before at 8 µA. The brief's 1 MHz is not reached: with the mirror's pole where the
+offset puts it, a 1 MHz crossing there would put code 6 at −40 °C near 5 to 6 MHz, past the margin. The
+settling bench reads at most 0.0216 dB (fs, 125 °C, 8 µA, step into code 7), and the same from a
+scratch reading of its raw file that takes the largest error from 1 µs after each step to the end of
+its segment.
+
+**Offset.** 30 samples of bench ea_loop at tt: σ = 1.14 mV (the old amplifier gave 1.31 mV in the
+same run). Inputs of 84/8 at twice the current gave 1.49 mV. Bench gain, 20 samples: 0.533 dB at ss,
+−40 °C, 0.442 dB at fs, −40 °C, 0.313 dB at fs, 125 °C; 200 samples at ss, −40 °C: 0.533 dB (0.644 dB
+before, extracted core). The draws differ from the old ones, since the kit draws mismatch in netlist
+order and the amplifier has new devices.
+
+**Headroom.** In a scratch copy of bench gain with refp and refn at 0.45 and 0.25 V and vicm = 0.35,
+code 7 needs vg = 1.337 V at fs, 125 °C, 1.62 V, and vg/vdd there is −34.1 dB. Bench ea_loop's open
+copy gives A_0 of 93.8 dB at 1.34 V, 80.5 dB at 1.40 V, 73.4 dB at 1.43 V and 64.3 dB at 1.47 V
+(the old load gave 76.4 dB at 1.47 V), so the 74 dB asked up to 1.47 V is met only to about 1.42 V.
+At the top the load and its cascode share 0.15 V. A 192/0.5 lvt cascode (with cascoded inputs) gave
+74.1 dB at 1.47 V but −17 dB of ripple at code 7, fs, 125 °C (its own drain capacitance and its low
+output resistance), and PMOS
+cascodes on the inputs, to raise the first stage, gained nothing at fs, 125 °C, where the inputs,
+their cascodes and the mirror share about 0.8 V (first stage 38 to 44 dB, scratch runs).
+
+**Cost.** The amplifier draws 170 to 179 µA (about 100 µA before), supply_current is 0.78 mA at tt,
+and its MIM plates cover about 19,100 µm² against 1,444 µm² before, most of it the four bypass
+capacitors (tail and load gates, the cascode's gate, the wells).
