@@ -463,10 +463,12 @@ scratch reading of its raw file that takes the largest error from 1 µs after ea
 its segment.
 
 **Offset.** 30 samples of bench ea_loop at tt: σ = 1.14 mV (the old amplifier gave 1.31 mV in the
-same run). Inputs of 84/8 at twice the current gave 1.49 mV. Bench gain, 20 samples: 0.533 dB at ss,
-−40 °C, 0.442 dB at fs, −40 °C, 0.313 dB at fs, 125 °C; 200 samples at ss, −40 °C: 0.533 dB (0.644 dB
-before, extracted core). The draws differ from the old ones, since the kit draws mismatch in netlist
-order and the amplifier has new devices.
+same run). Inputs of 84/8 at twice the current gave 1.49 mV. Row gain_error (20 samples, `signoff run
+signoff/spuatt.toml`): worst 0.448 dB at fs, 125 °C (0.476 dB before), 0.337 dB at fs, −40 °C, 0.402
+and 0.364 dB at ss, −40 and 125 °C. `signoff sim ... gain --samples 200` at ss, −40 °C gives 0.533 dB
+(0.644 dB before), its first 20 samples the same 0.533 dB, so `signoff sim` and `signoff run` do not
+draw alike. The draws also differ from the old ones, since the kit draws mismatch in netlist order
+and the amplifier has new devices.
 
 **Headroom.** In a scratch copy of bench gain with refp and refn at 0.45 and 0.25 V and vicm = 0.35,
 code 7 needs vg = 1.337 V at fs, 125 °C, 1.62 V, and vg/vdd there is −34.1 dB. Bench ea_loop's open
