@@ -409,8 +409,8 @@ at 0.16 V and 125 °C its g_m/g_ds was about 4, and the load domain read −31 d
 capacitor the closed loop's output impedance at vg was 15 to 29 kΩ at 10 MHz (scratch run, ss,
 −40 °C). The resistor is now 8/1.41 (about 2 kΩ), so above the crossing vg sits on the second
 stage's g_m through the Miller capacitor, about 4 kΩ, and a 2 pF plate (Cgate) holds it above
-20 MHz. The old 2 × 512/2 second stage on y also divided that g_m by (C_m + C_y)/C_m. Devices of L = 1
-cut C_y but put y 3 to 20 mV off the diode node; one 512/2 at the load's 40 µA, the mirror's own
+20 MHz. The old 2 × 512/2 second stage on y also divided that g_m by (C_m + C_y)/C_m. Devices of
+L = 1 cut C_y but put y 3 to 20 mV off the diode node; one 512/2 at the load's 40 µA, the mirror's own
 device and density, keeps y within 1 mV (scratch operating-point run, every corner and end) with
 half the old gate.
 
@@ -457,13 +457,13 @@ area) at twice the current keep the offset below the old one (next paragraph) an
 capacitors scaled, the margin: bench loop at 8, 10 and 12 µA gives at least 57.8°, 59.2° and 60.5°
 (ff, −40 °C, code 2), and the crossing at code 7, fs, 125 °C is 0.51, 0.58 and 0.65 MHz, against
 0.317 MHz before at 8 µA. The brief's 1 MHz is not reached: with the mirror's pole where the
-offset puts it, a 1 MHz crossing there would put code 6 at −40 °C near 5 to 6 MHz, past the margin. The
-settling bench reads at most 0.0216 dB (fs, 125 °C, 8 µA, step into code 7), and the same from a
+offset puts it, a 1 MHz crossing there would put code 6 at −40 °C near 5 to 6 MHz, past the
+margin. The settling bench reads at most 0.0216 dB (fs, 125 °C, 8 µA, step into code 7), and the same from a
 scratch reading of its raw file that takes the largest error from 1 µs after each step to the end of
 its segment.
 
-**Offset.** 30 samples of bench ea_loop at tt: σ = 1.14 mV (the old amplifier gave 1.31 mV in the
-same run). Inputs of 84/8 at twice the current gave 1.49 mV. Row gain_error (20 samples, `signoff run
+**Offset.** 30 samples of bench ea_loop at tt: σ = 1.14 mV (the old amplifier gave 1.31 mV on the
+same 30 draws). Inputs of 84/8 at twice the current gave 1.49 mV. Row gain_error (20 samples, `signoff run
 signoff/spuatt.toml`): worst 0.448 dB at fs, 125 °C (0.476 dB before), 0.337 dB at fs, −40 °C, 0.402
 and 0.364 dB at ss, −40 and 125 °C. `signoff sim ... gain --samples 200` at ss, −40 °C gives 0.533 dB
 (0.644 dB before), its first 20 samples the same 0.533 dB, so `signoff sim` and `signoff run` do not
@@ -471,14 +471,14 @@ draw alike. The draws also differ from the old ones, since the kit draws mismatc
 and the amplifier has new devices.
 
 **Headroom.** In a scratch copy of bench gain with refp and refn at 0.45 and 0.25 V and vicm = 0.35,
-code 7 needs vg = 1.337 V at fs, 125 °C, 1.62 V, and vg/vdd there is −34.1 dB. Bench ea_loop's open
-copy gives A_0 of 93.8 dB at 1.34 V, 80.5 dB at 1.40 V, 73.4 dB at 1.43 V and 64.3 dB at 1.47 V
-(the old load gave 76.4 dB at 1.47 V), so the 74 dB asked up to 1.47 V is met only to about 1.42 V.
+code 7 needs vg = 1.337 V at fs, 125 °C, 1.62 V, and vg/vdd there is −34.1 dB. Bench ea_loop gives
+A_0 of 64.3 dB at 1.47 V (76.4 dB before), and a scratch copy of its open amplifier with more output
+levels 93.8 dB at 1.34 V, 80.5 dB at 1.40 V and 73.4 dB at 1.43 V, so the 74 dB asked up to 1.47 V is met only to about 1.42 V.
 At the top the load and its cascode share 0.15 V. A 192/0.5 lvt cascode (with cascoded inputs) gave
 74.1 dB at 1.47 V but −17 dB of ripple at code 7, fs, 125 °C (its own drain capacitance and its low
-output resistance), and PMOS
-cascodes on the inputs, to raise the first stage, gained nothing at fs, 125 °C, where the inputs,
-their cascodes and the mirror share about 0.8 V (first stage 38 to 44 dB, scratch runs).
+output resistance), and PMOS cascodes on the inputs, to raise the first stage, gained nothing at fs,
+125 °C, where the inputs, their cascodes and the mirror share about 0.8 V (first stage 38 to 44 dB,
+scratch runs).
 
 **Cost.** The amplifier draws 170 to 179 µA (about 100 µA before), supply_current is 0.78 mA at tt,
 and its MIM plates cover about 19,100 µm² against 1,444 µm² before, most of it the four bypass
