@@ -462,8 +462,8 @@ margin. The settling bench reads at most 0.0216 dB (fs, 125 °C, 8 µA, step int
 scratch reading of its raw file that takes the largest error from 1 µs after each step to the end of
 its segment.
 
-**Offset.** 30 samples of bench ea_loop at tt: σ = 1.14 mV (the old amplifier gave 1.31 mV on the
-same 30 draws). Inputs of 84/8 at twice the current gave 1.49 mV. Row gain_error (20 samples, `signoff run
+**Offset.** 30 samples of bench ea_loop at tt: σ = 1.14 mV (the old amplifier gave 1.31 mV with the
+same seeds). Inputs of 84/8 at twice the current gave 1.49 mV. Row gain_error (20 samples, `signoff run
 signoff/spuatt.toml`): worst 0.448 dB at fs, 125 °C (0.476 dB before), 0.337 dB at fs, −40 °C, 0.402
 and 0.364 dB at ss, −40 and 125 °C. `signoff sim ... gain --samples 200` at ss, −40 °C gives 0.533 dB
 (0.644 dB before), its first 20 samples the same 0.533 dB, so `signoff sim` and `signoff run` do not
