@@ -8,7 +8,7 @@
 Xref refp refn inp inn rp rn rpd rnd vbp vdd vss spuatt_ref
 Xcore inp inn dp dn rp rn mp mn gate vss spuatt_core
 Xtaps rp rn b2 b1 b0 tapp tapn vdd vss spuatt_taps
-Xea mp mn tapp tapn eaout vbp vdd vss spuatt_ea
+Xea mp mn tapp tapn eaout vbp b2 b1 vdd vss spuatt_ea
 Xsf dp dn outp outn ibf vdd vss spuatt_sf
 Xbias ibias vbp ibf ref refg vdd vss spuatt_bias
 
