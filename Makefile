@@ -93,7 +93,7 @@ test:
 # Crossings that no locked corner reaches, each PROCESS:RC:TEMP:VDD with RC for both R and C.
 # Neither target below runs in CI.
 CROSSINGS        := ss:low:125:1.62 ff:high:-40:1.62 ss:high:-40:1.98
-CROSSING_BENCHES := gain core_dc taps_dc ea_loop sf_ac bias_dc
+CROSSING_BENCHES := gain core_dc taps_dc ea_loop sf_ac bias_dc ref_dc
 
 # corners: tt (the deck copied), then the CROSSINGS
 crossings: netlists

@@ -17,7 +17,8 @@ CODES = (0, 7)
 NEAR_MV = 50
 
 # triode devices and switches, which need no saturation margin
-UNSATURATED = [("spuatt_core", "Ms"), ("spuatt_core", "Mm"), ("spuatt_taps", "Mtg*"), ("spuatt_taps", "Minv*")]
+UNSATURATED = [("spuatt_core", "Ms"), ("spuatt_core", "Mm"), ("spuatt_taps", "Mtg*"), ("spuatt_taps", "Minv*"),
+               ("spuatt_ea", "Mswitch_*"), ("spuatt_ea", "Mkeeper_*"), ("spuatt_ea", "Minv_*")]
 
 DEVICE = re.compile(r"^(m\.\S+):\s*$")
 VALUE = re.compile(r"^\s+(vds|vdsat)\s+(\S+)\s*$")
