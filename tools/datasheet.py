@@ -33,7 +33,7 @@ CORNERS = ("tt", "ss", "ff", "fs")
 TEMPERATURE_ENDS = (-40.0, 125.0)
 LOGS = ("post.log", "command.log", "run.log")
 POLY_NOISE_TOLERANCE = 0.01
-BLOCKS = ("rows", "supply", "common mode", "source", "noise", "density", "area", "plots")
+BLOCKS = ("rows", "supply", "common mode", "ripple", "source", "noise", "density", "area", "plots")
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -93,16 +93,42 @@ def per_code(path, names, count=CODES):
 
 def run_folder(where):
     """The run folder that the sign-off names after a values.csv 'where'."""
-    return where.replace(" temp=", "_temp_").replace(" sample ", "_sample_")
+    return where.replace(" sample ", "_sample_").replace("=", "_").replace(" ", "_")
+
+
+# bench parameters that a row's at table may set besides the temperature
+PARAMETERS = ("fripple", "ibias_dc", "vicm", "vripple")
+RUN_NAME = re.compile(r"([a-z]+)((?:_(?:" + "|".join(("temp",) + PARAMETERS) + r")_-?[\d.]+(?:e[+-]?\d+)?)*)(?:_sample_(\d+))?")
+SETTING = re.compile(r"_([a-z_]+?)_(-?[\d.]+(?:e[+-]?\d+)?)(?=_[a-z]|$)")
+
+
+def run_settings(name):
+    """(corner, {parameter: value}, sample or None) of a run folder's name; temp is one of the parameters."""
+    match = RUN_NAME.fullmatch(name)
+    if not match:
+        raise DatasheetError(f"unexpected run folder name {name!r}")
+    settings = {key: float(value) for key, value in SETTING.findall(match[2])}
+    return match[1], settings, int(match[3]) if match[3] else None
 
 
 def parse_run(name):
     """(corner, temperature or None, sample or None) of a run folder's name."""
-    match = re.fullmatch(r"([a-z]+)(?:_temp_(-?[\d.]+))?(?:_sample_(\d+))?", name)
-    if not match:
-        raise DatasheetError(f"unexpected run folder name {name!r}")
-    temperature = float(match[2]) if match[2] else None
-    return match[1], temperature, int(match[3]) if match[3] else None
+    corner, settings, sample = run_settings(name)
+    return corner, settings.get("temp"), sample
+
+
+def describe_settings(settings):
+    """Words for the bench parameters of a run, in a fixed order."""
+    words = []
+    if "vicm" in settings:
+        words.append(f"inputs at {settings['vicm']:g} V")
+    if "ibias_dc" in settings:
+        words.append(f"ibias {settings['ibias_dc'] * 1e6:g} µA")
+    if "vripple" in settings or "fripple" in settings:
+        level = f"{settings['vripple'] * 1e3:g} mV" if "vripple" in settings else "ripple"
+        at = f" at {settings['fripple'] / 1e6:g} MHz" if "fripple" in settings else ""
+        words.append(f"{level}{at} on vdd")
+    return words
 
 
 def degrees(value):
@@ -119,10 +145,9 @@ def describe_codes(codes):
 
 def describe_run(name, limits, codes=None):
     """'ss, 125 °C, code 0, sample 9' for a run folder's name."""
-    corner, temperature, sample = parse_run(name)
-    if temperature is None:
-        temperature = corner_of(limits, corner)["temp"]
-    words = [corner, degrees(temperature)]
+    corner, settings, sample = run_settings(name)
+    temperature = settings.get("temp", corner_of(limits, corner)["temp"])
+    words = [corner, degrees(temperature)] + describe_settings(settings)
     if codes:
         words.append(describe_codes(codes))
     if sample is not None:
@@ -339,6 +364,18 @@ def supply_table(config):
             tables.append(f"| vdd at {vdd:g} V | {min(values):.4g} to {max(values):.4g} mA | "
                           f"supply, {describe_run(run.name, config.limits)}, {config.name}, {netlist_of(run)} |")
     return "| Supply | Current over the eight codes, idle | Run |\n|---|---|---|\n" + "\n".join(tables) + "\n"
+
+
+def ripple_table(config):
+    """Spur against the tone at each code, one line a run of the ripple_spur row."""
+    folders = sorted((config.spec_dir / "ripple").glob("*_vripple_*"),
+                     key=lambda folder: (CORNERS.index(run_settings(folder.name)[0]),
+                                         run_settings(folder.name)[1].get("temp", 0),
+                                         run_settings(folder.name)[1].get("fripple", 0)))
+    if not folders:
+        raise DatasheetError(f"no run of bench ripple with ripple on vdd under {config.spec_dir}")
+    runs = [(run_settings(folder.name)[0], folder, per_code(folder / "post.log", ["spur_dbc"])) for folder in folders]
+    return code_table(runs, "spur_dbc", config.limits, 1)
 
 
 # area
@@ -655,6 +692,7 @@ def main(argv):
             "rows": rows_table([attenuator, core], args.without_model),
             "supply": supply_table(attenuator),
             "common mode": code_table(sensitivity, "cm_db_per_mv", limits, 4),
+            "ripple": ripple_table(attenuator),
             "source": code_table(sensitivity, "source_db_per_100ohm", limits, 4),
             "noise": code_table(noise, "noise_uvrms", limits, 1),
             "density": code_table(noise, "density_nv", limits, 2)
