@@ -149,6 +149,20 @@ def test_run_folder_names():
         datasheet.parse_run("ss temp 125")
 
 
+
+def test_run_folder_names_with_bench_parameters():
+    where = "ss fripple=12000000.0 temp=-40.0 vripple=0.01"
+    folder = datasheet.run_folder(where)
+    assert folder == "ss_fripple_12000000.0_temp_-40.0_vripple_0.01"
+    assert datasheet.run_settings(folder) == ("ss", {"fripple": 12e6, "temp": -40.0, "vripple": 0.01}, None)
+    assert datasheet.describe_run(folder, LIMITS, [2]) == "ss, −40 °C, 10 mV at 12 MHz on vdd, code 2"
+    assert (datasheet.describe_run(datasheet.run_folder("fs temp=125 vicm=0.35 sample 5"), LIMITS, [7])
+            == "fs, 125 °C, inputs at 0.35 V, code 7, sample 5")
+    assert datasheet.describe_run("fs_ibias_dc_8e-06_temp_125", LIMITS) == "fs, 125 °C, ibias 8 µA"
+    assert datasheet.parse_run("fs_ibias_dc_1.2e-05_temp_-40.0") == ("fs", -40.0, None)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.run_settings("fs_temp_125_vbogus_0.3")
+
 # the whole run
 
 def test_missing_build_writes_nothing(tmp_path, capsys):
