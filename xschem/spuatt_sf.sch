@@ -4,61 +4,99 @@ K {}
 V {}
 S {}
 E {}
-T {spuatt_sf: output source followers} 0 -200 0 0 0.4 0.4 {}
-C {ipin.sym} -200 0 0 0 {name=p0 lab=dp}
-C {ipin.sym} -200 40 0 0 {name=p1 lab=dn}
-C {opin.sym} -200 80 0 0 {name=p2 lab=outp}
-C {opin.sym} -200 120 0 0 {name=p3 lab=outn}
-C {iopin.sym} -200 160 0 0 {name=p4 lab=ibf}
-C {iopin.sym} -200 200 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -200 240 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=Mup W=200 L=1 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 180 0 0 1 {name=l2 lab=ibf}
-C {lab_pin.sym} 220 30 0 0 {name=l3 lab=outp}
-C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vdd}
-T {25 copies of Mbf, no cascode: 0.55 V of room at ss, -40 C} 240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 0 0 0 {name=Mfp W=300 L=0.8 nf=60 mult=1 ad=43.5 as=44.95 pd=317.4 ps=327.98 nrd=0.000966667 nrs=0.000966667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 940 -30 0 0 {name=l9 lab=outp}
-C {lab_pin.sym} 900 0 0 1 {name=l10 lab=dp}
-C {lab_pin.sym} 940 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 940 0 0 0 {name=l12 lab=outp}
-T {lvt for headroom, L 0.8 for G_f over corners} 960 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=Mun W=200 L=1 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 1260 0 0 1 {name=l14 lab=ibf}
-C {lab_pin.sym} 1300 30 0 0 {name=l15 lab=outn}
-C {lab_pin.sym} 1300 0 0 0 {name=l16 lab=vdd}
-T {matched to Mup} 1320 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=Mfn W=300 L=0.8 nf=60 mult=1 ad=43.5 as=44.95 pd=317.4 ps=327.98 nrd=0.000966667 nrs=0.000966667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=outn}
-C {lab_pin.sym} 1980 0 0 1 {name=l22 lab=dn}
-C {lab_pin.sym} 2020 30 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=outn}
-T {lvt for headroom, L 0.8 for G_f over corners} 2040 40 0 0 0.2 0.2 {}
-C {capa.sym} 2360 0 0 0 {name=Cw_dp value=10f}
-C {lab_pin.sym} 2360 -30 0 0 {name=l25 lab=dp}
-C {lab_pin.sym} 2360 30 0 0 {name=l26 lab=vss}
-T {estimated wire load} 2400 40 0 0 0.2 0.2 {}
-C {capa.sym} 2720 0 0 0 {name=Cw_dn value=10f}
-C {lab_pin.sym} 2720 -30 0 0 {name=l27 lab=dn}
-C {lab_pin.sym} 2720 30 0 0 {name=l28 lab=vss}
-T {estimated wire load} 2760 40 0 0 0.2 0.2 {}
-C {capa.sym} 920 240 0 0 {name=Cw_outp value=90f}
-C {lab_pin.sym} 920 210 0 0 {name=l33 lab=outp}
-C {lab_pin.sym} 920 270 0 0 {name=l34 lab=vss}
-T {wiring and the follower n-well to substrate} 960 280 0 0 0.2 0.2 {}
-C {capa.sym} 1280 240 0 0 {name=Cw_outn value=90f}
-C {lab_pin.sym} 1280 210 0 0 {name=l35 lab=outn}
-C {lab_pin.sym} 1280 270 0 0 {name=l36 lab=vss}
-T {wiring and the follower n-well to substrate} 1320 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 480 0 0 {name=Mbf W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 450 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 180 480 0 1 {name=l38 lab=ibf}
-C {lab_pin.sym} 220 510 0 0 {name=l39 lab=ibf}
-C {lab_pin.sym} 220 480 0 0 {name=l40 lab=vdd}
-T {diode for the sources, 10 uA from spuatt_bias} 240 520 0 0 0.2 0.2 {}
-C {capa.sym} 560 480 0 0 {name=Cw_ibf value=20f}
-C {lab_pin.sym} 560 450 0 0 {name=l41 lab=ibf}
-C {lab_pin.sym} 560 510 0 0 {name=l42 lab=vss}
-T {estimated wire load} 600 520 0 0 0.2 0.2 {}
+T {spuatt_sf: output source followers} 100 -420 0 0 0.4 0.4 {}
+T {Bias} 160 -360 0 0 0.3 0.3 {}
+T {Follower, p side} 640 -360 0 0 0.3 0.3 {}
+T {Follower, n side} 1040 -360 0 0 0.3 0.3 {}
+T {Wire loads} 400 340 0 0 0.3 0.3 {}
+N 120 -260 220 -260 {lab=vdd}
+N 220 -260 250 -260 {lab=vdd}
+N 250 -260 340 -260 {lab=vdd}
+N 340 -260 720 -260 {lab=vdd}
+N 720 -260 750 -260 {lab=vdd}
+N 750 -260 1120 -260 {lab=vdd}
+N 1120 -260 1150 -260 {lab=vdd}
+N 220 -260 220 -190 {lab=vdd}
+N 220 -160 250 -160 {lab=vdd}
+N 250 -160 250 -260 {lab=vdd}
+N 340 -260 340 -210 {lab=vdd}
+N 720 -260 720 -190 {lab=vdd}
+N 720 -160 750 -160 {lab=vdd}
+N 750 -160 750 -260 {lab=vdd}
+N 1120 -260 1120 -190 {lab=vdd}
+N 1120 -160 1150 -160 {lab=vdd}
+N 1150 -160 1150 -260 {lab=vdd}
+N 120 -100 160 -100 {lab=ibf}
+N 160 -100 220 -100 {lab=ibf}
+N 220 -100 340 -100 {lab=ibf}
+N 340 -100 440 -100 {lab=ibf}
+N 440 -100 660 -100 {lab=ibf}
+N 660 -100 1060 -100 {lab=ibf}
+N 180 -160 160 -160 {lab=ibf}
+N 160 -160 160 -100 {lab=ibf}
+N 220 -130 220 -100 {lab=ibf}
+N 340 -150 340 -100 {lab=ibf}
+N 680 -160 660 -160 {lab=ibf}
+N 660 -160 660 -100 {lab=ibf}
+N 1080 -160 1060 -160 {lab=ibf}
+N 1060 -160 1060 -100 {lab=ibf}
+N 120 10 560 10 {lab=dp}
+N 560 10 680 10 {lab=dp}
+N 720 -130 720 -40 {lab=outp}
+N 720 -40 720 -20 {lab=outp}
+N 720 -40 750 -40 {lab=outp}
+N 750 -40 820 -40 {lab=outp}
+N 820 -40 900 -40 {lab=outp}
+N 720 10 750 10 {lab=outp}
+N 750 10 750 -40 {lab=outp}
+N 120 130 960 130 {lab=dn}
+N 960 130 1000 130 {lab=dn}
+N 1000 130 1000 10 {lab=dn}
+N 1000 10 1080 10 {lab=dn}
+N 1120 -130 1120 -40 {lab=outn}
+N 1120 -40 1120 -20 {lab=outn}
+N 1120 -40 1150 -40 {lab=outn}
+N 1150 -40 1220 -40 {lab=outn}
+N 1220 -40 1300 -40 {lab=outn}
+N 1120 10 1150 10 {lab=outn}
+N 1150 10 1150 -40 {lab=outn}
+N 440 -40 440 300 {lab=vss}
+N 560 70 560 300 {lab=vss}
+N 720 40 720 300 {lab=vss}
+N 820 20 820 300 {lab=vss}
+N 960 190 960 300 {lab=vss}
+N 1120 40 1120 300 {lab=vss}
+N 1220 20 1220 300 {lab=vss}
+N 120 300 440 300 {lab=vss}
+N 440 300 560 300 {lab=vss}
+N 560 300 720 300 {lab=vss}
+N 720 300 820 300 {lab=vss}
+N 820 300 960 300 {lab=vss}
+N 960 300 1120 300 {lab=vss}
+N 1120 300 1220 300 {lab=vss}
+C {iopin.sym} 120 -260 0 1 {name=p5 lab=vdd}
+C {iopin.sym} 120 -100 0 1 {name=p4 lab=ibf}
+C {ipin.sym} 120 10 0 0 {name=p0 lab=dp}
+C {ipin.sym} 120 130 0 0 {name=p1 lab=dn}
+C {iopin.sym} 120 300 0 1 {name=p6 lab=vss}
+C {opin.sym} 900 -40 0 0 {name=p2 lab=outp}
+C {opin.sym} 1300 -40 0 0 {name=p3 lab=outn}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -160 0 0 {name=Mbf W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {diode for the sources, 10 uA from spuatt_bias} 60 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -180 0 0 {name=Cbias W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {about 5 pF: holds the sources' V_sg against vdd ripple. 47 MHz sidebands -60.4 to -67.5 dBc (ripple, ss, -40 C, code 0)} 360 -230 0 0 0.2 0.2 {}
+C {capa.sym} 440 -70 0 0 {name=Cw_ibf value=20f}
+T {estimated wire load} 455 -25 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -160 0 0 {name=Mup W=200 L=1 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {25 copies of Mbf, no cascode: 0.55 V of room at ss, -40 C} 760 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 10 0 0 {name=Mfp W=300 L=0.8 nf=60 mult=1 ad=43.5 as=44.95 pd=317.4 ps=327.98 nrd=0.000966667 nrs=0.000966667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt for headroom, L 0.8 for G_f over corners, well on its source} 580 85 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -160 0 0 {name=Mun W=200 L=1 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {matched to Mup} 1160 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 10 0 0 {name=Mfn W=300 L=0.8 nf=60 mult=1 ad=43.5 as=44.95 pd=317.4 ps=327.98 nrd=0.000966667 nrs=0.000966667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {matched to Mfp} 1160 50 0 0 0.2 0.2 {}
+C {capa.sym} 560 40 0 0 {name=Cw_dp value=10f}
+C {capa.sym} 820 -10 0 0 {name=Cw_outp value=90f}
+C {capa.sym} 960 160 0 0 {name=Cw_dn value=10f}
+C {capa.sym} 1220 -10 0 0 {name=Cw_outn value=90f}
+T {dp and dn: wiring. outp and outn: wiring and the follower n-well to substrate} 400 370 0 0 0.2 0.2 {}
