@@ -658,3 +658,22 @@ scratch runs).
 **Cost.** The amplifier draws 170 to 179 µA (about 100 µA before), supply_current is 0.78 mA at tt,
 and its MIM plates cover about 19,100 µm² against 1,444 µm² before, most of it the four bypass
 capacitors (tail and load gates, the cascode's gate, the wells).
+
+## Followers against supply ripple
+
+With the amplifier and spuatt_ref repaired, bench ripple still read −60.08 dBc at ss, −40 °C with
+the ripple at 47 MHz (code 2, every code between −60.1 and −62.8 dBc), 0.08 dB inside the limit.
+The spur was the pair of sidebands at 42 and 52 MHz, so the gain itself was being modulated. A
+scratch copy of the run with one block at a time on a clean supply (code 0) gave −60.4 dBc with
+every block on the rippling vdd, −59.4 to −61.1 dBc with spuatt_ea, spuatt_ref, spuatt_taps or
+spuatt_bias on the clean one, and −80.3 dBc with spuatt_sf on it. The followers' current sources
+take their gate from the 8/1 diode, whose 10 µA leaves the gate line about 4 kΩ to vdd against
+the wire load and the sources' gate-to-drain capacitance to vss. At 47 MHz the gate then lags vdd
+by several percent, the 250 µA sources follow vdd, and the output common mode moves about 1 mV. The
+followers' large gates carry that back to dp and dn, where a common-mode step moves the slave's
+overdrive exactly as an input common-mode offset does.
+
+A 5 pF MIM capacitor from the gate line to vdd (Cbias, 50 × 50 µm) takes the sidebands to
+−67.5 dBc in the same scratch run, and 10 pF only to −68.3 dBc, so the rest comes through the
+sources' drain junctions. The capacitor starts the gate line at vdd at power-up, and the 10 µA
+pulls it down in about 0.35 µs, well inside the 6 µs that bench function holds code 0.
