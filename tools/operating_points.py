@@ -16,8 +16,9 @@ DOCUMENT = ROOT / "doc/operating_points.md"
 CODES = (0, 7)
 NEAR_MV = 50
 
-# triode devices and switches, which need no saturation margin
-UNSATURATED = [("spuatt_core", "Ms"), ("spuatt_core", "Mm"), ("spuatt_taps", "Mtg*"), ("spuatt_taps", "Minv*"),
+# triode devices and switches, which need no saturation margin. The core runs as its extraction,
+# whose devices are numbered; every one of them is a finger of Ms or Mm or a dummy.
+UNSATURATED = [("spuatt_core", "*"), ("spuatt_taps", "Mtg*"), ("spuatt_taps", "Minv*"),
                ("spuatt_ea", "Mswitch_*"), ("spuatt_ea", "Mkeeper_*"), ("spuatt_ea", "Minv_*")]
 
 DEVICE = re.compile(r"^(m\.\S+):\s*$")
