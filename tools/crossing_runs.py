@@ -150,9 +150,10 @@ def prepare(source, folder, setting, init):
 
 def _simulate(folder):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
+    # stderr apart: ngspice's notes can land in the middle of a printed figure on a shared stream
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as errors:
         finished = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, env=environment)
+                                  stderr=errors, env=environment)
     return finished.returncode
 
 
@@ -181,7 +182,9 @@ def read_log(folder, status=0):
         log = (folder / "run.log").read_text(errors="replace")
     except OSError:
         return "", "no run.log"
-    return log, failure(log, status)
+    errors = folder / "run.err"
+    messages = errors.read_text(errors="replace") if errors.exists() else ""
+    return log, failure(log + "\n" + messages, status)
 
 
 def failure(log, status=0):

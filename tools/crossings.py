@@ -35,7 +35,8 @@ class Run:
 
 
 def run_benches(benches, crossings):
-    status = signoff_sim(CONFIG, benches, ["tt"], OUT / "tt")
+    # tt at its own 27 C only, so that every bench leaves one run to copy
+    status = signoff_sim(CONFIG, benches, ["tt"], OUT / "tt", at="temp=27")
     init = OUT / "tt/spice/.spiceinit"
     results, pending = {}, {}
     for bench in benches:
