@@ -199,7 +199,10 @@ column names the test or run that covers each finding, or the part that will bri
        125 °C, code 0), and 10 mV at 23 MHz puts sidebands at −48 dBc beside a 200 mVpp, 5 MHz tone.
        No bench puts ripple on vdd.
      - serious
-     - @RIPPLE_FIX@
+     - The amplifier's load and tails are cascoded by devices whose gates follow vdd, every PMOS
+       gate bias is held to vdd by a capacitor, the input wells sit on a filtered vdd and the gate
+       has 2 pF to vss. vg/vdd is −36.7 dB or lower from 1 to 50 MHz. The followers' gate line
+       gets 5 pF to vdd, which the ripple bench showed to be the last path at 47 MHz.
      - ``ripple_spur`` row (bench ripple, 10 mV at 1, 12 and 47 MHz, every code, corner and end);
        bench ``gate_ripple`` (vg/vdd from 1 to 50 MHz)
    * - 24
@@ -208,7 +211,10 @@ column names the test or run that covers each finding, or the part that will bri
        Miller capacitor leaves 40.6° at ff, −40 °C, code 4, and twice the amplifier's current 12 to
        65° at codes 0 to 3.
      - serious
-     - @BIAS_FIX@
+     - The Miller capacitor grows at the low codes, switched by b2 and b1, and the first stage runs
+       at twice the current, so the crossing spreads less over the codes. At 8 µA the slowest
+       crossing is 0.51 MHz (fs, 125 °C, code 7), short of the 1 MHz aimed at, and the step into
+       code 7 settles to 0.022 dB.
      - ``settling_bias`` and ``phase_margin_bias`` rows (8 and 12 µA)
    * - 25
      - The row's 20 samples understate the tail. 200 samples reach 0.651 dB at fs, 125 °C (sample 54)
