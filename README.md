@@ -37,31 +37,42 @@ the master and slave dividers together are spuatt_core
 
 The corners are the locked ones: tt (1.8 V), ss (1.62 V, resistors high), ff (1.98 V, resistors low)
 and fs (1.62 V, resistors low), the last for the gate's headroom at code 7. Each table gives the
-worst figure at each corner, over all eight codes and both temperature ends (and the 20 mismatch
-samples for the gain error). Both are written by `tools/results_table.py` (`make summary`) from
+worst figure at each corner, over all eight codes and both temperature ends, the 20 mismatch
+samples of the gain rows, and the settings of the second-phase rows: the inputs at 0.25 and
+0.35 V (gain_error_cm), 10 mV on vdd at 1, 12 and 47 MHz (ripple_spur), and ibias at 8 and 12 µA
+(settling_bias, phase_margin_bias). Both are written by `tools/results_table.py` (`make summary`) from
 `spec/values.csv` of `signoff run signoff/spuatt.toml` and `signoff run signoff/spuatt_core.toml`,
 and the Netlist column from the cells that those runs simulated: spuatt_core is drawn
 (`layout/spuatt_core.tcl`), and every row runs on its extraction (capacitance only), with the other
-four blocks as schematics. Stretch rows gate nothing. The tables below are from the CI run
-(`.ci/run` in a clean clone, empty HOME) of commit 962ea7a.
+five blocks as schematics. Stretch rows gate nothing. gain_error_fine and fine_step wait for the
+fine stage, which is not built yet, and are on the pending list. The tables below are from the CI
+run (`.ci/run` in a clean clone, empty HOME) of commit f067312.
 
 The whole attenuator (configuration spuatt):
 
 <!-- results: tools/results_table.py spuatt -->
 | Row | Bench | Limit | tt | ss | ff | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_tt | function | ≤ 0.8 dB | 0.1187 | not run | not run | not run | spuatt_core extracted, other blocks schematic |
-| function | function | ≤ 0.8 dB | 0.1187 | 0.0641 | 0.1787 | 0.201 | spuatt_core extracted, other blocks schematic |
-| gain_error | gain | ≤ 0.8 dB | 0.4026 | 0.4225 | 0.4357 | 0.4764 | spuatt_core extracted, other blocks schematic |
-| gain_error_stretch (stretch) | gain | ≤ 0.4 dB | 0.4026 | 0.4225 | 0.4357 | 0.4764 | spuatt_core extracted, other blocks schematic |
-| bandwidth | bandwidth | ≥ 100 MHz | 274.2 | 260.1 | 290.9 | 276.7 | spuatt_core extracted, other blocks schematic |
-| thd | thd | ≤ -40 dBc | -46.25 | -45.69 | -47.04 | -47.14 | spuatt_core extracted, other blocks schematic |
-| thd_stretch (stretch) | thd | ≤ -50 dBc | -46.25 | -45.69 | -47.04 | -47.14 | spuatt_core extracted, other blocks schematic |
-| settling | settling | ≤ 0.1 dB | 0.05798 | 0.06485 | 0.05624 | 0.08086 | spuatt_core extracted, other blocks schematic |
-| phase_margin | loop | ≥ 50 deg | 66.57 | 65.81 | 61.69 | 62.63 | spuatt_core extracted, other blocks schematic |
-| bias_margin | bias_loop | ≥ 50 deg | 88.44 | 89.28 | 88.2 | 88.48 | spuatt_core extracted, other blocks schematic |
-| supply_current | supply | ≤ 2.2 mA | 0.7015 | not run | not run | not run | spuatt_core extracted, other blocks schematic |
-| model_agreement | model | ≤ 0.2 dB | 0.1098 | not run | not run | not run | Verilog-A model against spuatt_core extracted, other blocks schematic |
+| function_tt | function | ≤ 0.8 dB | 0.1283 | not run | not run | not run | spuatt_core extracted, other blocks schematic |
+| function | function | ≤ 0.8 dB | 0.1283 | 0.0622 | 0.1807 | 0.1897 | spuatt_core extracted, other blocks schematic |
+| gain_error | gain | ≤ 0.8 dB | 0.4934 | 0.5291 | 0.4468 | 0.4562 | spuatt_core extracted, other blocks schematic |
+| gain_error_stretch (stretch) | gain | ≤ 0.4 dB | 0.4934 | 0.5291 | 0.4468 | 0.4562 | spuatt_core extracted, other blocks schematic |
+| bandwidth | bandwidth | ≥ 100 MHz | 274.1 | 260 | 290.9 | 276.7 | spuatt_core extracted, other blocks schematic |
+| thd | thd | ≤ -40 dBc | -46.09 | -45.55 | -46.92 | -47.04 | spuatt_core extracted, other blocks schematic |
+| thd_stretch (stretch) | thd | ≤ -50 dBc | -46.09 | -45.55 | -46.92 | -47.04 | spuatt_core extracted, other blocks schematic |
+| settling | settling | ≤ 0.1 dB | 0.00389 | 0.00431 | 0.00471 | 0.01132 | spuatt_core extracted, other blocks schematic |
+| phase_margin | loop | ≥ 50 deg | 62.52 | 63.72 | 62.58 | 63.43 | spuatt_core extracted, other blocks schematic |
+| bias_margin | bias_loop | ≥ 50 deg | 88.57 | 89.39 | 88.35 | 88.63 | spuatt_core extracted, other blocks schematic |
+| supply_current | supply | ≤ 2.2 mA | 0.887 | not run | not run | not run | spuatt_core extracted, other blocks schematic |
+| model_agreement | model | ≤ 0.2 dB | 0.1125 | not run | not run | not run | Verilog-A model against spuatt_core extracted, other blocks schematic |
+| gain_error_cm | gain | ≤ 0.8 dB | 0.5091 | 0.5439 | 0.4614 | 0.4696 | spuatt_core extracted, other blocks schematic |
+| ref_input_current | gain | ≤ 1 uA | 0 | 0 | 0 | 0 | spuatt_core extracted, other blocks schematic |
+| ripple_spur | ripple | ≤ -60 dBc | -68.33 | -66.52 | -67.41 | -66.57 | spuatt_core extracted, other blocks schematic |
+| settling_bias | settling | ≤ 0.1 dB | 0.00763 | 0.00833 | 0.00768 | 0.01894 | spuatt_core extracted, other blocks schematic |
+| phase_margin_bias | loop | ≥ 50 deg | 61.99 | 63.68 | 61.15 | 61.71 | spuatt_core extracted, other blocks schematic |
+| ref_margin | ref_loop | ≥ 50 deg | 57.33 | 58.29 | 56.28 | 54.75 | spuatt_core extracted, other blocks schematic |
+| gain_error_fine | fine | ≤ 0.8 dB | no value | no value | no value | no value | none |
+| fine_step | fine | ≤ 0.1 dB | no value | no value | no value | no value | none |
 <!-- end of results -->
 
 The drawn core alone (configuration spuatt_core, which also checks its DRC and LVS): the slave
@@ -71,7 +82,7 @@ point.
 <!-- results: tools/results_table.py spuatt_core -->
 | Row | Bench | Limit | tt | ss | ff | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| core_bandwidth | core_ac | ≥ 250 MHz | 330.3 | 307.6 | 359.8 | 347 | spuatt_core extracted, other blocks schematic |
+| core_bandwidth | core_ac | ≥ 250 MHz | 324.6 | 301.9 | 353.4 | 341.1 | spuatt_core extracted, other blocks schematic |
 <!-- end of results -->
 
 ![spuatt_core as drawn](doc/spuatt_core.png)
