@@ -196,3 +196,23 @@ def test_runs_of_another_design_fail(spec, tmp_path):
     (noise / "cells.spice").write_text("* The cells of bench noise\n.subckt spuatt_core inp inn vss\n.ends\n")
     with pytest.raises(datasheet.DatasheetError, match="other cells"):
         datasheet.check_same_cells(config(spec), [("tt", noise, {})])
+
+
+# ref_loop prints two loops a code, rp's then rn's
+def test_codes_of_two_values_a_code(tmp_path):
+    values = [60.0 + index for index in range(16)]
+    values[9] = 50.0
+    (tmp_path / "post.log").write_text("".join(f"pm_deg = {value}\n" for value in values))
+    assert datasheet.codes_of(tmp_path, "pm_deg", 50.0) == [4]
+    assert datasheet.codes_of(tmp_path, "pm_deg", 60.0) == [0]
+    (tmp_path / "post.log").write_text("".join(f"pm_deg = {value}\n" for value in values[:15]))
+    with pytest.raises(datasheet.DatasheetError, match="or a multiple"):
+        datasheet.codes_of(tmp_path, "pm_deg", 50.0)
+
+
+def test_pending_rows_read_by_key(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("spuatt:spec:fine_step   the fine stage is not built yet\nagc_loop   not built\n")
+    assert datasheet.pending_rows(pending) == {"spuatt:spec:fine_step", "agc_loop"}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.pending_rows(tmp_path / "missing")

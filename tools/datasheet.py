@@ -186,9 +186,12 @@ def codes_of(folder, name, value):
         values = read_log(path, [name])[name]
         if not values:
             continue
-        if len(values) != CODES:
-            raise DatasheetError(f"{path}: expected {CODES} values of {name}, found {len(values)}")
-        codes = [code for code, printed in enumerate(values) if math.isclose(printed, value, rel_tol=1e-9, abs_tol=1e-12)]
+        # ref_loop prints one value a loop at each code, its loops in a fixed order within the code
+        if not values or len(values) % CODES:
+            raise DatasheetError(f"{path}: expected {CODES} values of {name} or a multiple, found {len(values)}")
+        per_code = len(values) // CODES
+        codes = sorted({index // per_code for index, printed in enumerate(values)
+                        if math.isclose(printed, value, rel_tol=1e-9, abs_tol=1e-12)})
         if not codes:
             raise DatasheetError(f"{path} never prints the {name} of {value:g} that values.csv gives for this run")
         return codes
@@ -294,6 +297,14 @@ def meets(row, value):
     return value >= row["min"] if "min" in row else value <= row["max"]
 
 
+def pending_rows(path=ROOT / "signoff/pending"):
+    """The keys of the pending list, such as spuatt:spec:fine_step."""
+    try:
+        return {line.split()[0] for line in Path(path).read_text().splitlines() if line.strip()}
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+
+
 def rows_table(configs, without_model=False):
     """The table of every row of the specification at each corner, with its notes."""
     corners = list(CORNERS)
@@ -322,6 +333,10 @@ def rows_table(configs, without_model=False):
                         raise DatasheetError(
                             f"{config.spec_dir / 'values.csv'} has no value for {row['name']} ({row['figure']}) "
                             f"at {corner}; run the {bench} bench, or write the row as not run with --without-model")
+                    if f"{config.name}:spec:{row['name']}" in pending_rows():
+                        cells.append("pending")
+                        marks.append(None)
+                        continue
                     raise DatasheetError(f"{config.spec_dir / 'values.csv'} has no value for {row['name']} at {corner}")
                 folder = run_folder(worst.where)
                 run = config.spec_dir / bench / folder
@@ -337,6 +352,8 @@ def rows_table(configs, without_model=False):
                 cells = [cell if mark is None else f"{cell}, {mark}" for cell, mark in zip(cells, marks)]
             netlist = kinds[0] if len(kinds) == 1 else "as marked" if kinds else "none"
             status = "not run" if not statuses else "met" if all(statuses) else "missed"
+            if not statuses and "pending" in cells:
+                status = "pending, not built yet"
             name = row["name"] + (" (stretch)" if row.get("stretch") else "")
             lines.append(f"| {name} | {config.name} | {bench} | {bound(row)} | {' | '.join(cells)} | {netlist} | {status} |")
             if row.get("corners") and set(row["corners"]) != set(corners):
