@@ -677,3 +677,50 @@ A 5 pF MIM capacitor from the gate line to vdd (Cbias, 50 × 50 µm) takes the s
 −67.5 dBc in the same scratch run, and 10 pF only to −68.3 dBc, so the rest comes through the
 sources' drain junctions. The capacitor starts the gate line at vdd at power-up, and the 10 µA
 pulls it down in about 0.35 µs, well inside the 6 µs that bench function holds code 0.
+
+## The second phase at the pins: where it stands
+
+With spuatt_ref, the new amplifier and the followers' bypass, every first-phase row and the six
+new rows are met at tt, ss, ff and fs at both ends (CI of f067312, README tables). The figures
+below are the ones that no row reads, each with its run.
+
+**Two hundred samples.** The gain bench was run with 200 samples, schematic blocks and the
+extracted core, by
+
+    signoff sim signoff/spuatt.toml gain --samples 200 --corner fs --at temp=125 --at vicm=0.3 -j 8
+    signoff sim signoff/spuatt.toml gain --samples 200 --corner ss --at temp=-40 --at vicm=0.3 -j 8
+    signoff sim signoff/spuatt.toml gain --samples 200 --corner fs --at temp=125 --at vicm=0.35 -j 8
+
+| run | worst | second | samples over 0.4 dB | samples over 0.8 dB |
+|---|---|---|---|---|
+| fs, 125 °C, inputs at 0.30 V | 0.848 dB (sample 90, code 7) | 0.695 dB | 16 | 1 |
+| ss, −40 °C, inputs at 0.30 V | 0.628 dB (sample 90) | 0.529 dB | 13 | 0 |
+| fs, 125 °C, inputs at 0.35 V | 0.838 dB (sample 90, code 7) | 0.682 dB | 14 | 1 |
+
+The row's 20 samples give 0.456 dB at fs, 125 °C, so sample 90 is a miss of the tail that no
+row sees. A probe copy of its deck reads the amplifier's input offset in the loop,
+(mp − mn) − (tapp − tapn), as −4.58 mV at codes 0 and 7, while spuatt_ref adds 0.27 to 0.51 mV of
+common-mode error and −1.2 % on rp − rn at code 7. Bench ea_loop with 200 samples at fs, 125 °C
+gives σ 1.26 mV and a worst of −3.44 mV, so sample 90 is a 3.6σ draw of the amplifier's offset
+(the sample numbers of the two benches are not the same draws). The earlier 200-sample worst of
+0.651 dB came from other draws of a netlist with fewer devices. The offset, not spuatt_ref, is
+the lever here, as it is for the stretch row, and the pending list carries it.
+
+**Gate headroom.** The highest vg over the 200 samples at fs, 125 °C, 1.62 V with the inputs at
+0.35 V is 1.403 V (bench gain), under vdd − 0.15 V = 1.47 V. The output stage keeps 74 dB of gain
+only up to about 1.42 V (80.5 dB at 1.40 V, 64.3 dB at 1.47 V, scratch ea_loop at fs, 125 °C),
+short of the 74 dB at 1.47 V that the plan asked for.
+
+**Loop speed.** At 8 µA the slowest crossing is 0.51 MHz (bench loop, fs, 125 °C, code 7), half
+the 1 MHz of the plan. The settling rows still hold with room: 0.0189 dB at 8 µA and 0.0113 dB at
+10 µA, both at fs (CI), with the largest error from 1 µs to the end of each segment.
+
+**spuatt_ref's common mode against vdd.** Bench ref_dc gives −30.3 to −32.6 dB at tt and
+−27.9 to −29.2 dB with ss transistors and low resistors at 125 °C (make crossings) from 1 to 12 MHz,
+against the −34 dB of the plan. The ripple row holds at −66.5 dBc or lower, so the shortfall is
+recorded here and not on the pending list.
+
+**Operating points.** make op now lists six devices under 50 mV: the amplifier's tail-cascode
+diode Mvtc_diode (10 mV at fs, 125 °C, which being a diode cannot leave saturation), its NMOS
+cascodes Mcascode_diode and Mcascode_y (19 mV at ff, 125 °C) and spuatt_ref's pairs Min_refn and
+Min_rn (21 mV at fs, 125 °C). None of them moves a row, and every row passes at those corners.
