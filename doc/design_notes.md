@@ -701,8 +701,9 @@ The row's 20 samples give 0.456 dB at fs, 125 °C, so sample 90 is a miss of the
 row sees. A probe copy of its deck reads the amplifier's input offset in the loop,
 (mp − mn) − (tapp − tapn), as −4.58 mV at codes 0 and 7, while spuatt_ref adds 0.27 to 0.51 mV of
 common-mode error and −1.2 % on rp − rn at code 7. Bench ea_loop with 200 samples at fs, 125 °C
-gives σ 1.26 mV and a worst of −3.44 mV, so sample 90 is a 3.6σ draw of the amplifier's offset
-(the sample numbers of the two benches are not the same draws). The earlier 200-sample worst of
+gives σ 1.26 mV and a worst of −3.44 mV, and its own sample 90 reads −0.89 mV, so either the two
+benches draw differently for one sample number or the offset in the loop is not the one that
+ea_loop measures. Which of the two was not run down. At σ 1.26 mV, −4.58 mV is a 3.6σ draw. The earlier 200-sample worst of
 0.651 dB came from other draws of a netlist with fewer devices. The offset, not spuatt_ref, is
 the lever here, as it is for the stretch row, and the pending list carries it.
 
