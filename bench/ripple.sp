@@ -16,7 +16,7 @@ Xdut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss spuatt
 
 * The window is the last 1 us, which holds whole periods of 1, 5, 12 and 47 MHz and of every
 * sideband. The 2 us before it let the master loop settle from the start of the ripple, since
-* its slowest time constant is about 0.4 us (fs, 125 C, code 7).
+* its slowest time constant is about 0.3 us (bench loop, fs, 125 C, code 7, 8 uA: 0.51 MHz).
 .control
 set appendwrite
 save v(outp) v(outn)

@@ -23,15 +23,16 @@ class Break:
     probe: str
 
 
+# every break of a bench, in the order that its deck writes them at each code
 BREAKS = {
-    "loop": Break("v(eaout)", "v(gate)", "i(vprobe)"),
-    "bias_loop": Break("v(ref)", "v(refg)", "i(vprobe)"),
-    # spuatt_ref's two drivers, rp's then rn's at each code
+    "loop": (Break("v(eaout)", "v(gate)", "i(vprobe)"),),
+    "bias_loop": (Break("v(ref)", "v(refg)", "i(vprobe)"),),
+    # spuatt_ref's two drivers, rp's then rn's
     "ref_loop": (Break("v(rpd)", "v(rpl)", "i(vprobep)"), Break("v(rnd)", "v(rnl)", "i(vproben)")),
 }
 
 
-def loop_gain(voltage_run, current_run, where=BREAKS["loop"]):
+def loop_gain(voltage_run, current_run, where=BREAKS["loop"][0]):
     """The return ratio T, with the loop's inversion taken out, so that a stable loop starts near 0 degrees."""
     tv = -voltage_run[where.left] / voltage_run[where.right]
     # ngspice's i(vprobe) flows from R through the source to L
@@ -68,7 +69,7 @@ def margin(frequency, gain):
 
 
 def measure(path, bench="loop"):
-    breaks = BREAKS[bench] if isinstance(BREAKS[bench], tuple) else (BREAKS[bench],)
+    breaks = BREAKS[bench]
     plots = raw.expect(raw.read(path), 2 * CODES * len(breaks), "ac")
     return [
         margin(plots[index].scale.real, loop_gain(plots[index], plots[index + 1], breaks[index // 2 % len(breaks)]))

@@ -7,7 +7,7 @@ from meas import loop, raw
 FREQUENCY = np.logspace(3, 9, 241)
 
 
-def probe_plots(forward, source=50.0, load=2e3, where=loop.BREAKS["loop"]):
+def probe_plots(forward, source=50.0, load=2e3, where=loop.BREAKS["loop"][0]):
     """The two AC plots that a loop bench writes, for a loop whose driver gain is forward(s)."""
     s = 2j * np.pi * FREQUENCY
     h = forward(s) * (load + source) / load
@@ -57,7 +57,7 @@ def test_missing_code_fails(cases, capsys):
 # bias loop, broken between ref and refg
 def test_bias_loop_known_answer(cases):
     # unity gain at the pole: 51.83 degrees at 0.786 of the pole; T twice as large would read 38.7
-    plots = probe_plots(integrator_and_pole(5e6, 5e6), where=loop.BREAKS["bias_loop"]) * 8
+    plots = probe_plots(integrator_and_pole(5e6, 5e6), where=loop.BREAKS["bias_loop"][0]) * 8
     for pm, crossing in loop.measure(rawfile.write(cases / "bias_loop.raw", plots), "bias_loop"):
         assert pm == pytest.approx(51.83, abs=0.3)
         assert crossing == pytest.approx(3.930e6, rel=0.01)
@@ -70,7 +70,7 @@ def test_bias_loop_reads_its_own_vectors(cases, capsys):
 
 
 def test_bias_loop_cut_short_fails(cases, capsys):
-    path = rawfile.write(cases / "bias_loop.raw", probe_plots(integrator_and_pole(5e6, 5e6), where=loop.BREAKS["bias_loop"]) * 8)
+    path = rawfile.write(cases / "bias_loop.raw", probe_plots(integrator_and_pole(5e6, 5e6), where=loop.BREAKS["bias_loop"][0]) * 8)
     path.write_bytes(path.read_bytes()[:-1000])
     assert loop.main(["loop", "--bench", "bias_loop", str(path)]) == 1
     assert "pm_deg" not in capsys.readouterr().out

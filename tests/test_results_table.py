@@ -32,6 +32,10 @@ def test_no_run_folder_is_not_a_netlist(tmp_path):
     assert results_table.netlists_of(tmp_path, "gain") is None
 
 
+def table_row(config, build, name):
+    return next(line for line in results_table.table(config, build).splitlines() if line.startswith(f"| {name} "))
+
+
 def test_table_reads_worst_and_netlist(tmp_path):
     spec = tmp_path / "spuatt_core" / "spec"
     write_run(spec, "core_ac", "ss_temp_125.0", [("spuatt_core", True)])
@@ -39,8 +43,7 @@ def test_table_reads_worst_and_netlist(tmp_path):
         "row,where,value,unit,netlist\n"
         "core_bandwidth,ss temp=125.0,307.6,MHz,schematic\n"
         "core_bandwidth,ss temp=-40.0,384.2,MHz,schematic\n")
-    table = results_table.table("spuatt_core", tmp_path)
-    row = next(line for line in table.splitlines() if line.startswith("| core_bandwidth"))
+    row = table_row("spuatt_core", tmp_path, "core_bandwidth")
     assert "| 307.6 |" in row
     assert row.endswith("| spuatt_core extracted, other blocks schematic |")
     assert "| no value |" in row
@@ -53,7 +56,6 @@ def test_model_row_names_the_model_and_its_reference(tmp_path):
         "row,where,value,unit,netlist\n"
         "model_agreement,tt,0.02,dB,schematic\n"
         "model_agreement,tt,0.11,dB,schematic\n")
-    table = results_table.table("spuatt", tmp_path)
-    row = next(line for line in table.splitlines() if line.startswith("| model_agreement"))
+    row = table_row("spuatt", tmp_path, "model_agreement")
     assert "| 0.11 |" in row
     assert row.endswith("| Verilog-A model against spuatt_core extracted, other blocks schematic |")

@@ -385,13 +385,14 @@ def supply_table(config):
 
 def ripple_table(config):
     """Spur against the tone at each code, one line a run of the ripple_spur row."""
-    folders = sorted((config.spec_dir / "ripple").glob("*_vripple_*"),
-                     key=lambda folder: (CORNERS.index(run_settings(folder.name)[0]),
-                                         run_settings(folder.name)[1].get("temp", 0),
-                                         run_settings(folder.name)[1].get("fripple", 0)))
+    def order(folder):
+        corner, settings, _ = run_settings(folder.name)
+        return CORNERS.index(corner), settings.get("temp", 0), settings.get("fripple", 0)
+
+    folders = sorted((config.spec_dir / "ripple").glob("*_vripple_*"), key=order)
     if not folders:
         raise DatasheetError(f"no run of bench ripple with ripple on vdd under {config.spec_dir}")
-    runs = [(run_settings(folder.name)[0], folder, per_code(folder / "post.log", ["spur_dbc"])) for folder in folders]
+    runs = [(None, folder, per_code(folder / "post.log", ["spur_dbc"])) for folder in folders]
     return code_table(runs, "spur_dbc", config.limits, 1)
 
 
