@@ -201,8 +201,9 @@ column names the test or run that covers each finding, or the part that will bri
      - serious
      - The amplifier's load and tails are cascoded by devices whose gates follow vdd, every PMOS
        gate bias is held to vdd by a capacitor, the input wells sit on a filtered vdd and the gate
-       has 2 pF to vss. vg/vdd is −36.7 dB or lower from 1 to 50 MHz. The followers' gate line
-       gets 5 pF to vdd, which the ripple bench showed to be the last path at 47 MHz.
+       has 2 pF to vss. vg/vdd is −36.7 dB or lower from 1 to 50 MHz (bench gate_ripple, every
+       corner and end, 8 to 12 µA). The followers' gate line gets 5 pF to vdd, which bench ripple
+       showed to be the last path at 47 MHz (ss, −40 °C: −60.08 dBc before, −67.6 dBc after).
      - ``ripple_spur`` row (bench ripple, 10 mV at 1, 12 and 47 MHz, every code, corner and end);
        bench ``gate_ripple`` (vg/vdd from 1 to 50 MHz)
    * - 24
@@ -213,8 +214,8 @@ column names the test or run that covers each finding, or the part that will bri
      - serious
      - The Miller capacitor grows at the low codes, switched by b2 and b1, and the first stage runs
        at twice the current, so the crossing spreads less over the codes. At 8 µA the slowest
-       crossing is 0.51 MHz (fs, 125 °C, code 7), short of the 1 MHz aimed at, and the step into
-       code 7 settles to 0.022 dB.
+       crossing is 0.51 MHz (bench loop, fs, 125 °C, code 7), short of the 1 MHz aimed at, and
+       row settling_bias reads 0.0189 dB at fs (CI of f067312).
      - ``settling_bias`` and ``phase_margin_bias`` rows (8 and 12 µA)
    * - 25
      - The row's 20 samples understate the tail. 200 samples reach 0.651 dB at fs, 125 °C (sample 54)

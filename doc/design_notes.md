@@ -425,6 +425,30 @@ figures within 0.03 dB in all four runs, so the 2 µs before the window are enou
 settle from the start of the ripple. With no ripple (vripple = 0, ss, −40 °C, 12 MHz) the bench
 prints a floor of −169 dBc or lower at every code.
 
+**Loop benches broken by a new block's ports.** spuatt_ref brought out its two breaks as four new
+ports of spuatt_open, and bench loop and bench bias_loop, which instantiate spuatt_open by its old
+port list, stopped with "Too few parameters", so phase_margin, phase_margin_bias and bias_margin
+had no figure. Both decks now join the new pairs on nets of their own (rpj, rnj). They must not be
+named rp and rn, which pins.spice already uses for the reference sources. The drawn core's
+configuration had the same gap: its fixture did not include spuatt_ref's netlist, and core_ac
+failed on an unknown subcircuit until the include was added.
+
+**Record scripts that stopped on the new rows.** Three tools that read runs had been written for a
+bench with one run at tt and one value a code.
+- make crossings copied the tt run of each bench, but the gain bench now runs at −40 and 125 °C at
+  tt for row ref_input_current, so it found two runs and gave up. The tt run is now asked for at
+  27 °C alone.
+- The same tool read ref_dc as failed at two crossings, where a gmin-stepping note from ngspice's
+  stderr landed inside a printed figure on the shared log ("b = −29.8" in place of cm_vdd_db). The
+  crossings now keep stderr in a file of its own and still read it for errors.
+- make op listed 30 numbered devices of the extracted core as out of saturation (−503 mV), because
+  the extraction renames Ms and Mm. Every device of the core is a triode finger or a dummy, so the
+  whole cell is left out by name.
+- tools/datasheet.py stopped on ref_loop's 16 values (two loops a code) and on the fine rows, which
+  have no value while they are pending. It now maps a multiple of eight values to the codes, shows
+  a row on the pending list as pending, and names a run's bench parameters (inputs at 0.35 V,
+  ibias 8 µA, 10 mV at 12 MHz on vdd) where the folder name carries them.
+
 ## Reference block
 
 spuatt_ref drives the master arms and the tap string from rp and rn, which sit on the input common
@@ -631,7 +655,7 @@ took the offset to 1.06 mV but the margin to 49° and the ripple to −27 dB. In
 area) at twice the current keep the offset below the old one (next paragraph) and, with the
 capacitors scaled, the margin: bench loop at 8, 10 and 12 µA gives at least 57.8°, 59.2° and 60.5°
 (ff, −40 °C, code 2), and the crossing at code 7, fs, 125 °C is 0.51, 0.58 and 0.65 MHz, against
-0.317 MHz before at 8 µA. The brief's 1 MHz is not reached: with the mirror's pole where the
+0.317 MHz before at 8 µA. The plan's 1 MHz is not reached: with the mirror's pole where the
 offset puts it, a 1 MHz crossing there would put code 6 at −40 °C near 5 to 6 MHz, past the
 margin. The settling bench reads at most 0.0216 dB (fs, 125 °C, 8 µA, step into code 7), and the same from a
 scratch reading of its raw file that takes the largest error from 1 µs after each step to the end of
