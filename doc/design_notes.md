@@ -557,9 +557,9 @@ off at 10 MHz (scratch ac, tt).
 | master loop margin (bench loop, no mismatch) | 61.7° (ff, −40 °C) | 70.5° (fs, −40 °C) |
 | supply current (bench supply, tt) | 0.701 mA | 0.812 mA |
 
-Bench loop instantiates spuatt_open without the four new break ends, so the master loop figures
-above come from its run deck with `rpj rpj rnj rnj` added to the instance (scratch runs at each
-corner). The worst gain error with the block comes from one mismatch sample, 11, at every corner.
+The master loop figures above come from scratch copies of bench loop's run deck with
+`rpj rpj rnj rnj` added to the instance, which the bench itself now has, and from the amplifier
+before its redesign against supply ripple. The worst gain error with the block comes from one mismatch sample, 11, at every corner.
 At ss, −40 °C with the inputs at 0.35 V, 200 samples reach 0.651 dB (bench gain, sample 171),
 against 0.644 dB at 0.30 V before the block.
 
