@@ -10,7 +10,7 @@ Vin sn 0 {vicm}
 * master loop closed, bias loop broken from the unit's drain (ref) to the follower's gate (refg)
 Vprobe refg ref DC 0 AC 1
 Iprobe 0 refg DC 0 AC 0
-Xdut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss vg vg ref refg rpj rpj rnj rnj spuatt_open
+Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss vg vg ref refg rpj rpj rnj rnj spuatt_open
 
 .control
 set appendwrite

@@ -1,6 +1,9 @@
-* code pins for the benches that step the code with alterparam code=K and reset:
-* b2 b1 b0 at 0 or vdd, b2 the MSB
+* code pins for the benches that step the code with alterparam code=K (and fine=F) and reset:
+* b2 b1 b0 f1 f0 at 0 or vdd, b2 the MSB; fine stays 0 unless a bench sets it
 .param code=0
+.param fine=0
 Vb0 b0 0 {vdd*(code-2*floor(code/2))}
 Vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vb2 b2 0 {vdd*floor(code/4)}
+Vf0 f0 0 {vdd*(fine-2*floor(fine/2))}
+Vf1 f1 0 {vdd*floor(fine/2)}

@@ -11,7 +11,7 @@ Vin sn 0 {vicm}
 * through mp and through mn are opened together
 Vprobe gate eaout DC 0 AC 1
 Iprobe 0 gate DC 0 AC 0
-Xdut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss eaout gate ref ref rpj rpj rnj rnj spuatt_open
+Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss eaout gate ref ref rpj rpj rnj rnj spuatt_open
 
 .control
 set appendwrite

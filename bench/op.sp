@@ -6,7 +6,7 @@
 Vdd vdd 0 {vdd}
 Vip sp 0 {vicm}
 Vin sn 0 {vicm}
-Xdut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss spuatt
+Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss spuatt
 
 .control
 * altshow prints one device a block under its whole name, where the table form cuts names at 21 characters

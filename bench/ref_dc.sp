@@ -6,7 +6,7 @@
 Vdd vdd 0 DC {vdd} AC 1
 Vip sp 0 {vicm}
 Vin sn 0 {vicm}
-Xdut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss spuatt
+Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss spuatt
 
 .control
 foreach k 0 1 2 3 4 5 6 7

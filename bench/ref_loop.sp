@@ -12,7 +12,7 @@ Vprobep rpl rpd DC 0 AC 1
 Iprobep 0 rpl DC 0 AC 0
 Vproben rnl rnd DC 0 AC 0
 Iproben 0 rnl DC 0 AC 0
-Xdut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss vg vg ref ref rpd rpl rnd rnl spuatt_open
+Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss vg vg ref ref rpd rpl rnd rnl spuatt_open
 
 .control
 set appendwrite

@@ -12,7 +12,7 @@
 Vdd vdd 0 DC {vdd} SIN({vdd} {vripple} {fripple})
 Vip sp 0 SIN({vicm} 0.05 5e6)
 Vin sn 0 SIN({vicm} -0.05 5e6)
-Xdut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss spuatt
+Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss spuatt
 
 * The window is the last 1 us, which holds whole periods of 1, 5, 12 and 47 MHz and of every
 * sideband. The 2 us before it let the master loop settle from the start of the ripple, since

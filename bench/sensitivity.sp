@@ -7,7 +7,7 @@
 Vdd vdd 0 {vdd}
 Vip sp 0 DC {cm} AC 0.5
 Vin sn 0 DC {cm} AC -0.5
-Xdut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss spuatt
+Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss spuatt
 
 .control
 foreach k 0 1 2 3 4 5 6 7

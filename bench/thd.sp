@@ -7,7 +7,7 @@
 Vdd vdd 0 {vdd}
 Vip sp 0 SIN({vicm} 0.05 5e6)
 Vin sn 0 SIN({vicm} -0.05 5e6)
-Xdut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss spuatt
+Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss spuatt
 
 .control
 set appendwrite

@@ -360,14 +360,14 @@ def model_preamble(params, vdd, temp):
 
 def model_gains(folder, params, vdd, temp, name="model_gain"):
     deck = gain_deck("model bench: Verilog-A model gain at each code", model_preamble(params, vdd, temp),
-                     "Ndut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss spuatt_fit", f"pre_osdi {OSDI}")
+                     "Ndut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss spuatt_fit", f"pre_osdi {OSDI}")
     return values(simulate(name, deck, folder), "gain_db", 8)
 
 
 def transistor_gains(folder, header, netlist):
     preamble = f".include {header}\n.include {netlist}\n.include {ROOT}/netlist/spuatt.spice"
     deck = gain_deck("model bench: transistor gain at each code", preamble,
-                     "Xdut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss spuatt")
+                     "Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss spuatt")
     return values(simulate("transistor_gain", deck, folder), "gain_db", 8)
 
 

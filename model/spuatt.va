@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, vdd, vss);
-    inout inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, vdd, vss;
-    electrical inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, vdd, vss;
+module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, vss);
+    inout inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, vss;
+    electrical inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, vss;
     electrical dp, dn, mp, mn, vg;
 
     // arms and string, in units of one res_high_po cell

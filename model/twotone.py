@@ -77,7 +77,7 @@ def model_point(folder, params, vdd, temp, level, code):
     name = f"model_{level}mv_code{code}"
     preamble = f".param vdd={vdd}\n.temp {temp}\n{model_card(params)}"
     text = deck("two-tone on the Verilog-A model", preamble,
-                "Ndut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss spuatt_fit", level, code,
+                "Ndut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss spuatt_fit", level, code,
                 f"pre_osdi {OSDI}")
     run_folder = folder / name
     run_folder.mkdir(exist_ok=True)
@@ -89,7 +89,7 @@ def model_point(folder, params, vdd, temp, level, code):
 def transistor_point(folder, header, netlist, level, code):
     preamble = f".include {header}\n.include {netlist}\n.include {ROOT}/netlist/spuatt.spice"
     text = deck("two-tone on the transistors", preamble,
-                "Xdut inp inn outp outn refp refn ibias b2 b1 b0 vdd vss spuatt", level, code)
+                "Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss spuatt", level, code)
     run_folder = folder / "transistors"
     run_folder.mkdir(exist_ok=True)
     (run_folder / ".spiceinit").write_text(SPICEINIT)

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 120 -100 120 -100 -20 {}
-T {@symname} -60 125 0 0 0.3 0.3 {}
+P 4 5 -100 -20 100 -20 100 160 -100 160 -100 -20 {}
+T {@symname} -60 165 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.3 0.3 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=refp dir=in}
 L 4 -100 0 -120 0 {}
@@ -25,6 +25,12 @@ T {b1} -95 54 0 0 0.2 0.2 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=b0 dir=in}
 L 4 -100 80 -120 80 {}
 T {b0} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=f1 dir=in}
+L 4 -100 100 -120 100 {}
+T {f1} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=f0 dir=in}
+L 4 -100 120 -120 120 {}
+T {f0} -95 114 0 0 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=tapp dir=out}
 L 4 100 0 120 0 {}
 T {tapp} 70 -6 0 0 0.2 0.2 {}
