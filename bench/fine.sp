@@ -1,0 +1,35 @@
+* fine: operating point and AC gain at 1 MHz at each of the 32 codes, and each step's error
+.include ../netlist/spuatt.spice
+.include pins.spice
+.include code.spice
+
+Vdd vdd 0 {vdd}
+Vip sp 0 DC {vicm} AC 0.5
+Vin sn 0 DC {vicm} AC -0.5
+Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss spuatt
+
+.control
+set first = 1
+set last = 0
+foreach k 0 1 2 3 4 5 6 7
+  foreach f 0 1 2 3
+    alterparam code=$k
+    alterparam fine=$f
+    reset
+    op
+    let vg = v(xdut.vg)
+    print vg
+    ac lin 1 1e6 1e6
+    let gain_db = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+    let error_db = abs(gain_db + 4 + $k + $f / 4)
+    print gain_db
+    print error_db
+    if $first = 0
+      let step_error_db = abs(gain_db - $last + 0.25)
+      print step_error_db
+    end
+    set last = "$&gain_db"
+    set first = 0
+  end
+end
+.endc
