@@ -25,14 +25,22 @@ CODES = [(k, f) for k in COARSE for f in range(4)]
 FIT_TEMPS = (-40, 27, 125)
 T_REF = 27
 
-# differential drives of the triode sweeps; the master carries 0.2 V times the ratio, 0.13 V at most
-DRIVES = (0.002, 0.04, 0.08, 0.12, 0.16)
+# differential drives of the triode sweeps: from 1 mV, where the slave sits at small signal, to
+# 0.16 V, above the master's 0.2 V times the ratio
+DRIVES = (0.001, 0.005, 0.01, 0.02, 0.04, 0.08, 0.12, 0.16)
+
+# weight of the chord conductance's rise with the drive against the error in log current; the
+# rise is what the master's large-signal correction and the distortion follow
+CHORD_WEIGHT = 30
 
 # gates at which the divider node's capacitance is taken, from Ms off to well on
 CAP_GATES = (0.4, 0.7, 0.8, 0.9, 1.0, 1.2, 1.5)
 
-# rounding of |v_ds| in the threshold's drive term, as in spuatt.va
+# rounding of |v_ds| in the threshold's drive term before it is fitted, and the least that the fit
+# may give it. Below about a millivolt the small-signal conductance at v_ds = 0 follows the
+# operating point's last few nanovolts, and the AC runs turn to noise.
 DRIVE_EPS = 1e-6
+ROUNDING_FLOOR = 2e-3
 
 # slope factor of the followers' PMOS; it only shapes their residual distortion
 FOLLOWER_SLOPE = 1.3
@@ -198,6 +206,9 @@ alter Vf0 dc = {vdd * (f & 1)}
 op
 let tap_ratio = (v(tapp) - v(tapn)) / (v(rp) - v(rn))
 print tap_ratio
+ac lin 1 1e3 1e3
+let tap_ohm = real(v(tapp) - v(tapn))
+print tap_ohm
 """ for k, f in TAP_SETTINGS)
     return f"""* model fit: tap ratios of spuatt_taps, coarse codes at f = 0 and code 7 at f = 3
 {include(header, netlist, T_REF)}
@@ -211,6 +222,7 @@ Vb0 b0 0 0
 Vf1 f1 0 0
 Vf0 f0 0 0
 Xtaps rp rn b2 b1 b0 f1 f0 tapp tapn vdd vss spuatt_taps
+Iztap tapn tapp dc 0 ac 1
 
 .control
 {runs}.endc
@@ -224,9 +236,25 @@ def coarse_ratios(taps):
         raise FitError(f"expected {len(TAP_SETTINGS)} tap ratios, found {len(taps)}")
     ratios = list(taps[:8])
     ratios.append(ratios[7] + (taps[8] - ratios[7]) * 4 / 3)
-    if not all(0 < ratio < 1 for ratio in ratios):
-        raise FitError(f"tap ratios out of (0, 1): {ratios}")
+    if not all(0 < ratio < 1 for ratio in ratios) or any(b >= a for a, b in zip(ratios, ratios[1:])):
+        raise FitError(f"tap ratios do not fall from code to code inside (0, 1): {ratios}")
     return ratios
+
+
+def tap_resistance(ohms):
+    """Differential Thevenin resistance of the coarse tap pairs 0 .. 8 and of a sub-string, from the
+    nine tap runs. A fine tap x = f / 4 of the way from pair k to pair k + 1 sees
+    (1 - x) r_k + x r_k+1 + x (1 - x) r_sub, as in spuatt.va. Pair 8 is taken one step on from
+    pairs 6 and 7, and the sub-string from the run at code 7, f = 3."""
+    if len(ohms) != len(TAP_SETTINGS):
+        raise FitError(f"expected {len(TAP_SETTINGS)} tap resistances, found {len(ohms)}")
+    coarse = list(ohms[:8])
+    coarse.append(2 * coarse[7] - coarse[6])
+    x = TAP_SETTINGS[8][1] / 4
+    sub = (ohms[8] - (1 - x) * coarse[7] - x * coarse[8]) / (x * (1 - x))
+    if min(coarse) <= 0 or sub < 0:
+        raise FitError(f"tap resistances out of range: pairs {coarse}, sub-string {sub:.4g} ohm")
+    return coarse, float(sub)
 
 
 def follower_deck(header, netlist, vdd, temp):
@@ -407,9 +435,11 @@ def charge(x):
 
 
 def triode_current(params, vg, v_high, v_low, ut):
-    """The model's triode law, as in spuatt.va: current from the high end to the low end."""
-    log_kn, vt0, slope, sigma = params
-    drive = np.sqrt((v_high - v_low) ** 2 + DRIVE_EPS**2)
+    """The model's triode law, as in spuatt.va: current from the high end to the low end.
+    params are log kn, vt0, n, sigma and, if given, the rounding of |v_ds|."""
+    log_kn, vt0, slope, sigma = params[:4]
+    rounding = params[4] if len(params) > 4 else DRIVE_EPS
+    drive = np.sqrt((v_high - v_low) ** 2 + rounding**2)
     vp = (vg - vt0 + sigma * drive) / slope
     q_high = charge((vp - v_high) / ut)
     q_low = charge((vp - v_low) / ut)
@@ -417,11 +447,12 @@ def triode_current(params, vg, v_high, v_low, ut):
 
 
 def law_parameters(law, temp):
-    """The four triode parameters at temp from the eight of the temperature law, as in spuatt.va."""
-    log_kn, kn_texp, vt0, vt_tc, slope, slope_tc, sigma, sigma_tc = law
+    """The triode parameters at temp from the temperature law, as in spuatt.va: log kn, kn_texp,
+    vt0, vt_tc, n, n_tc, sigma, sigma_tc and, if given, the rounding of |v_ds|."""
+    log_kn, kn_texp, vt0, vt_tc, slope, slope_tc, sigma, sigma_tc = law[:8]
     dt = temp - T_REF
     return (log_kn - kn_texp * math.log((temp + KELVIN) / (T_REF + KELVIN)), vt0 + vt_tc * dt,
-            slope + slope_tc * dt, sigma + sigma_tc * dt)
+            slope + slope_tc * dt, sigma + sigma_tc * dt) + tuple(law[8:])
 
 
 def levenberg(residual, start, bounds, iterations=200):
@@ -484,8 +515,15 @@ def fit_triode(sweeps, ut, vg_range):
     return params, math.sqrt(cost / vg.size)
 
 
-def fit_triode_law(by_temp):
-    """One law over every temperature: by_temp maps temp to (sweeps, gate range)."""
+def chord_rise(current, vd, small):
+    """Chord conductance at each drive against the smallest drive's, less one."""
+    return current / vd / (small[1] / small[0]) - 1
+
+
+def fit_triode_law(by_temp, weight=CHORD_WEIGHT):
+    """One law over every temperature: by_temp maps temp to (sweeps, gate range). The residual is the
+    error in log current at the smallest drive, which places the gate, and the error in the chord's
+    rise at every other drive, weighted, which carries the |v_ds| term and its rounding."""
     singles = {temp: fit_triode(sweeps, thermal_voltage(temp), vg_range)[0]
                for temp, (sweeps, vg_range) in by_temp.items()}
     temps = sorted(singles)
@@ -497,19 +535,32 @@ def fit_triode_law(by_temp):
     for index in (1, 2, 3):
         slope = np.polyfit(dts, columns[:, index], 1)[0] if len(temps) > 1 else 0.0
         start += [float(np.interp(0, dts, columns[:, index])), slope]
+    start.append(2 * ROUNDING_FLOOR)
 
-    data = {temp: tuple(triode_points(sweeps, vg_range)) for temp, (sweeps, vg_range) in by_temp.items()}
+    data = {}
+    for temp, (sweeps, vg_range) in by_temp.items():
+        smallest = min(sweeps)
+        vg, ids = sweeps[smallest]
+        keep = (vg >= vg_range[0]) & (vg <= vg_range[1]) & (ids > 0)
+        if np.count_nonzero(keep) < 5:
+            raise FitError(f"only {np.count_nonzero(keep)} triode points in the gate range {vg_range} at {temp} C")
+        chords = {vd: chord_rise(sweeps[vd][1][keep], vd, (smallest, ids[keep])) for vd in sweeps if vd != smallest}
+        data[temp] = (vg[keep], ids[keep], smallest, chords)
 
     def residual(law):
         parts = []
-        for temp, (vg, vd, ids) in data.items():
-            model = triode_current(law_parameters(law, temp), vg, CM + vd / 2, CM - vd / 2, thermal_voltage(temp))
-            parts.append(np.log(np.maximum(model, 1e-30)) - np.log(ids))
+        for temp, (vg, ids, smallest, chords) in data.items():
+            params = law_parameters(law, temp)
+            ut = thermal_voltage(temp)
+            small = triode_current(params, vg, CM + smallest / 2, CM - smallest / 2, ut)
+            parts.append(np.log(np.maximum(small, 1e-30)) - np.log(ids))
+            for vd, rise in chords.items():
+                model = triode_current(params, vg, CM + vd / 2, CM - vd / 2, ut)
+                parts.append(weight * (chord_rise(model, vd, (smallest, small)) - rise))
         return np.concatenate(parts)
 
-    law, cost = levenberg(residual, start, [(4, 1.0), (6, 0.0)])
-    count = sum(vg.size for vg, _, _ in data.values())
-    return law, math.sqrt(cost / count)
+    law, cost = levenberg(residual, start, [(4, 1.0), (6, 0.0), (8, ROUNDING_FLOOR)])
+    return law, math.sqrt(cost / residual(law).size)
 
 
 def quadratic_law(by_temp, relative):
@@ -590,7 +641,7 @@ def follower_capacitance(freq, transfer, admittance, gm, go, load, band=(1e6, 1e
 
 def channel_share(gate, triode, ut):
     """Fraction of the channel's capacitance that an end sees, as in spuatt.va: sigmoid(x/2)."""
-    log_kn, vt0, slope, _ = triode
+    log_kn, vt0, slope = triode[:3]
     x = ((np.asarray(gate) - vt0) / slope - CM) / ut
     return 1 / (1 + np.exp(-x / 2))
 
@@ -637,10 +688,13 @@ def amplifier_poles(freq, amplifier, loop):
     unity-gain frequency its magnitude there, so that the model's loop crosses where the
     transistors' does with their margin."""
     a0 = float(np.abs(amplifier[0]))
-    first = crossing(freq, amplifier, a0 / math.sqrt(2))
+    for _ in range(3):
+        first = crossing(freq, amplifier, a0 / math.sqrt(2))
+        a0 = float(np.abs(amplifier[0])) * math.sqrt(1 + (freq[0] / first) ** 2)
     cross = crossing(freq, loop, 1.0)
     margin = 180 + phase_at(freq, loop, cross)
-    lag = -phase_at(freq, amplifier, cross) - math.degrees(math.atan(cross / first))
+    lag = (phase_at(freq, amplifier, freq[0]) - phase_at(freq, amplifier, cross)
+           - math.degrees(math.atan(cross / first) - math.atan(freq[0] / first)))
     second = cross / math.tan(math.radians(lag)) if lag > 0.5 else 100 * cross
     magnitude = magnitude_at(freq, amplifier, cross)
     spread = a0 / (magnitude * math.sqrt(1 + (cross / second) ** 2))
@@ -706,8 +760,10 @@ def fit(folder, header, netlist, vdd):
 
     log = simulate("slew", slew_deck(header, netlist, vdd, loads), folder)
     slews = (values(log, "slew_down", 1)[0], values(log, "slew_up", 1)[0])
-    taps = values(simulate("taps", taps_deck(header, netlist, vdd), folder), "tap_ratio", len(TAP_SETTINGS))
+    log = simulate("taps", taps_deck(header, netlist, vdd), folder)
+    taps = values(log, "tap_ratio", len(TAP_SETTINGS))
     ratios = coarse_ratios(taps)
+    r_taps, r_sub = tap_resistance(values(log, "tap_ohm", len(TAP_SETTINGS)))
 
     # arms and triode law
     r_by_temp = {temp: sum(core["arms"]) / 4 for temp, core in cores.items()}
@@ -768,11 +824,14 @@ def fit(folder, header, netlist, vdd):
 
     params = {"t_ref": T_REF}
     params.update({f"a{index}": ratio for index, ratio in enumerate(ratios)})
+    params.update({f"r_tap{index}": ohm for index, ohm in enumerate(r_taps)})
     params.update({
         "r_arm": r_arm, "r_tc1": r_tc1, "r_tc2": r_tc2,
         "c_div": c_div, "c_wire_div": loads["cw_dp"], "c_master": c_master,
+        "r_sub": r_sub, "c_tap": c_master - c_div - loads["cw_mp"] + loads["cw_tapp"],
         "kn": math.exp(law[0]), "kn_texp": law[1], "vt0": law[2], "vt_tc": law[3],
-        "n_slope": law[4], "n_tc": law[5], "sigma": law[6], "sigma_tc": law[7], "c_gate": c_gate,
+        "n_slope": law[4], "n_tc": law[5], "sigma": law[6], "sigma_tc": law[7], "v_round": law[8],
+        "c_gate": c_gate,
         "ea_a0": a0[T_REF], "ea_a0_texp": a0_texp,
     })
     params.update({f"ea_gbw{s}": gbw[T_REF][s] for s in range(4)})

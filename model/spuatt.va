@@ -6,7 +6,7 @@
 module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, vss);
     inout inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, vss;
     electrical inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, vss;
-    electrical dp, dn, mp, mn, rp, rn, vg, stage1, stage2;
+    electrical dp, dn, mp, mn, rp, rn, vg, tap, stage1, stage2;
 
     // temperature at which every law below gives its base value
     parameter real t_ref = 27;
@@ -21,6 +21,20 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, 
     parameter real a6 = 0.3236 from (0:1);
     parameter real a7 = 0.2884 from (0:1);
     parameter real a8 = 0.2570 from (0:1);
+
+    // differential Thevenin resistance of each coarse tap pair and of a sub-string, and each tap
+    // node's load
+    parameter real r_tap0 = 1e3 from (0:inf);
+    parameter real r_tap1 = 1e3 from (0:inf);
+    parameter real r_tap2 = 1e3 from (0:inf);
+    parameter real r_tap3 = 1e3 from (0:inf);
+    parameter real r_tap4 = 1e3 from (0:inf);
+    parameter real r_tap5 = 1e3 from (0:inf);
+    parameter real r_tap6 = 1e3 from (0:inf);
+    parameter real r_tap7 = 1e3 from (0:inf);
+    parameter real r_tap8 = 1e3 from (0:inf);
+    parameter real r_sub = 0 from [0:inf);
+    parameter real c_tap = 0 from [0:inf);
 
     // arms, and the capacitance of each divider node apart from Ms and the followers
     parameter real r_arm = 2.0e3 from (0:inf);
@@ -39,6 +53,7 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, 
     parameter real n_tc = 0;
     parameter real sigma = 0.0 from [0:inf);
     parameter real sigma_tc = 0;
+    parameter real v_round = 2e-3 from (0:inf);
     parameter real c_gate = 0 from [0:inf);
 
     // error amplifier: DC gain, unity-gain frequency and second pole for each setting of b2 and b1,
@@ -89,7 +104,7 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, 
     parameter real ibias_nom = 10e-6 from (0:inf);
 
     real ut, dt, tk, r, knt, vtt, nt, sigmat;
-    real coarse, fine, ratio, gbw, pole2, a0t, vlin, wu, w2, top;
+    real coarse, fine, ratio, r_coarse, r_fine, r_tap, x, gbw, pole2, a0t, vlin, wu, w2, top;
     real vicm, vps, vpm, qdp, qdn, qmp, qmn;
     real bias, current, isf, vtf, ibf, vsgp, vsgn, sourcep, sourcen;
     integer k, f, state;
@@ -155,16 +170,18 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, 
 
         // tap ratio: coarse pair k, and f quarters of the way to pair k + 1
         case (k)
-            0: begin coarse = a0; fine = a1; end
-            1: begin coarse = a1; fine = a2; end
-            2: begin coarse = a2; fine = a3; end
-            3: begin coarse = a3; fine = a4; end
-            4: begin coarse = a4; fine = a5; end
-            5: begin coarse = a5; fine = a6; end
-            6: begin coarse = a6; fine = a7; end
-            default: begin coarse = a7; fine = a8; end
+            0: begin coarse = a0; fine = a1; r_coarse = r_tap0; r_fine = r_tap1; end
+            1: begin coarse = a1; fine = a2; r_coarse = r_tap1; r_fine = r_tap2; end
+            2: begin coarse = a2; fine = a3; r_coarse = r_tap2; r_fine = r_tap3; end
+            3: begin coarse = a3; fine = a4; r_coarse = r_tap3; r_fine = r_tap4; end
+            4: begin coarse = a4; fine = a5; r_coarse = r_tap4; r_fine = r_tap5; end
+            5: begin coarse = a5; fine = a6; r_coarse = r_tap5; r_fine = r_tap6; end
+            6: begin coarse = a6; fine = a7; r_coarse = r_tap6; r_fine = r_tap7; end
+            default: begin coarse = a7; fine = a8; r_coarse = r_tap7; r_fine = r_tap8; end
         endcase
-        ratio = coarse + f * (fine - coarse) / 4;
+        x = f / 4.0;
+        ratio = coarse + x * (fine - coarse);
+        r_tap = (1 - x) * r_coarse + x * r_fine + x * (1 - x) * r_sub;
 
         // reference: rp and rn centred on the input common mode, refp and refn into gates only
         vicm = (V(inp, vss) + V(inn, vss)) / 2;
@@ -179,9 +196,10 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, 
 
         // triode law, charge form: I = 2 n kn ut^2 (q_s^2 - q_d^2), symmetric in its ends, so the
         // v_ds^2 term cancels when they move in antiphase. The kit's device keeps a term in |v_ds|,
-        // which sigma carries as a pinch-off voltage that rises with the drive.
-        vps = (V(vg, vss) - vtt + sigmat * sqrt(V(dp, dn) * V(dp, dn) + 1e-12)) / nt;
-        vpm = (V(vg, vss) - vtt + sigmat * sqrt(V(mp, mn) * V(mp, mn) + 1e-12)) / nt;
+        // which sigma carries as a pinch-off voltage that rises with the drive, rounded over a few
+        // millivolts about zero as the kit's is.
+        vps = (V(vg, vss) - vtt + sigmat * sqrt(V(dp, dn) * V(dp, dn) + v_round * v_round)) / nt;
+        vpm = (V(vg, vss) - vtt + sigmat * sqrt(V(mp, mn) * V(mp, mn) + v_round * v_round)) / nt;
         qdp = charge((vps - V(dp, vss)) / ut);
         qdn = charge((vps - V(dn, vss)) / ut);
         qmp = charge((vpm - V(mp, vss)) / ut);
@@ -198,6 +216,10 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, 
         I(dn, vss) <+ (c_div + c_wire_div + cin_f) * ddt(V(dn, vss));
         I(mp, vss) <+ c_master * ddt(V(mp, vss));
         I(mn, vss) <+ c_master * ddt(V(mn, vss));
+
+        // tap pair, tapp - tapn, settling through the string and the switches into the amplifier's gates
+        I(tap, vss) <+ (V(tap, vss) - ratio * V(rp, rn)) / r_tap;
+        I(tap, vss) <+ c_tap / 2 * ddt(V(tap, vss));
 
         // bias pin, and the current of the amplifier and the followers against their nominal
         current = (V(ibias, vss) - v_ibias - v_ibias_tc * dt) / r_ibias;
@@ -219,7 +241,7 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, 
         vlin = ea_vlin * tk / (t_ref + `P_CELSIUS0);
         top = V(vdd, vss) - ea_headroom;
         I(stage1, vss) <+ 1e-12 * ddt(V(stage1, vss));
-        I(stage1, vss) <+ -1e-12 * wu * vlin * tanh((V(mp, mn) - ratio * V(rp, rn) + ea_offset) / vlin);
+        I(stage1, vss) <+ -1e-12 * wu * vlin * tanh((V(mp, mn) - V(tap, vss) + ea_offset) / vlin);
         I(stage1, vss) <+ 1e-12 * wu / a0t * V(stage1, vss);
 
         // the first stage's output cannot run past the rails; without this it winds up far

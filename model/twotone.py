@@ -1,4 +1,4 @@
-"""Two-tone bench: IM3 against level on the model fitted at the corner, and one level on the transistors."""
+"""Two-tone bench: IM3 against level on the model fitted at the corner and on the transistors."""
 
 import csv
 import math
@@ -18,7 +18,6 @@ STEP_S = 0.25e-9
 # total differential peak-to-peak of the two tones together
 LEVELS_MVPP = (20, 40, 70, 100, 140, 200)
 CODES = (0, 7)
-CHECK = (200, 0)
 
 
 def deck(title, preamble, instance, level_mvpp, code, load=""):
@@ -90,7 +89,7 @@ def transistor_point(folder, header, netlist, level, code):
     preamble = f".include {header}\n.include {netlist}\n.include {ROOT}/netlist/spuatt.spice"
     text = deck("two-tone on the transistors", preamble,
                 "Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss spuatt", level, code)
-    run_folder = folder / "transistors"
+    run_folder = folder / f"transistor_{level}mv_code{code}"
     run_folder.mkdir(exist_ok=True)
     (run_folder / ".spiceinit").write_text(SPICEINIT)
     simulate("run", text, run_folder)
@@ -100,7 +99,7 @@ def transistor_point(folder, header, netlist, level, code):
 def main():
     try:
         folder, header, netlist, vdd, temp = prepare()
-        params, _ = fit(folder, header, netlist, temp)
+        params, _ = fit(folder, header, netlist, vdd)
 
         rows = []
         for code in CODES:
@@ -108,10 +107,9 @@ def main():
                 im3 = model_point(folder, params, vdd, temp, level, code)
                 rows.append({"code": code, "level_mvpp": level, "netlist": "model", "im3_dbc": f"{im3:.2f}"})
                 print(f"model_im3_dbc = {im3:.2f}")
-        level, code = CHECK
-        im3 = transistor_point(folder, header, netlist, level, code)
-        rows.append({"code": code, "level_mvpp": level, "netlist": "transistors", "im3_dbc": f"{im3:.2f}"})
-        print(f"transistor_im3_dbc = {im3:.2f}")
+                im3 = transistor_point(folder, header, netlist, level, code)
+                rows.append({"code": code, "level_mvpp": level, "netlist": "transistors", "im3_dbc": f"{im3:.2f}"})
+                print(f"transistor_im3_dbc = {im3:.2f}")
     except (FitError, RawError) as error:
         print(f"twotone: {error}", file=sys.stderr)
         return 1

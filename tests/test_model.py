@@ -160,3 +160,225 @@ def test_twotone_record_without_transistor_point_fails(tmp_path):
     (run / "twotone.csv").write_text("code,level_mvpp,netlist,im3_dbc\n0,200,model,-49.50\n")
     with pytest.raises(model_results.RecordError):
         model_results.write_twotone(run, tmp_path / "out")
+
+
+# the model as the AGC's plant
+
+def test_coarse_ratios_take_a8_from_three_quarters():
+    taps = [0.61, 0.55, 0.49, 0.44, 0.40, 0.36, 0.32, 0.287, 0.287 + 0.75 * (0.257 - 0.287)]
+    ratios = fit.coarse_ratios(taps)
+    assert ratios[:8] == taps[:8]
+    assert ratios[8] == pytest.approx(0.257, abs=1e-12)
+
+
+def test_coarse_ratios_refuse_a_missing_or_impossible_tap():
+    with pytest.raises(fit.FitError):
+        fit.coarse_ratios([0.6] * 8)
+    with pytest.raises(fit.FitError):
+        fit.coarse_ratios([0.6, 0.55, 0.5, 0.45, 0.4, 0.35, 0.3, 0.28, 0.5])
+
+
+def test_spice_numbers_and_wire_loads(tmp_path):
+    assert fit.spice_number("20f") == pytest.approx(20e-15)
+    assert fit.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert fit.spice_number("2k") == pytest.approx(2e3)
+    with pytest.raises(fit.FitError):
+        fit.spice_number("f20")
+    loads = fit.wire_loads()
+    assert loads["cw_dp"] == pytest.approx(20e-15)
+    assert loads["cw_outp"] == pytest.approx(10e-15)
+    top = tmp_path / "top.spice"
+    top.write_text("Cw_dp dp vss 20f\nCw_outp outp vss 10f\n")
+    with pytest.raises(fit.FitError):
+        fit.wire_loads(top)
+
+
+def test_quadratic_law_through_three_temperatures():
+    def truth(temp):
+        dt = temp - fit.T_REF
+        return 2e3 * (1 + 5e-4 * dt + 2e-6 * dt * dt)
+
+    base, tc1, tc2 = fit.quadratic_law({temp: truth(temp) for temp in fit.FIT_TEMPS}, relative=True)
+    assert base == pytest.approx(2e3)
+    assert tc1 == pytest.approx(5e-4, rel=1e-6)
+    assert tc2 == pytest.approx(2e-6, rel=1e-6)
+    base, tc1, tc2 = fit.quadratic_law({-40: 0.45, 27: 0.40, 125: 0.33}, relative=False)
+    assert base == 0.40
+    assert tc1 < 0
+
+
+def test_quadratic_law_needs_the_reference_and_three_points():
+    with pytest.raises(fit.FitError):
+        fit.quadratic_law({-40: 1.0, 125: 2.0, 60: 1.5}, relative=True)
+    with pytest.raises(fit.FitError):
+        fit.quadratic_law({27: 1.0, 125: 2.0}, relative=True)
+
+
+def test_power_law_exponent_and_sign():
+    kelvin = {temp: temp + fit.KELVIN for temp in fit.FIT_TEMPS}
+    reference = fit.T_REF + fit.KELVIN
+    falling = {temp: 5e6 * (kelvin[temp] / reference) ** -1.5 for temp in fit.FIT_TEMPS}
+    rising = {temp: 5e6 * (kelvin[temp] / reference) ** 0.7 for temp in fit.FIT_TEMPS}
+    assert fit.power_law(falling) == pytest.approx(1.5, rel=1e-9)
+    assert fit.power_law(rising) == pytest.approx(-0.7, rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.power_law({27: 1.0})
+
+
+def test_triode_law_recovers_kn_and_threshold_over_temperature():
+    truth = [math.log(2.1e-3), 1.6, 0.44, -6e-4, 1.21, 0.0, 0.05, 0.0, 3e-3]
+    by_temp = {}
+    for temp in fit.FIT_TEMPS:
+        params = fit.law_parameters(truth, temp)
+        ut = fit.thermal_voltage(temp)
+        vg = np.arange(0.6, 1.7001, 0.01)
+        sweeps = {vd: (vg, fit.triode_current(params, vg, fit.CM + vd / 2, fit.CM - vd / 2, ut)) for vd in fit.DRIVES}
+        by_temp[temp] = (sweeps, (0.84, 1.15))
+    law, rms = fit.fit_triode_law(by_temp)
+    assert rms < 1e-3
+    assert math.exp(law[0]) == pytest.approx(2.1e-3, rel=0.01)
+    assert law[1] == pytest.approx(1.6, abs=0.05)
+    assert law[3] == pytest.approx(-6e-4, abs=5e-5)
+    assert law[6] == pytest.approx(0.05, rel=0.05)
+    assert law[8] == pytest.approx(3e-3, rel=0.1)
+
+
+def test_chord_rise_of_a_linear_and_a_stiffening_conductance():
+    assert fit.chord_rise(np.array(2e-4 * 0.01), 0.01, (0.001, np.array(2e-7))) == pytest.approx(0)
+    rise = fit.chord_rise(np.array(2.2e-4 * 0.01), 0.01, (0.001, np.array(2e-7)))
+    assert rise == pytest.approx(0.1)
+    assert fit.chord_rise(np.array(1.8e-4 * 0.01), 0.01, (0.001, np.array(2e-7))) == pytest.approx(-0.1)
+
+
+def test_tap_resistance_of_coarse_pairs_and_sub_string():
+    coarse = [8800, 9160, 9250, 9140, 8900, 8560, 8150, 7700]
+    pair8 = 2 * coarse[7] - coarse[6]
+    fine = 0.25 * coarse[7] + 0.75 * pair8 + 0.1875 * 9.0e4
+    pairs, sub = fit.tap_resistance(coarse + [fine])
+    assert pairs[:8] == coarse
+    assert pairs[8] == pytest.approx(7250)
+    assert sub == pytest.approx(9.0e4)
+    with pytest.raises(fit.FitError):
+        fit.tap_resistance(coarse)
+    with pytest.raises(fit.FitError):
+        fit.tap_resistance(coarse + [100.0])
+
+
+def response(freq, poles, gain=1.0):
+    s = 1j * freq
+    value = gain * np.ones_like(s)
+    for pole in poles:
+        value = value / (1 + s / pole)
+    return value
+
+
+def test_crossing_and_f3db_of_a_single_pole():
+    freq = np.logspace(6, 10, 161)
+    single = response(freq, [300e6], 0.5)
+    assert fit.f3db(freq, single) == pytest.approx(300e6, rel=0.01)
+    assert fit.f3db(freq, response(freq, [150e6], 0.5)) == pytest.approx(150e6, rel=0.01)
+    assert fit.crossing(freq, single, 0.05) == pytest.approx(300e6 * math.sqrt(99), rel=0.01)
+
+
+def test_crossing_that_never_happens_fails():
+    freq = np.logspace(6, 8, 41)
+    with pytest.raises(fit.FitError):
+        fit.f3db(freq, response(freq, [1e9]))
+    with pytest.raises(fit.FitError):
+        fit.crossing(freq, response(freq, [1e9]), 2.0)
+
+
+def test_amplifier_poles_recover_a_two_pole_amplifier():
+    freq = np.logspace(0, 9, 181)
+    a0, first, second, beta = 6e5, 15.0, 5.5e6, 0.15
+    amplifier = -response(freq, [first, second], a0)
+    loop = -beta * amplifier
+    fitted = fit.amplifier_poles(freq, amplifier, loop)
+    assert fitted[0] == pytest.approx(a0, rel=1e-3)
+    assert fitted[1] == pytest.approx(a0 * first, rel=0.01)
+    assert fitted[2] == pytest.approx(second, rel=0.02)
+    crossing = fitted[3]
+    assert abs(beta * amplifier[0]) / math.sqrt(1 + (crossing / first) ** 2) / math.sqrt(
+        1 + (crossing / second) ** 2) == pytest.approx(1, rel=0.01)
+    assert fitted[4] == pytest.approx(180 - 90 - math.degrees(math.atan(crossing / second)), abs=0.5)
+
+
+def test_amplifier_poles_swap_with_a_faster_second_pole():
+    freq = np.logspace(0, 9, 181)
+    slow = fit.amplifier_poles(freq, response(freq, [15.0, 3e6], 6e5), -0.15 * response(freq, [15.0, 3e6], 6e5))
+    fast = fit.amplifier_poles(freq, response(freq, [15.0, 9e6], 6e5), -0.15 * response(freq, [15.0, 9e6], 6e5))
+    assert slow[2] == pytest.approx(3e6, rel=0.02)
+    assert fast[2] == pytest.approx(9e6, rel=0.02)
+    assert fast[4] > slow[4]
+
+
+def test_amplifier_without_gain_at_the_crossing_fails():
+    freq = np.logspace(0, 9, 181)
+    with pytest.raises(fit.FitError):
+        fit.amplifier_poles(freq, response(freq, [15.0, 5e6], 0.5), response(freq, [15.0, 5e6], 0.5))
+
+
+def test_master_capacitance_from_the_lag_of_the_loop_factor():
+    freq = np.logspace(0, 9, 181)
+    r_arm, ratio, capacitance = 2000.0, 0.3, 3.5e-12
+    pole = 1 / (2 * math.pi * r_arm * ratio * capacitance)
+    beta = -response(freq, [pole], 0.15)
+    assert fit.master_capacitance(freq, beta, ratio, r_arm) == pytest.approx(capacitance, rel=0.01)
+    assert fit.master_capacitance(freq, beta, 2 * ratio, r_arm) == pytest.approx(capacitance / 2, rel=0.01)
+    with pytest.raises(fit.FitError):
+        fit.master_capacitance(freq, -np.conj(beta), ratio, r_arm)
+
+
+def test_follower_capacitance_round_trip():
+    freq = np.logspace(5, 10, 251)
+    s = 2j * math.pi * freq
+    gm, go, load, c_gs, c_out, c_in = 2.7e-3, 6.7e-5, 0.5e-12, 0.69e-12, 0.2e-12, 22e-15
+    transfer = (gm + s * c_gs) / (gm + go + s * (c_gs + load + c_out))
+    admittance = s * c_in + s * c_gs * (1 - transfer)
+    fitted = fit.follower_capacitance(freq, transfer, admittance, gm, go, load)
+    assert fitted == pytest.approx((c_gs, c_out, c_in), rel=1e-3)
+    with pytest.raises(fit.FitError):
+        fit.follower_capacitance(freq, transfer, admittance, gm, go, load, band=(1e11, 1e12))
+
+
+def test_node_capacitance_splits_into_fixed_and_channel():
+    triode = (math.log(2e-3), 0.44, 1.2, 0.05)
+    gates = np.array(fit.CAP_GATES)
+    share = fit.channel_share(gates, triode, UT)
+    assert share[0] < 0.01 < 0.9 < share[-1]
+    fixed, channel = fit.fit_capacitance(gates, 80e-15 + 27e-15 * share, triode, UT)
+    assert fixed == pytest.approx(80e-15, rel=1e-6)
+    assert channel == pytest.approx(27e-15, rel=1e-6)
+    with pytest.raises(fit.FitError):
+        fit.fit_capacitance(gates[:2], [1e-13, 1e-13], triode, UT)
+
+
+def step_record(initial_db, tau, start=0.3e-6, stop=2.8e-6):
+    time = np.arange(0, stop, 2e-9)
+    error = np.where(time < start, initial_db, initial_db * np.exp(-(time - start) / tau))
+    return time, 0.28 * 10 ** (error / 20)
+
+
+def test_step_errors_of_an_exponential():
+    time, gain = step_record(1.0, 100e-9)
+    errors = fit.step_errors(time, gain, 0.3e-6)
+    assert errors == pytest.approx([math.exp(-1), math.exp(-3), math.exp(-10)], abs=2e-4)
+    falling = fit.step_errors(*step_record(-1.0, 100e-9), 0.3e-6)
+    assert falling == pytest.approx(errors, abs=2e-4)
+
+
+def test_step_errors_of_a_short_record_fail():
+    time, gain = step_record(1.0, 100e-9, stop=1.2e-6)
+    with pytest.raises(fit.FitError):
+        fit.step_errors(time, gain, 0.3e-6)
+
+
+def test_complex_tables_read_pairs(tmp_path):
+    (tmp_path / "t").write_text("1e6 0.5 -0.1 1e6 2 0\n2e6 0.4 -0.2 2e6 1 1\n")
+    freq, data = fit.table(tmp_path, "t", 2, complex_values=True)
+    assert data[1, 0] == 0.4 - 0.2j
+    assert data[1, 1] == 1 + 1j
+    with pytest.raises(fit.FitError):
+        fit.table(tmp_path, "t", 3, complex_values=True)
+    with pytest.raises(fit.FitError):
+        fit.table(tmp_path, "missing", 1)
