@@ -31,7 +31,7 @@ DRIVES = (0.001, 0.005, 0.01, 0.02, 0.04, 0.08, 0.12, 0.16)
 
 # weight of the chord conductance's rise with the drive against the error in log current; the
 # rise is what the master's large-signal correction and the distortion follow
-CHORD_WEIGHT = 30
+CHORD_WEIGHT = 2
 
 # gates at which the divider node's capacitance is taken, from Ms off to well on
 CAP_GATES = (0.4, 0.7, 0.8, 0.9, 1.0, 1.2, 1.5)
@@ -872,6 +872,20 @@ MODEL_INSTANCE = "Ndut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss 
 TRANSISTOR_INSTANCE = "Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss spuatt"
 
 
+# the benches' own parameters (input common mode, bias current, supply ripple), which a run may set
+BENCH_PARAMETERS = ("vicm", "ibias_dc", "fripple", "vripple")
+
+
+def bench_parameters(environ=os.environ):
+    """.param lines for the bench parameters that the run sets, to follow the pin fixtures."""
+    lines = []
+    for name in BENCH_PARAMETERS:
+        value = environ.get(f"SIGNOFF_{name.upper()}")
+        if value is not None:
+            lines.append(f".param {name} = {spice_number(value.strip())}")
+    return "".join(line + "\n" for line in lines)
+
+
 def preambles(params, header, netlist, vdd, temp):
     model = f".param vdd={vdd}\n.temp {temp}\n{model_card(params)}"
     transistors = f".include {header}\n.include {netlist}\n.include {TOP}\n"
@@ -882,7 +896,7 @@ def gain_deck(title, preamble, instance, load=""):
     return f"""* {title}
 {preamble}
 .include {ROOT}/bench/pins.spice
-.include {ROOT}/bench/code.spice
+{bench_parameters()}.include {ROOT}/bench/code.spice
 Vdd vdd 0 {{vdd}}
 Vip sp 0 DC {{vicm}} AC 0.5
 Vin sn 0 DC {{vicm}} AC -0.5
@@ -916,7 +930,7 @@ def step_deck(title, preamble, instance, load=""):
     return f"""* {title}
 {preamble}
 .include {ROOT}/bench/pins.spice
-Vdd vdd 0 {{vdd}}
+{bench_parameters()}Vdd vdd 0 {{vdd}}
 Vip sp 0 {{vicm+{STEP_INPUT / 2}}}
 Vin sn 0 {{vicm-{STEP_INPUT / 2}}}
 {chr(10).join(bits)}
@@ -935,11 +949,11 @@ wrdata step gain
 """
 
 
-def bandwidth_deck(title, preamble, instance, load=""):
+def bandwidth_deck(title, preamble, instance, load="", codes=COARSE):
     return f"""* {title}
 {preamble}
 .include {ROOT}/bench/pins.spice
-.include {ROOT}/bench/code.spice
+{bench_parameters()}.include {ROOT}/bench/code.spice
 Vdd vdd 0 {{vdd}}
 Vip sp 0 DC {{vicm}} AC 0.5
 Vin sn 0 DC {{vicm}} AC -0.5
@@ -947,7 +961,7 @@ Vin sn 0 DC {{vicm}} AC -0.5
 
 .control
 {load}
-foreach k 0 1 2 3 4 5 6 7
+foreach k {" ".join(map(str, codes))}
   alterparam code=$k
   reset
   op
@@ -981,6 +995,14 @@ def run_circuit(kind, folder, params, header, netlist, vdd, temp):
     return gains, steps, bandwidths
 
 
+def agreement(model, transistors):
+    """|model - transistors| at each code, and the worst; a missing code fails."""
+    if len(model) != len(CODES) or len(transistors) != len(CODES):
+        raise FitError(f"{len(model)} model and {len(transistors)} transistor gains for {len(CODES)} codes")
+    differences = [abs(m - t) for m, t in zip(model, transistors)]
+    return differences, max(differences)
+
+
 def environment():
     try:
         return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
@@ -1011,14 +1033,15 @@ def main():
             print(f"fit: loop at code {k}: crossing {fit_['crossing_hz'] / 1e6:.3f} MHz, margin {fit_['margin_deg']:.1f} deg")
         model = run_circuit("model", folder, params, header, netlist, vdd, temp)
         transistors = run_circuit("transistor", folder, params, header, netlist, vdd, temp)
+        differences, _ = agreement(model[0], transistors[0])
     except FitError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    for (k, f), m, t in zip(CODES, model[0], transistors[0]):
+    for m, t, difference in zip(model[0], transistors[0], differences):
         print(f"model_gain_db = {m:.5f}")
         print(f"transistor_gain_db = {t:.5f}")
-        print(f"agree_db = {abs(m - t):.5f}")
+        print(f"agree_db = {difference:.5f}")
     for read, m, t in zip(STEP_READ, model[1], transistors[1]):
         label = f"{read * 1e9:.0f}ns" if read < 1e-6 else f"{read * 1e6:.0f}us"
         print(f"step_model_{label}_db = {m:.5f}")

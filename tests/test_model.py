@@ -1,4 +1,6 @@
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +11,7 @@ from model import fit, twotone
 from tools import model_results
 
 UT = 0.025865
+ROOT_DIR = Path(__file__).resolve().parents[1]
 
 
 def sweeps_of(params):
@@ -124,40 +127,67 @@ def gain_run(folder, model, transistors, extracted=True):
 
 
 def test_gainmap_records_misses_and_failed_runs(tmp_path):
-    programmed = [-4.0 - code for code in range(8)]
+    programmed = [-4.0 - code / 4 for code in range(32)]
     for corner in model_results.CORNERS:
         for temp in (-40, 125):
             model = list(programmed)
+            transistors = list(programmed)
             if (corner, temp) == ("ss", -40):
-                model[3] -= 0.9
+                model[13] -= 0.9
+                transistors[5] += 0.3
             if (corner, temp) != ("fs", 125):
-                gain_run(tmp_path / corner / "spec" / "model" / f"{corner}_temp_{float(temp)}", model, programmed)
+                gain_run(tmp_path / corner / "spec" / "model" / f"{corner}_temp_{float(temp)}", model, transistors)
     points = model_results.gainmap_points(tmp_path, [-40, 125])
     assert [point["corner"] for point in points if "failure" in point] == ["fs"]
     status = model_results.write_gainmap(points, [-40, 125], tmp_path / "out")
     assert status == 1
     text = (tmp_path / "out" / "gainmap.md").read_text()
     assert "Points over it: 1. Runs that gave no gain: 1." in text
-    assert "missed: ss, -40 °C, code 3: -0.900 dB" in text
+    assert "missed: ss, -40 °C, code 13: -0.900 dB" in text
+    assert "| -40 | 0.900 | 13 | 0.900 | 13 |" in text
+    rows = (tmp_path / "out" / "gainmap.csv").read_text().splitlines()
+    assert "ss,-40,13,-8.1500,-0.9000,-7.2500,0.9000,missed" in rows
 
 
-def test_twotone_record_gives_model_minus_transistors(tmp_path):
+def test_gainmap_of_a_run_with_eight_codes_fails(tmp_path):
+    folder = tmp_path / "tt" / "spec" / "model" / "tt_temp_27.0"
+    gain_run(folder, [-4.0 - k for k in range(8)], [-4.0 - k for k in range(8)])
+    points = model_results.gainmap_points(tmp_path, [27])
+    assert "8 model values of 32" in next(point for point in points if point["corner"] == "tt")["failure"]
+
+
+def test_worst_picks_the_largest_magnitude_in_either_order():
+    assert model_results.worst([0.1, -0.3, 0.2]) == (pytest.approx(0.3), 1)
+    assert model_results.worst([0.2, 0.3, -0.1]) == (pytest.approx(0.3), 1)
+
+
+def two_tone_run(tmp_path, rows):
     run = tmp_path / "run"
     run.mkdir()
     (run / "cells.spice").write_text("* spuatt_core, extracted by Magic\n")
-    (run / "twotone.csv").write_text("code,level_mvpp,netlist,im3_dbc\n0,20,model,-72.00\n0,200,model,-49.50\n"
-                                     "0,200,transistors,-47.90\n")
+    (run / "twotone.csv").write_text("code,level_mvpp,netlist,im3_dbc\n" + "".join(f"{row}\n" for row in rows))
+    return run
+
+
+def test_twotone_record_gives_model_against_transistors_at_every_level(tmp_path):
+    run = two_tone_run(tmp_path, ["0,20,model,-72.00", "0,20,transistors,-66.10", "0,200,model,-49.50",
+                                  "0,200,transistors,-43.10"])
     model_results.write_twotone(run, tmp_path / "out")
     text = (tmp_path / "out" / "twotone.md").read_text()
-    assert "the model is -1.60 dB from the transistors there" in text
-    assert "IM3 rises 22.5 dB at code 0" in text
+    assert "| 20 | -72.00 | -66.10 | -5.90 |" in text
+    assert "| 200 | -49.50 | -43.10 | -6.40 |" in text
+    assert "22.5 dB on the model and 23.0 dB on the transistors at code 0" in text
+    assert "The largest difference is 6.40 dB, at code 0 and 200 mVpp." in text
 
 
-def test_twotone_record_without_transistor_point_fails(tmp_path):
-    run = tmp_path / "run"
-    run.mkdir()
-    (run / "cells.spice").write_text("* spuatt_core, extracted by Magic\n")
-    (run / "twotone.csv").write_text("code,level_mvpp,netlist,im3_dbc\n0,200,model,-49.50\n")
+def test_twotone_record_without_its_transistor_point_fails(tmp_path):
+    run = two_tone_run(tmp_path, ["0,20,model,-72.00", "0,20,transistors,-66.10", "0,200,model,-49.50"])
+    with pytest.raises(model_results.RecordError):
+        model_results.write_twotone(run, tmp_path / "out")
+
+
+def test_twotone_record_with_a_garbled_row_fails(tmp_path):
+    run = two_tone_run(tmp_path, ["0,20,model,-72.00", "0,20,transistors,n/a"])
     with pytest.raises(model_results.RecordError):
         model_results.write_twotone(run, tmp_path / "out")
 
@@ -382,3 +412,81 @@ def test_complex_tables_read_pairs(tmp_path):
         fit.table(tmp_path, "t", 3, complex_values=True)
     with pytest.raises(fit.FitError):
         fit.table(tmp_path, "missing", 1)
+
+
+def test_agreement_picks_the_worst_code_in_either_order():
+    model = [-4.0 - n / 4 for n in range(32)]
+    transistors = list(model)
+    transistors[3] += 0.15
+    transistors[30] -= 0.25
+    differences, worst = fit.agreement(model, transistors)
+    assert worst == pytest.approx(0.25)
+    assert differences[3] == pytest.approx(0.15)
+    assert fit.agreement(transistors, model)[1] == pytest.approx(0.25)
+    with pytest.raises(fit.FitError):
+        fit.agreement(model[:8], transistors[:8])
+
+
+# runs of the compiled model on a card fitted by bench model at tt
+
+FIXTURE = ROOT_DIR / "tests" / "fixtures" / "model_tt.json"
+
+
+def model_run(folder, params, deck):
+    if not fit.OSDI.exists():
+        pytest.fail(f"{fit.OSDI} is missing; run make model")
+    (folder / ".spiceinit").write_text(fit.SPICEINIT)
+    preamble, instance, load = fit.preambles(params, "", "", 1.8, 27)["model"]
+    return deck(preamble, instance, load, folder)
+
+
+def model_gains(folder, params):
+    return model_run(folder, params, lambda preamble, instance, load, where: fit.values(
+        fit.simulate("gain", fit.gain_deck("test: model gain", preamble, instance, load), where), "gain_db", 32))
+
+
+def test_fitted_card_agrees_and_a_stale_tap_fit_does_not(tmp_path):
+    record = json.loads(FIXTURE.read_text())
+    good = model_gains(tmp_path, record["params"])
+    assert fit.agreement(good, record["transistor_gain_db"])[1] <= 0.2
+
+    # tap ratios a quarter of a coarse step off, as a taps fit from another string would be
+    stale = dict(record["params"])
+    for index in range(8):
+        stale[f"a{index}"] = record["params"][f"a{index}"] + (record["params"][f"a{index + 1}"] - record["params"][f"a{index}"]) / 4
+    wrong = model_gains(tmp_path, stale)
+    assert fit.agreement(wrong, record["transistor_gain_db"])[1] > 0.2
+
+
+def test_divider_pole_follows_its_equation(tmp_path):
+    # 1 pF on each divider node and no other capacitance there: the pole is 1 / (2 pi R_th C), with
+    # R_th the arm and the 100 ohm source times the slave's ratio, within 10 % for the follower's own
+    # pole. OpenVAF once built this model with the node capacitance scaled by the code (169 MHz
+    # instead of 116 at code 0, 454 instead of 245 at code 7).
+    params = dict(json.loads(FIXTURE.read_text())["params"])
+    for name in ("c_gate", "cgs_f", "cout_f", "c_wire_out", "cin_f", "c_wire_div"):
+        params[name] = 0
+    params["c_div"] = 1e-12
+
+    def run(preamble, instance, load, where):
+        fit.simulate("bandwidth", fit.bandwidth_deck("test: model response", preamble, instance, load, codes=(0, 7)), where)
+        found = []
+        for k in (0, 7):
+            freq, response = fit.table(where, f"bandwidth_{k}", 1, complex_values=True)
+            found.append(fit.f3db(freq, response[:, 0]))
+        return found
+
+    found = model_run(tmp_path, params, run)
+    for k, f3db in zip((0, 7), found):
+        arm = params["r_arm"]
+        device = 2 * arm * params[f"a{k}"] / (1 - params[f"a{k}"])
+        thevenin = (arm + 100) * device / (device + 2 * (arm + 100))
+        assert f3db == pytest.approx(1 / (2 * math.pi * thevenin * 1e-12), rel=0.1)
+
+
+def test_bench_parameters_follow_the_run():
+    lines = fit.bench_parameters({"SIGNOFF_VICM": "0.35", "SIGNOFF_IBIAS_DC": "8u", "SIGNOFF_TEMP": "27"})
+    assert lines == ".param vicm = 0.35\n.param ibias_dc = 8e-06\n"
+    assert fit.bench_parameters({}) == ""
+    with pytest.raises(fit.FitError):
+        fit.bench_parameters({"SIGNOFF_VICM": "high"})
