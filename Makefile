@@ -46,15 +46,17 @@ gain: netlists
 	signoff sim signoff/spuatt.toml gain --corner tt --samples 0
 	@grep -E '^(vg|gain_db|error_db) ' build/signoff/spuatt.sim.gain/spec/gain/tt/run.log
 
-# model records, written to doc/results/ with what missed or failed; neither runs in CI
+# model records, written to doc/results/ with what missed or failed; neither runs in CI. The
+# temperatures between -40 and 125 C check the laws that each run fits over those two and 27 C.
 GAINMAP_TEMPS := -40,-10,27,60,90,125
+GAINMAP_JOBS  ?= 2
 
 gainmap: netlists layout model
 	rm -rf build/gainmap
 	for corner in tt ss ff fs; do \
-	  signoff sim signoff/spuatt.toml model --corner $$corner --at temp=$(GAINMAP_TEMPS) \
-	    --out build/gainmap/$$corner > build/gainmap.$$corner.log 2>&1 & \
-	done; wait
+	  signoff sim signoff/spuatt.toml model --corner $$corner --at temp=$(GAINMAP_TEMPS) -j $(GAINMAP_JOBS) \
+	    --out build/gainmap/$$corner > build/gainmap.$$corner.log 2>&1; \
+	done
 	$(PYTHON) tools/model_results.py gainmap --runs build/gainmap --temps=$(GAINMAP_TEMPS) --out doc/results
 
 twotone: netlists layout model

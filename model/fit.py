@@ -37,8 +37,9 @@ CHORD_WEIGHT = 2
 CAP_GATES = (0.4, 0.7, 0.8, 0.9, 1.0, 1.2, 1.5)
 
 # rounding of |v_ds| in the threshold's drive term before it is fitted, and the least that the fit
-# may give it. Below about a millivolt the small-signal conductance at v_ds = 0 follows the
-# operating point's last few nanovolts, and the AC runs turn to noise.
+# may give it. The kit's term softens over a few millivolts (at code 0's gate the chord rises 0.15 %
+# from 1 to 2 mV and 0.60 % from 1 to 5 mV), but the larger drives outweigh those points and would
+# take the rounding to nothing.
 DRIVE_EPS = 1e-6
 ROUNDING_FLOOR = 2e-3
 
