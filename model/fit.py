@@ -37,11 +37,10 @@ CHORD_WEIGHT = 2
 CAP_GATES = (0.4, 0.7, 0.8, 0.9, 1.0, 1.2, 1.5)
 
 # rounding of |v_ds| in the threshold's drive term before it is fitted, and the least that the fit
-# may give it. The kit's term softens over a few millivolts (at code 0's gate the chord rises 0.15 %
-# from 1 to 2 mV and 0.60 % from 1 to 5 mV), but the larger drives outweigh those points and would
-# take the rounding to nothing.
+# may give it. The kit's chord rises at one rate per millivolt from 1 mV up (0.15 % per mV at code
+# 0's gate), so the fit ends at the floor, which keeps the corner of |v_ds| smooth for Newton.
 DRIVE_EPS = 1e-6
-ROUNDING_FLOOR = 2e-3
+ROUNDING_FLOOR = 0.5e-3
 
 # slope factor of the followers' PMOS; it only shapes their residual distortion
 FOLLOWER_SLOPE = 1.3
@@ -437,11 +436,15 @@ def charge(x):
 
 def triode_current(params, vg, v_high, v_low, ut):
     """The model's triode law, as in spuatt.va: current from the high end to the low end.
-    params are log kn, vt0, n, sigma and, if given, the rounding of |v_ds|."""
+    params are log kn, vt0, n, sigma and, if given, the rounding of |v_ds| and sigma's rise out of
+    strong inversion."""
     log_kn, vt0, slope, sigma = params[:4]
     rounding = params[4] if len(params) > 4 else DRIVE_EPS
+    weak = params[5] if len(params) > 5 else 0.0
     drive = np.sqrt((v_high - v_low) ** 2 + rounding**2)
-    vp = (vg - vt0 + sigma * drive) / slope
+    middle = ((vg - vt0) / slope - (v_high + v_low) / 2) / ut
+    share = 1 / (1 + np.exp(-np.clip(middle, -120, 120) / 2))
+    vp = (vg - vt0 + sigma * (1 + weak * (1 - share)) * drive) / slope
     q_high = charge((vp - v_high) / ut)
     q_low = charge((vp - v_low) / ut)
     return 2 * slope * math.exp(log_kn) * ut**2 * (q_low**2 - q_high**2)
@@ -449,7 +452,7 @@ def triode_current(params, vg, v_high, v_low, ut):
 
 def law_parameters(law, temp):
     """The triode parameters at temp from the temperature law, as in spuatt.va: log kn, kn_texp,
-    vt0, vt_tc, n, n_tc, sigma, sigma_tc and, if given, the rounding of |v_ds|."""
+    vt0, vt_tc, n, n_tc, sigma, sigma_tc and, if given, the rounding of |v_ds| and sigma_weak."""
     log_kn, kn_texp, vt0, vt_tc, slope, slope_tc, sigma, sigma_tc = law[:8]
     dt = temp - T_REF
     return (log_kn - kn_texp * math.log((temp + KELVIN) / (T_REF + KELVIN)), vt0 + vt_tc * dt,
@@ -536,7 +539,7 @@ def fit_triode_law(by_temp, weight=CHORD_WEIGHT):
     for index in (1, 2, 3):
         slope = np.polyfit(dts, columns[:, index], 1)[0] if len(temps) > 1 else 0.0
         start += [float(np.interp(0, dts, columns[:, index])), slope]
-    start.append(2 * ROUNDING_FLOOR)
+    start += [2 * ROUNDING_FLOOR, 1.0]
 
     data = {}
     for temp, (sweeps, vg_range) in by_temp.items():
@@ -560,7 +563,7 @@ def fit_triode_law(by_temp, weight=CHORD_WEIGHT):
                 parts.append(weight * (chord_rise(model, vd, (smallest, small)) - rise))
         return np.concatenate(parts)
 
-    law, cost = levenberg(residual, start, [(4, 1.0), (6, 0.0), (8, ROUNDING_FLOOR)])
+    law, cost = levenberg(residual, start, [(4, 1.0), (6, 0.0), (8, ROUNDING_FLOOR), (9, 0.0)])
     return law, math.sqrt(cost / residual(law).size)
 
 
@@ -832,6 +835,7 @@ def fit(folder, header, netlist, vdd):
         "r_sub": r_sub, "c_tap": c_master - c_div - loads["cw_mp"] + loads["cw_tapp"],
         "kn": math.exp(law[0]), "kn_texp": law[1], "vt0": law[2], "vt_tc": law[3],
         "n_slope": law[4], "n_tc": law[5], "sigma": law[6], "sigma_tc": law[7], "v_round": law[8],
+        "sigma_weak": law[9],
         "c_gate": c_gate,
         "ea_a0": a0[T_REF], "ea_a0_texp": a0_texp,
     })

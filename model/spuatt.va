@@ -53,7 +53,8 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, 
     parameter real n_tc = 0;
     parameter real sigma = 0.0 from [0:inf);
     parameter real sigma_tc = 0;
-    parameter real v_round = 2e-3 from (0:inf);
+    parameter real v_round = 1e-3 from (0:inf);
+    parameter real sigma_weak = 0 from [0:inf);
     parameter real c_gate = 0 from [0:inf);
 
     // error amplifier: DC gain, unity-gain frequency and second pole for each setting of b2 and b1,
@@ -105,7 +106,7 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, 
 
     real ut, dt, tk, r, knt, vtt, nt, sigmat;
     real coarse, fine, ratio, r_coarse, r_fine, r_tap, x, gbw, pole2, a0t, vlin, wu, w2, top;
-    real vicm, vps, vpm, qdp, qdn, qmp, qmn;
+    real vicm, sigmas, sigmam, vps, vpm, qdp, qdn, qmp, qmn;
     real bias, current, isf, vtf, ibf, vsgp, vsgn, sourcep, sourcen;
     integer k, f, state;
 
@@ -128,6 +129,20 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, 
         begin
             y = (x + low + sqrt((x - low) * (x - low) + 25e-6)) / 2;
             clamp = (y + high - sqrt((y - high) * (y - high) + 25e-6)) / 2;
+        end
+    endfunction
+
+    // 1 / (1 + exp(-x / 2)): how far into strong inversion a channel is
+    analog function real sigmoid;
+        input x;
+        real x;
+        begin
+            if (x > 80)
+                sigmoid = 1;
+            else if (x < -80)
+                sigmoid = 0;
+            else
+                sigmoid = 1 / (1 + exp(-x / 2));
         end
     endfunction
 
@@ -196,10 +211,12 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, 
 
         // triode law, charge form: I = 2 n kn ut^2 (q_s^2 - q_d^2), symmetric in its ends, so the
         // v_ds^2 term cancels when they move in antiphase. The kit's device keeps a term in |v_ds|,
-        // which sigma carries as a pinch-off voltage that rises with the drive, rounded over a few
-        // millivolts about zero as the kit's is.
-        vps = (V(vg, vss) - vtt + sigmat * sqrt(V(dp, dn) * V(dp, dn) + v_round * v_round)) / nt;
-        vpm = (V(vg, vss) - vtt + sigmat * sqrt(V(mp, mn) * V(mp, mn) + v_round * v_round)) / nt;
+        // which sigma carries as a pinch-off voltage that rises with the drive. The term grows out of
+        // strong inversion (sigma_weak), and is rounded over a millivolt or so about zero.
+        sigmas = sigmat * (1 + sigma_weak * (1 - sigmoid(((V(vg, vss) - vtt) / nt - (V(dp, vss) + V(dn, vss)) / 2) / ut)));
+        sigmam = sigmat * (1 + sigma_weak * (1 - sigmoid(((V(vg, vss) - vtt) / nt - (V(mp, vss) + V(mn, vss)) / 2) / ut)));
+        vps = (V(vg, vss) - vtt + sigmas * sqrt(V(dp, dn) * V(dp, dn) + v_round * v_round)) / nt;
+        vpm = (V(vg, vss) - vtt + sigmam * sqrt(V(mp, mn) * V(mp, mn) + v_round * v_round)) / nt;
         qdp = charge((vps - V(dp, vss)) / ut);
         qdn = charge((vps - V(dn, vss)) / ut);
         qmp = charge((vpm - V(mp, vss)) / ut);
