@@ -61,6 +61,9 @@ STEP_INPUT = 0.1
 # frequency at which the master node's pole is read from the loop factor's phase
 MASTER_PROBE_HZ = 10e6
 
+# frequency at which the tap nodes' load is taken in the closed loop, near the tap pair's own pole
+TAP_PROBE_HZ = 2e6
+
 # the amplifier's gain at this frequency, above its first pole, follows its unity-gain frequency
 SPREAD_PROBE_HZ = 100e3
 
@@ -387,6 +390,21 @@ destroy all
 {spread}alter Iib dc = {BIAS_CURRENT}
 alter @Vprobe[acmag] = 0
 
+* tap nodes' load in the closed loop, code 7: the swing sources drive the pair in antiphase
+op
+alter @Vtapp_swing[acmag] = 1
+alter @Vtapn_swing[acmag] = 1
+alter @Vtapn_swing[acphase] = 180
+ac lin 1 {TAP_PROBE_HZ} {TAP_PROBE_HZ}
+let tap_load_p = 1 / (-i(Vtapp_swing))
+let tap_load_n = 1 / (i(Vtapn_swing))
+let tap_farad_p = -1 / (2 * pi * {TAP_PROBE_HZ} * imag(tap_load_p))
+let tap_farad_n = -1 / (2 * pi * {TAP_PROBE_HZ} * imag(tap_load_n))
+print tap_farad_p tap_farad_n
+alter @Vtapp_swing[acmag] = 0
+alter @Vtapn_swing[acmag] = 0
+destroy all
+
 * output swing: tap pairs outside the master's range drive the gate to either end
 alter Vtapp_swing dc = 0.25
 alter Vtapn_swing dc = -0.25
@@ -409,23 +427,49 @@ print swing_top
 
 SLEW_EDGES = (1e-6, 3e-6, 5e-6)
 
+# then b0 falls and rises again: code 6 and back to 7, for the tap pair's settling in the loop
+TAP_EDGES = (5e-6, 7e-6, 9e-6)
+
 
 def slew_deck(header, netlist, vdd, loads):
-    """The taps jump from code 7 to code 0 and back with the amplifier's bits held at code 7."""
-    down, up, stop = SLEW_EDGES
+    """The taps jump from code 7 to code 0 and back with the amplifier's bits held at code 7, then
+    step from code 7 to 6 and back."""
+    down, up, _ = SLEW_EDGES
+    six, seven, stop = TAP_EDGES
     edge = f"PWL(0 {vdd} {down} {vdd} {down + 1e-9} 0 {up} 0 {up + 1e-9} {vdd})"
-    bits = "\n".join([f"V{name} {name} 0 {edge}" for name in ("b2", "b1", "b0")]
+    b0 = (f"PWL(0 {vdd} {down} {vdd} {down + 1e-9} 0 {up} 0 {up + 1e-9} {vdd} {six} {vdd} {six + 1e-9} 0 "
+          f"{seven} 0 {seven + 1e-9} {vdd})")
+    bits = "\n".join([f"V{name} {name} 0 {edge}" for name in ("b2", "b1")] + [f"Vb0 b0 0 {b0}"]
                      + [f"V{name} {name} 0 {vdd}" for name in ("eb2", "eb1")])
-    return f"""* model fit: slew of spuatt_ea in the master loop
+    return f"""* model fit: slew of spuatt_ea and settling of the tap pair in the master loop
 {loop_circuit(header, netlist, vdd, T_REF, loads, bits)}
 .control
 tran 1n {stop} 0 2n
 let slew = deriv(v(gate_core))
 meas tran slew_down min slew from={down} to={up}
-meas tran slew_up max slew from={up} to={stop}
+meas tran slew_up max slew from={up} to={six}
+let tap_ratio = (v(tapp) - v(tapn)) / (v(rp) - v(rn))
+wrdata tap_step tap_ratio
 .endc
 .end
 """
+
+
+def time_constant(time, value, start, stop, fraction=1 - math.exp(-1)):
+    """Time from start until value has made fraction of its move from start to stop."""
+    before = float(np.interp(start, time, value))
+    after = float(np.interp(stop, time, value))
+    if abs(after - before) < 1e-9 * max(abs(before), 1.0):
+        raise FitError("the value does not move after the step")
+    progress = (value - before) / (after - before)
+    inside = np.nonzero((time > start) & (progress >= fraction))[0]
+    if inside.size == 0:
+        raise FitError("the value never reaches its mark after the step")
+    index = inside[0]
+    t0, t1 = time[index - 1], time[index]
+    p0, p1 = progress[index - 1], progress[index]
+    crossing_time = t1 if p1 == p0 else t0 + (fraction - p0) * (t1 - t0) / (p1 - p0)
+    return float(max(crossing_time, start) - start)
 
 
 # fitting
@@ -759,11 +803,14 @@ def fit(folder, header, netlist, vdd):
             loops[temp]["codes"].append((freq, data[:, 0], data[:, 1], data[:, 2]))
         if temp == T_REF:
             loops[temp]["swing"] = (values(log, "swing_floor", 1)[0], values(log, "swing_top", 1)[0])
+            loops[temp]["tap_load"] = (values(log, "tap_farad_p", 1)[0], values(log, "tap_farad_n", 1)[0])
             loops[temp]["spread"] = [table(folder, f"spread_{index}", 1, complex_values=True)
                                      for index in range(len(BIAS_SPREAD))]
 
     log = simulate("slew", slew_deck(header, netlist, vdd, loads), folder)
     slews = (values(log, "slew_down", 1)[0], values(log, "slew_up", 1)[0])
+    time, tap_ratio = table(folder, "tap_step", 1)
+    tap_tau = time_constant(time, tap_ratio[:, 0], TAP_EDGES[1], TAP_EDGES[2])
     log = simulate("taps", taps_deck(header, netlist, vdd), folder)
     taps = values(log, "tap_ratio", len(TAP_SETTINGS))
     ratios = coarse_ratios(taps)
@@ -822,6 +869,8 @@ def fit(folder, header, netlist, vdd):
     c_master = float(np.mean(masters))
     if c_master <= 0:
         raise FitError(f"master node capacitance of {c_master:.3g} F")
+    # the tap pair's settling in the loop, as the tap node's RC at code 7
+    c_tap = 2 * tap_tau / r_taps[7]
     floor, top = nominal_loop["swing"]
     slew = (abs(slews[0]) + abs(slews[1])) / 2
     ea_vlin = slew / (2 * math.pi * gbw[T_REF][3])
@@ -832,7 +881,7 @@ def fit(folder, header, netlist, vdd):
     params.update({
         "r_arm": r_arm, "r_tc1": r_tc1, "r_tc2": r_tc2,
         "c_div": c_div, "c_wire_div": loads["cw_dp"], "c_master": c_master,
-        "r_sub": r_sub, "c_tap": c_master - c_div - loads["cw_mp"] + loads["cw_tapp"],
+        "r_sub": r_sub, "c_tap": c_tap,
         "kn": math.exp(law[0]), "kn_texp": law[1], "vt0": law[2], "vt_tc": law[3],
         "n_slope": law[4], "n_tc": law[5], "sigma": law[6], "sigma_tc": law[7], "v_round": law[8],
         "sigma_weak": law[9],
@@ -862,6 +911,8 @@ def fit(folder, header, netlist, vdd):
                          "margin_deg": fit_[4]} for fit_ in fits] for temp, fits in poles.items()},
         "master_capacitance_f": masters,
         "slew_v_per_s": list(slews),
+        "tap_step_tau_s": tap_tau,
+        "tap_load_2mhz_f": list(nominal_loop["tap_load"]),
     }
     return params, extra
 

@@ -490,3 +490,62 @@ def test_bench_parameters_follow_the_run():
     assert fit.bench_parameters({}) == ""
     with pytest.raises(fit.FitError):
         fit.bench_parameters({"SIGNOFF_VICM": "high"})
+
+
+def test_amplifier_offset_moves_the_gain_as_the_master_ratio(tmp_path):
+    # an input offset v_os leaves mp - mn at 0.2 a - v_os, and the slave follows the master's device
+    params = json.loads(FIXTURE.read_text())["params"]
+    shifted = dict(params, ea_offset=2e-3)
+    base, moved = model_gains(tmp_path, params), model_gains(tmp_path, shifted)
+    arm = params["r_arm"]
+    for k in (0, 7):
+        a = params[f"a{k}"]
+
+        def slave(ratio):
+            device = 2 * arm * ratio / (1 - ratio)
+            return device / (device + 2 * (arm + 100))
+
+        expected = 20 * math.log10(slave(a - 2e-3 / 0.2) / slave(a))
+        assert moved[4 * k] - base[4 * k] == pytest.approx(expected, rel=0.15)
+
+
+def test_follower_current_follows_the_bias_current(tmp_path):
+    params = json.loads(FIXTURE.read_text())["params"]
+
+    def supply(preamble, instance, load, where):
+        found = []
+        for current in ("8u", "10u", "12u"):
+            deck = f"""* test: model supply current
+{preamble}
+.include {fit.ROOT}/bench/pins.spice
+.param ibias_dc = {current}
+.include {fit.ROOT}/bench/code.spice
+Vdd vdd 0 1.8
+Vip sp 0 0.3
+Vin sn 0 0.3
+{instance}
+.control
+{load}
+op
+let supply_a = -i(Vdd)
+print supply_a
+.endc
+.end
+"""
+            found.append(fit.values(fit.simulate("supply", deck, where), "supply_a", 1)[0])
+        return found
+
+    low, nominal, high = model_run(tmp_path, params, supply)
+    assert low / nominal == pytest.approx(0.8 ** params["ib_f_iexp"], rel=0.02)
+    assert high / nominal == pytest.approx(1.2 ** params["ib_f_iexp"], rel=0.02)
+
+
+def test_time_constant_of_an_exponential_either_way():
+    time = np.arange(0, 2e-6, 1e-9)
+    for sign in (1, -1):
+        value = 0.3 + sign * 0.03 * np.where(time < 1e-6, 0, 1 - np.exp(-(time - 1e-6) / 55e-9))
+        assert fit.time_constant(time, value, 1e-6, 1.9e-6) == pytest.approx(55e-9, rel=0.02)
+    slow = 0.3 + 0.03 * np.where(time < 1e-6, 0, 1 - np.exp(-(time - 1e-6) / 110e-9))
+    assert fit.time_constant(time, slow, 1e-6, 1.9e-6) == pytest.approx(110e-9, rel=0.02)
+    with pytest.raises(fit.FitError):
+        fit.time_constant(time, np.full_like(time, 0.3), 1e-6, 1.9e-6)
