@@ -749,3 +749,119 @@ recorded here and not on the pending list.
 diode Mvtc_diode (10 mV at fs, 125 °C, which being a diode cannot leave saturation), its NMOS
 cascodes Mcascode_diode and Mcascode_y (19 mV at ff, 125 °C) and spuatt_ref's pairs Min_refn and
 Min_rn (21 mV at fs, 125 °C). None of them moves a row, and every row passes at those corners.
+
+## Model as the AGC's plant
+
+The AGC loop will run on the model, so the model now carries what that loop sees: all 32 codes, the
+master loop's step, the divider and follower poles, one temperature law, the bias current and the
+amplifier's offset. The model bench (`python3 -m model.fit`, bench model) fits it once per run from
+block decks on the same netlists as the rows, then runs the model and the transistors side by side.
+
+| model part | fitted from | what it takes |
+|---|---|---|
+| tap ratios a_0 .. a_8 | spuatt_taps alone, rp and rn stiff: codes 0 to 7 at f = 0, and code 7 at f = 3 for a_8 | ratio a_k + (f/4)(a_k+1 − a_k) at code n = 4k + f |
+| tap settling | the same runs, differential resistance of each tap pair at 1 kHz, and the tap pair's 63 % time after the step from code 6 to 7 in the loop block | r_tap0 .. r_tap8, r_sub for the sub-strings, c_tap |
+| reference | none: rp and rn sit at v_icm ± (refp − refn)/2, v_icm at inp and inn, as spuatt_ref puts them | refp and refn draw no current |
+| arms, Ms and Mm | spuatt_core at −40, 27 and 125 °C: arms, drain sweeps from 1 to 160 mV, node capacitance at seven gates | r_arm with a quadratic law, one triode law (kn as a power of T, vt0, n and σ linear in T), c_div and c_gate |
+| amplifier | spuatt_ea around spuatt_core and spuatt_taps, broken at the gate, at each coarse code and the three temperatures; a transient of the same loop for the slew; taps outside the range for the swing | A_0, unity-gain frequency and second pole for each setting of b2 and b1, power laws in T and in I(ibias), slew as ea_vlin, output floor and headroom, ea_offset (0, for the user) |
+| master nodes | the loop factor's lag at 10 MHz in the same runs | c_master |
+| followers | spuatt_sf with spuatt_bias at the three temperatures, and at 8 and 12 µA | PMOS law with quadratic laws in T, c_gs from the response to an ideal source, current source following I(ibias) |
+| wire loads | netlist/spuatt.spice (Cw_dp, Cw_outp and the loop's Cw_mp, Cw_tapp, Cw_gate) | c_wire_div, c_wire_out |
+
+The bench prints agree_db at all 32 codes (row model_agreement), and as its own figures the step
+error 100 ns, 300 ns and 1 µs after the step from code 6 to 7 (f = 0, 100 mV DC across the inputs)
+and the −3 dB frequency at each coarse code, each for the model and for the transistors. At tt
+(commit 9f0667c, spuatt_core extracted, the other blocks schematic, 49 s of CPU):
+
+| figure | model | transistors |
+|---|---|---|
+| worst agree_db over 32 codes | 0.106 dB (code 9) | |
+| step error at 100 ns | 0.731 dB | 0.711 dB |
+| step error at 300 ns | 0.099 dB | 0.073 dB |
+| step error at 1 µs | 0.000 dB | 0.0005 dB |
+| f−3dB, code 0 | 333 MHz | 311 MHz |
+| f−3dB, code 7 | 447 MHz | 429 MHz |
+| loop crossing, code 7 | | 1.30 MHz, 74° |
+
+`make gainmap` checks the temperature law between its three points, and `make twotone` records the
+transistors beside the model at every level (doc/results/). At tt the worst agreement over the six
+temperatures is 0.136 dB, at −40 °C, and the step errors at 100 ns agree within 0.07 dB from −40 to
+125 °C (0.574 against 0.509 dB cold, 0.844 against 0.852 dB hot). Over all four corners the worst is 0.149 dB (ss, −40 °C,
+code 0), where a refit at each temperature had given 0.184 dB at tt, −40 °C.
+
+**A leak that was an offset.** The first cut read 0.36 dB at code 7 (model bench, tt). The
+amplifier's first stage has a leak that stops it winding up while the output is clamped, written
+with a smooth clamp. Inside the window the smooth clamp still leaves a few microvolts, which the
+leak turns into about 5 mV at the input. The leak now uses a function that is exactly zero inside.
+
+**Follower input as a capacitor to ground.** With the follower's 10 MHz input capacitance (40 fF) on
+the divider node, f−3dB was 348 to 405 MHz against 311 to 430 on the transistors (model bench, tt),
+a spread of 16 % over the codes against 38 %. The follower's C_gs (0.69 pF) is bootstrapped at low
+frequency only, and near the follower's pole most of it comes back onto the divider node. C_gs now
+sits from gate to source, fitted with c_out to the follower's response from an ideal source.
+
+**OpenVAF built a wrong model from an equal line.** Writing the fine ratio as
+`coarse + f / 4.0 * (fine - coarse)` instead of through an intermediate variable gave a build whose
+divider node acted as if its capacitance were scaled by the code: f−3dB 380 instead of 333 MHz at
+code 0, the same card and operating point. With 1 pF on the node alone the bad build gave 169 MHz
+at code 0 and 454 MHz at code 7, where R_th·C gives 122 and 264 MHz and the good build 116 and 245.
+A transient run at 300 MHz differed as much, so it was not the AC matrix alone. We did not find
+the cause in OpenVAF. tests/test_model.py now runs the compiled model with 1 pF on the node and
+checks the pole against its equation, so a build like that fails `make test`.
+
+**The fine stage before it was drawn.** Until spuatt_taps had its fine stage, codes 4k + f read as
+4k on the transistors, and the model's 0.25 dB steps showed as 0.90 dB of disagreement at f = 3.
+After the merge the same bench gives 0.137 dB with the law of that commit.
+
+**The longer string is slower.** The 266-unit string puts 7.7 to 9.2 kΩ behind each tap pair and
+24 kΩ behind a fine tap, and after the merge the transistors' step error at 100 ns rose from 0.61
+to 0.71 dB (model bench, tt). The model first had the ratio reach the amplifier at once, and read
+0.48 dB. A probe of the transistors' step shows why: the tap pair takes about 55 ns to make 63 % of
+its move, and vg does not move for the first 30 ns. The tap nodes' load measured in the closed loop
+at 2 MHz is only 3.2 pF, which with 3.85 kΩ a side gives 12 ns, and that is what the model first
+took (0.55 dB at 100 ns). The load is not a plain capacitor. Below the loop's crossing the
+amplifier's input pairs are bootstrapped and the string sees a negative real part of several
+kilohms, so no RC read from an AC run predicts the step. The fit now takes the tap pair's 63 % time
+from a transient of the loop block (codes 6 to 7 with the amplifier's bits held, 58 ns at tt) and
+sets c_tap from it and r_tap7 (15.2 pF). The model then reads 0.731 dB at 100 ns against the
+transistors' 0.711, and 0.099 dB at 300 ns against 0.073. The fine taps' resistance is up to three
+times the coarse ones', so the model's fine steps settle more slowly, which no transistor run has
+checked yet.
+
+**Chord weight and the cold end.** The triode law is fitted on the log current at 1 mV, which places
+the gate, and on the chord conductance's rise at every larger drive, weighted. With a weight of 30
+the law's n fell from 1.70 at −40 °C to 1.16 at 125 °C and the model read 0.248 dB at −40 °C (tt,
+`make gainmap`). A weight of 2 gave 0.142 dB there and at most 0.12 dB elsewhere, and letting σ rise
+out of strong inversion (sigma_weak) gives 0.136 dB at −40 °C and at most 0.115 dB at the other
+five temperatures.
+
+**The small-signal distortion is still optimistic.** At code 0's gate the kit's chord rises
+0.15 % per mV from 1 mV on, almost linearly (10.2 % at 80 mV), while the charge law gives half of
+that at small drive and bends upward (0.07 % at 2 mV, 8.9 % at 80 mV). The law's cubic comes from
+its soft-plus charge in moderate inversion, and no σ that also keeps the master's large-signal
+correction can make up the slope. IM3 at code 0 is 6.0 dB optimistic at 20 mVpp and 0.7 dB at
+200 mVpp (`make twotone`, tt, doc/results/twotone.md). A charge law with the EKV relation between charge and pinch-off
+voltage, or a |v_ds| term outside the charge, is the next thing to try.
+
+| gate (tt, 27 °C) | drive | chord rise, transistors | chord rise, model |
+|---|---|---|---|
+| 0.872 V (code 0) | 2 mV | 0.152 % | 0.068 % |
+| 0.872 V | 80 mV | 10.17 % | 8.93 % |
+| 0.950 V | 2 mV | 0.088 % | 0.040 % |
+| 1.089 V (code 7) | 2 mV | 0.023 % | 0.019 % |
+| 1.089 V | 80 mV | 1.42 % | 1.57 % |
+
+**A stale card must fail.** The compiled model with the card of bench model at tt agrees within
+0.2 dB with that run's transistors, and the same card with its tap ratios a quarter of a coarse step
+off does not (tests/test_model.py). kn, vt0 and the arms alone cannot show it, since the servo
+cancels them.
+
+**The followers' wells on vdd still move the fit.** With tests/faults/follower_well_on_vdd.patch
+applied, the fit's follower gain falls from 0.9756 to 0.8414 and code 0's gain from −3.966 to
+−5.248 dB (model bench, tt, commit 9f0667c). The model refits it and agrees within 0.104 dB, so the
+gain rows must catch it: row function_tt reads 1.386 dB (bench function, tt, same commit).
+
+**ngspice printed a figure twice.** A `meas` line prints its result, and a `print` of the same name
+printed it again, so the fit read two values where it expected one. A vector made before an `op`
+is also gone after it, since each analysis opens a new plot, so every figure is printed right after
+the analysis that makes it.
