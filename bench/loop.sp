@@ -1,4 +1,5 @@
-* loop: master loop gain by double injection at the amplifier output, at each code
+* loop: master loop gain by double injection at the amplifier output, at each coarse code
+* (codes 0, 4 ... 28) and at code 31 (7 with f = 3), which has the least loop gain
 .include ../netlist/spuatt.spice
 .include pins.spice
 .include code.spice
@@ -15,8 +16,11 @@ Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss eaout gate ref ref
 
 .control
 set appendwrite
-foreach k 0 1 2 3 4 5 6 7
-  alterparam code=$k
+foreach point 0 4 8 12 16 20 24 28 31
+  let coarse = floor($point / 4)
+  let fine = $point - 4 * coarse
+  alterparam code=$&coarse
+  alterparam fine=$&fine
   reset
   op
   alter vprobe acmag=1

@@ -7,8 +7,12 @@ from .raw import RawError
 EDGE = 20e-9
 
 
+COARSE = ("b0", "b1", "b2")
+FINE = ("f0", "f1", "b0", "b1", "b2")
+
+
 def code_of(pins, half):
-    """Code 0..7 at every time point, from b0..b2 against half the supply."""
+    """Code at every time point, from the pins LSB first against half the supply."""
     return sum((pin > half) * 2**index for index, pin in enumerate(pins))
 
 
@@ -24,14 +28,16 @@ def _edge(time, pins, half, index):
     return float(min(crossings, default=time[index]))
 
 
-def segments(plot, edge=EDGE):
+def segments(plot, edge=EDGE, bits=COARSE):
     """(code, start, end) for each run of one code, start at its edge and end at its last point.
+
+    With bits=FINE the code is the fine one, 4k + f, and the deck must save f0 and f1 too.
 
     Bits that cross at slightly different times inside one code edge make runs shorter than
     edge; those are dropped, and the runs on either side joined when they hold the same code.
     """
     time, half = plot.scale.real, plot["v(vdd)"] / 2
-    pins = [plot[f"v(b{index})"] for index in range(3)]
+    pins = [plot[f"v({bit})"] for bit in bits]
     code = code_of(pins, half)
     changes = np.flatnonzero(np.diff(code) != 0) + 1
     starts, ends = np.r_[0, changes], np.r_[changes, len(code)]

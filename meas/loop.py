@@ -13,7 +13,8 @@ import numpy as np
 from . import cli, raw
 from .crossing import first_fall
 
-CODES = 8
+# codes 0, 4 ... 28 and 31 on the master loop, the coarse codes on the others
+POINTS = {"loop": 9, "bias_loop": 8, "ref_loop": 8}
 
 
 @dataclass(frozen=True)
@@ -70,7 +71,7 @@ def margin(frequency, gain):
 
 def measure(path, bench="loop"):
     breaks = BREAKS[bench]
-    plots = raw.expect(raw.read(path), 2 * CODES * len(breaks), "ac")
+    plots = raw.expect(raw.read(path), 2 * POINTS[bench] * len(breaks), "ac")
     return [
         margin(plots[index].scale.real, loop_gain(plots[index], plots[index + 1], breaks[index // 2 % len(breaks)]))
         for index in range(0, len(plots), 2)

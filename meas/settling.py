@@ -5,13 +5,14 @@ import sys
 import numpy as np
 
 from . import cli, raw
-from .codes import segments
+from .codes import FINE, segments
 
 AFTER = 1e-6
 TAIL = 0.5e-6
 STILL_DB = 0.001
 UNKNOWN_DB = 0.005
-CODES = 8
+# the coarse codes (4k, fine bits low), and 27 and 31: the top coarse step with the fine bits high
+CODES = tuple(range(0, 32, 4)) + (27, 31)
 
 
 def gain(plot):
@@ -25,7 +26,7 @@ def step_errors(plot, after=AFTER):
     (see unsettled_db)."""
     time, ratio = plot.scale.real, gain(plot)
     found = []
-    runs = segments(plot)
+    runs = segments(plot, bits=FINE)
     for (before, _, _), (code, start, end) in zip(runs, runs[1:]):
         if end - start < after + 3 * TAIL:
             raise raw.RawError(f"code {code} lasts {end - start:.3g} s, too short to judge {after:.3g} s after its step")
@@ -69,14 +70,14 @@ def _mean(time, values, start, end):
 
 
 def worst_by_code(steps, codes=CODES):
-    """The worst error of the steps into each code, in code order; every code must be reached."""
+    """The worst error of the steps into each code, in the order of codes; every one must be reached."""
     worst = {}
     for _, code, error in steps:
         worst[code] = max(error, worst.get(code, 0.0))
-    missing = [code for code in range(codes) if code not in worst]
+    missing = [code for code in codes if code not in worst]
     if missing:
         raise raw.RawError(f"no step into code {', '.join(map(str, missing))}")
-    return [worst[code] for code in range(codes)]
+    return [worst[code] for code in codes]
 
 
 def measure(path):

@@ -25,14 +25,14 @@ def integrator_and_pole(unity, pole):
 
 def test_integrator_with_pole_at_half_its_unity_gain(cases):
     # true margin 38.7 degrees, which a single-path break would have shown as 90
-    path = rawfile.write(cases / "loop.raw", probe_plots(integrator_and_pole(2e6, 1e6)) * 8)
+    path = rawfile.write(cases / "loop.raw", probe_plots(integrator_and_pole(2e6, 1e6)) * loop.POINTS["loop"])
     for pm, crossing in loop.measure(path):
         assert pm == pytest.approx(38.67, abs=0.3)
         assert crossing == pytest.approx(1.2496e6, rel=0.01)
 
 
 def test_each_code_in_order(cases):
-    poles = [4e6, 1e6, 20e6, 2.5e6, 8e6, 1.5e6, 40e6, 3e6]
+    poles = [4e6, 1e6, 20e6, 2.5e6, 8e6, 1.5e6, 40e6, 3e6, 5e6]
     plots = [plot for pole in poles for plot in probe_plots(integrator_and_pole(2e6, pole))]
     found = [pm for pm, _ in loop.measure(rawfile.write(cases / "loop.raw", plots))]
     expected = []
@@ -43,13 +43,13 @@ def test_each_code_in_order(cases):
 
 
 def test_loop_under_unity_fails(cases):
-    path = rawfile.write(cases / "loop.raw", probe_plots(lambda s: 0.5 / (1 + s / 1e6)) * 8)
+    path = rawfile.write(cases / "loop.raw", probe_plots(lambda s: 0.5 / (1 + s / 1e6)) * loop.POINTS["loop"])
     with pytest.raises(raw.RawError, match="under 1"):
         loop.measure(path)
 
 
 def test_missing_code_fails(cases, capsys):
-    path = rawfile.write(cases / "loop.raw", probe_plots(integrator_and_pole(2e6, 4e6)) * 7)
+    path = rawfile.write(cases / "loop.raw", probe_plots(integrator_and_pole(2e6, 4e6)) * (loop.POINTS["loop"] - 1))
     assert loop.main(["loop", str(path)]) == 1
     assert "pm_deg" not in capsys.readouterr().out
 
@@ -83,7 +83,7 @@ def wrong_sign(pole):
 
 @pytest.mark.parametrize("pole", [4e6, 1e9])
 def test_wrong_sign_fails(cases, capsys, pole):
-    path = rawfile.write(cases / "loop.raw", probe_plots(wrong_sign(pole)) * 8)
+    path = rawfile.write(cases / "loop.raw", probe_plots(wrong_sign(pole)) * loop.POINTS["loop"])
     with pytest.raises(raw.RawError, match="negative feedback"):
         loop.measure(path)
     assert loop.main(["loop", str(path)]) == 1
@@ -92,7 +92,7 @@ def test_wrong_sign_fails(cases, capsys, pole):
 
 @pytest.mark.parametrize("pole", [4e6, 1e9])
 def test_right_sign_of_the_same_loop(cases, pole):
-    path = rawfile.write(cases / "loop.raw", probe_plots(lambda s: -wrong_sign(pole)(s)) * 8)
+    path = rawfile.write(cases / "loop.raw", probe_plots(lambda s: -wrong_sign(pole)(s)) * loop.POINTS["loop"])
     frequency = np.logspace(6, 8, 200001)
     magnitude = 800 / np.abs((1 + 1j * frequency / 10e3) * (1 + 1j * frequency / pole))
     crossing = frequency[np.argmin(np.abs(magnitude - 1))]

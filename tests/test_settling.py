@@ -1,16 +1,25 @@
 import numpy as np
 import pytest
 import rawfile
-from waveforms import VDD, code_pins
+from waveforms import FINE, VDD, code_pins
 
 from meas import raw, settling
 
-CODES = list(range(8)) + list(range(6, -1, -1))
+# the bench's order: coarse codes up, the top coarse step with the fine bits high, coarse codes down
+CODES = [4 * k for k in range(8)] + [31, 27, 31, 28] + [4 * k for k in range(6, -1, -1)]
 SEGMENT = 3e-6
 
 
 def target(code):
-    return 10 ** (-(4 + code) / 20)
+    return 10 ** (-(4 + code / 4) / 20)
+
+
+def worst_into(codes, error_of):
+    """The largest error_of(previous, code) of the steps into each of settling.CODES."""
+    worst = {}
+    for previous, code in zip(codes, codes[1:]):
+        worst[code] = max(worst.get(code, 0.0), error_of(previous, code))
+    return [worst[code] for code in settling.CODES]
 
 
 def settling_plot(tau_up, tau_down, codes=CODES):
@@ -24,7 +33,7 @@ def settling_plot(tau_up, tau_down, codes=CODES):
         gain[inside] = after + (before - after) * np.exp(-(time[inside] - start) / tau)
     vectors = {"v(outp)": 0.6 + 0.05 * gain, "v(outn)": 0.6 - 0.05 * gain,
                "v(inp)": np.full(len(time), 0.35), "v(inn)": np.full(len(time), 0.25),
-               **code_pins(codes, edges, time), "v(vdd)": np.full(len(time), VDD)}
+               **code_pins(codes, edges, time, FINE), "v(vdd)": np.full(len(time), VDD)}
     return ("Transient Analysis", "time", time, vectors)
 
 
@@ -36,20 +45,20 @@ def expected(code, previous, tau):
 def test_known_exponential_both_directions(cases, tau_up, tau_down):
     path = rawfile.write(cases / "settling.raw", [settling_plot(tau_up, tau_down)])
     found = settling.measure(path)
-    for code in range(8):
-        steps = [expected(code, code - 1, tau_up)] * (code > 0) + [expected(code, code + 1, tau_down)] * (code < 7)
-        assert found[code] == pytest.approx(max(steps), rel=0.02), code
+    wanted = worst_into(CODES, lambda previous, code: expected(code, previous, tau_up if code > previous else tau_down))
+    assert found == pytest.approx(wanted, rel=0.02)
 
 
 def test_worst_of_unequal_steps_either_order():
-    first = [(0, 1, 0.05), (2, 1, 0.2)] + [(code - 1, code, 0.01) for code in (0, 2, 3, 4, 5, 6, 7)]
+    first = [(0, 4, 0.05), (8, 4, 0.2)] + [(code - 4, code, 0.01) for code in settling.CODES if code != 4]
     assert settling.worst_by_code(first)[1] == 0.2
     assert settling.worst_by_code(list(reversed(first)))[1] == 0.2
 
 
 def test_code_never_reached_fails(cases):
-    path = rawfile.write(cases / "settling.raw", [settling_plot(0.2e-6, 0.2e-6, codes=list(range(7)))])
-    with pytest.raises(raw.RawError, match="no step into code.*7"):
+    coarse_only = [4 * k for k in range(8)] + [4 * k for k in range(6, -1, -1)]
+    path = rawfile.write(cases / "settling.raw", [settling_plot(0.2e-6, 0.2e-6, codes=coarse_only)])
+    with pytest.raises(raw.RawError, match="no step into code 27, 31"):
         settling.measure(path)
 
 
@@ -75,7 +84,7 @@ def tail_plot(error, codes=CODES):
         gain[inside] = after * (1 + (before / after - 1) * error(time[inside] - start))
     vectors = {"v(outp)": 0.6 + 0.05 * gain, "v(outn)": 0.6 - 0.05 * gain,
                "v(inp)": np.full(len(time), 0.35), "v(inn)": np.full(len(time), 0.25),
-               **code_pins(codes, edges, time), "v(vdd)": np.full(len(time), VDD)}
+               **code_pins(codes, edges, time, FINE), "v(vdd)": np.full(len(time), VDD)}
     return ("Transient Analysis", "time", time, vectors)
 
 
@@ -93,9 +102,8 @@ def worst_after(error, previous, code):
 def test_ringing_tail_read_at_its_worst(cases):
     # 2.25 MHz puts a zero of the ringing exactly 1 us after the step, so one reading there sees little
     found = settling.measure(rawfile.write(cases / "settling.raw", [tail_plot(ringing)]))
-    for code in range(8):
-        steps = [worst_after(ringing, code - 1, code)] * (code > 0) + [worst_after(ringing, code + 1, code)] * (code < 7)
-        assert found[code] == pytest.approx(max(steps), rel=0.02), code
+    wanted = worst_into(CODES, lambda previous, code: worst_after(ringing, previous, code))
+    assert found == pytest.approx(wanted, rel=0.02)
     assert found[1] == pytest.approx(0.117, abs=0.003)
 
 
