@@ -14,9 +14,10 @@ import datasheet  # noqa: E402
 CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
 LIMITS = tomllib.loads((CASE / "limits.toml").read_text())
 
-# values.csv keeps ss's 290 once, so the worst of ss stands seventh there and is code 7 in the log
-BANDWIDTH_LINE = ("| bandwidth | spuatt | bandwidth | ≥ 100 MHz | 280.3 (tt, 125 °C, code 0) | 260.1 (ss, 125 °C, code 7) | "
-                  "290.9 (ff, −40 °C, codes 0 and 3) | 276.7 (fs, 125 °C, every code) | extracted | met |")
+# values.csv keeps ss's 290 once, so the worst of ss stands seventh there and is coarse code 7, code 28,
+# in the log
+BANDWIDTH_LINE = ("| bandwidth | spuatt | bandwidth | ≥ 100 MHz | 280.3 (tt, 125 °C, code 0) | 260.1 (ss, 125 °C, code 28) | "
+                  "290.9 (ff, −40 °C, codes 0 and 12) | 276.7 (fs, 125 °C, every code) | extracted | met |")
 
 
 def config(spec_dir):
@@ -58,7 +59,8 @@ def test_model_value_is_model_against_extracted(spec):
     run = spec / "model" / "tt"
     run.mkdir(parents=True)
     shutil.copy(spec / "bandwidth" / "ss_temp_125" / "cells.spice", run)
-    (run / "command.log").write_text("".join(f"agree_db = {value}\n" for value in (0.01, 0.12, 0.1, 0, 0, 0, 0, 0.02)))
+    agreement = [0.01, 0.12, 0.1] + [0.0] * 28 + [0.02]
+    (run / "command.log").write_text("".join(f"agree_db = {value}\n" for value in agreement))
     line = line_of(datasheet.rows_table([config(spec)]), "model_agreement")
     assert line == ("| model_agreement | spuatt | model | ≤ 0.2 dB | 0.12 (tt, 27 °C, code 1) | not run | not run | not run | "
                     "model against extracted | met |")
@@ -100,7 +102,7 @@ def test_netlists_that_differ_are_marked_in_each_cell(spec):
     cells = spec / "bandwidth" / "ff_temp_-40" / "cells.spice"
     cells.write_text(cells.read_text().replace("* spuatt_core, extracted by Magic", "* spuatt_core"))
     line = line_of(datasheet.rows_table([config(spec)], without_model=True), "bandwidth")
-    assert "| 290.9 (ff, −40 °C, codes 0 and 3), schematic |" in line
+    assert "| 290.9 (ff, −40 °C, codes 0 and 12), schematic |" in line
     assert "| 276.7 (fs, 125 °C, every code), extracted |" in line
     assert line.endswith("| as marked | met |")
 
@@ -203,7 +205,7 @@ def test_codes_of_two_values_a_code(tmp_path):
     values = [60.0 + index for index in range(16)]
     values[9] = 50.0
     (tmp_path / "post.log").write_text("".join(f"pm_deg = {value}\n" for value in values))
-    assert datasheet.codes_of(tmp_path, "pm_deg", 50.0) == [4]
+    assert datasheet.codes_of(tmp_path, "pm_deg", 50.0) == [16]
     assert datasheet.codes_of(tmp_path, "pm_deg", 60.0) == [0]
     (tmp_path / "post.log").write_text("".join(f"pm_deg = {value}\n" for value in values[:15]))
     with pytest.raises(datasheet.DatasheetError, match="or a multiple"):
@@ -216,3 +218,62 @@ def test_pending_rows_read_by_key(tmp_path):
     assert datasheet.pending_rows(pending) == {"spuatt:spec:fine_step", "agc_loop"}
     with pytest.raises(datasheet.DatasheetError):
         datasheet.pending_rows(tmp_path / "missing")
+
+
+# the master loop's bench adds code 31 after the coarse codes, and the fine bench prints steps
+def test_codes_of_the_loop_bench_end_with_code_31(tmp_path):
+    run = tmp_path / "loop" / "fs_temp_125"
+    run.mkdir(parents=True)
+    values = [70.0, 65.0, 66.0, 67.0, 68.0, 69.0, 71.0, 72.0, 61.0]
+    (run / "post.log").write_text("".join(f"pm_deg = {value}\n" for value in values))
+    assert datasheet.codes_of(run, "pm_deg", 61.0) == [31]
+    assert datasheet.codes_of(run, "pm_deg", 65.0) == [4]
+
+
+def test_fine_steps_are_named_by_their_codes(tmp_path):
+    run = tmp_path / "fine" / "ss_temp_125_sample_13"
+    run.mkdir(parents=True)
+    steps = [0.01] * 31
+    steps[12] = 0.03
+    (run / "run.log").write_text("".join(f"step_error_db = {value}\n" for value in steps))
+    codes = datasheet.codes_of(run, "step_error_db", 0.03)
+    assert codes == [13]
+    every = datasheet.printed_codes("fine", "step_error_db")
+    assert (datasheet.describe_run(run.name, LIMITS, codes, every, steps=True)
+            == "ss, 125 °C, step 12 to 13, sample 13")
+
+
+def fine_spec(tmp_path, gains, steps=None):
+    run = tmp_path / "fine" / "tt_temp_-40_sample_1"
+    run.mkdir(parents=True)
+    lines = []
+    for code, gain in enumerate(gains):
+        lines += [f"gain_db = {gain:.6f}\n", f"error_db = {abs(gain + 4 + code / 4):.6f}\n"]
+    steps = steps if steps is not None else [abs(later - earlier + 0.25) for earlier, later in zip(gains, gains[1:])]
+    lines += [f"step_error_db = {step:.6f}\n" for step in steps]
+    (run / "run.log").write_text("".join(lines))
+    row = {"name": "gain_error_fine", "figure": "fine.error_db", "max": 0.8, "corners": ["tt"],
+           "at": {"temp": [-40]}, "samples": 1}
+    return datasheet.Config("spuatt", {"spec": [row], "corner": LIMITS["corner"]}, tmp_path, {})
+
+
+def test_fine_runs_give_signed_errors_and_steps(tmp_path):
+    gains = [-4.0 - code / 4 + (0.03 if code == 12 else 0.0) for code in range(32)]
+    (corner, _, gain, signed, steps), = datasheet.fine_runs(fine_spec(tmp_path, gains))
+    assert corner == "tt"
+    assert signed[12] == pytest.approx(0.03, abs=1e-6)
+    assert steps[11] == pytest.approx(0.03, abs=1e-6)
+    assert steps[12] == pytest.approx(-0.03, abs=1e-6)
+
+
+def test_fine_steps_that_do_not_follow_the_gains_fail(tmp_path):
+    gains = [-4.0 - code / 4 for code in range(32)]
+    with pytest.raises(datasheet.DatasheetError, match="step_error_db"):
+        datasheet.fine_runs(fine_spec(tmp_path, gains, steps=[0.0] * 30 + [0.05]))
+
+
+def test_missing_fine_sample_fails(tmp_path):
+    config = fine_spec(tmp_path, [-4.0 - code / 4 for code in range(32)])
+    config.limits["spec"][0]["samples"] = 2
+    with pytest.raises(datasheet.DatasheetError, match="sample 2"):
+        datasheet.fine_runs(config)

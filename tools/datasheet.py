@@ -22,13 +22,29 @@ sys.path.insert(0, str(ROOT))
 
 from meas import raw  # noqa: E402
 from meas.bandwidth import gain as bandwidth_gain  # noqa: E402
-from meas.codes import segments  # noqa: E402
+from meas.codes import FINE, segments  # noqa: E402
 from meas.loop import loop_gain  # noqa: E402
 from meas.settling import gain as settling_gain, step_errors  # noqa: E402
 from tools.results_table import extracted_in  # noqa: E402
 
 GENERATOR = "tools/datasheet.py"
 CODES = 8
+FINE_CODES = 32
+
+# Codes are numbered n = 4k + f, so a bench that steps the coarse code alone prints codes 0, 4 ... 28.
+COARSE_CODES = tuple(range(0, FINE_CODES, 4))
+PRINTED_CODES = {
+    ("fine", "step_error_db"): tuple(range(1, FINE_CODES)),
+    ("fine", None): tuple(range(FINE_CODES)),
+    ("loop", None): COARSE_CODES + (31,),
+    ("settling", None): COARSE_CODES + (27, 31),
+    ("model", "agree_db"): tuple(range(FINE_CODES)),
+}
+
+
+def printed_codes(bench, name):
+    """The codes of a bench's values of one name, in the order that the bench prints them."""
+    return PRINTED_CODES.get((bench, name)) or PRINTED_CODES.get((bench, None)) or COARSE_CODES
 CORNERS = ("tt", "ss", "ff", "fs")
 TEMPERATURE_ENDS = (-40.0, 125.0)
 LOGS = ("post.log", "command.log", "run.log")
@@ -135,21 +151,24 @@ def degrees(value):
     return f"{value:g}".replace("-", "−") + " °C"
 
 
-def describe_codes(codes):
-    if len(codes) == CODES:
-        return "every code"
+def describe_codes(codes, every=COARSE_CODES, steps=False):
+    """'code 12' for a list of codes; with steps, the codes are those that the steps go into."""
+    if list(codes) == list(every) and len(codes) > 1:
+        return "every step" if steps else "every code"
+    if steps:
+        return ", ".join(f"step {code - 1} to {code}" for code in codes)
     if len(codes) == 1:
         return f"code {codes[0]}"
     return "codes " + ", ".join(map(str, codes[:-1])) + f" and {codes[-1]}"
 
 
-def describe_run(name, limits, codes=None):
+def describe_run(name, limits, codes=None, every=COARSE_CODES, steps=False):
     """'ss, 125 °C, code 0, sample 9' for a run folder's name."""
     corner, settings, sample = run_settings(name)
     temperature = settings.get("temp", corner_of(limits, corner)["temp"])
     words = [corner, degrees(temperature)] + describe_settings(settings)
     if codes:
-        words.append(describe_codes(codes))
+        words.append(describe_codes(codes, every, steps))
     if sample is not None:
         words.append(f"sample {sample}")
     return ", ".join(words)
@@ -177,8 +196,9 @@ def netlist_of(folder):
 def codes_of(folder, name, value):
     """The codes at which a run printed value under name, from the log that holds one a code.
 
-    values.csv keeps a value once per run even where two codes printed it, so its order is
-    not the code order; the run's own log is."""
+    The bench is the name of the run folder's parent. values.csv keeps a value once per run even
+    where two codes printed it, so its order is not the code order; the run's own log is."""
+    every = printed_codes(Path(folder).parent.name, name)
     for log in LOGS:
         path = Path(folder) / log
         if not path.is_file():
@@ -187,10 +207,10 @@ def codes_of(folder, name, value):
         if not values:
             continue
         # ref_loop prints one value a loop at each code, its loops in a fixed order within the code
-        if not values or len(values) % CODES:
-            raise DatasheetError(f"{path}: expected {CODES} values of {name} or a multiple, found {len(values)}")
-        per_code = len(values) // CODES
-        codes = sorted({index // per_code for index, printed in enumerate(values)
+        if not values or len(values) % len(every):
+            raise DatasheetError(f"{path}: expected {len(every)} values of {name} or a multiple, found {len(values)}")
+        per_code = len(values) // len(every)
+        codes = sorted({every[index // per_code] for index, printed in enumerate(values)
                         if math.isclose(printed, value, rel_tol=1e-9, abs_tol=1e-12)})
         if not codes:
             raise DatasheetError(f"{path} never prints the {name} of {value:g} that values.csv gives for this run")
@@ -342,8 +362,11 @@ def rows_table(configs, without_model=False):
                 run = config.spec_dir / bench / folder
                 marks.append(f"model against {netlist_of(run)}" if is_model(row) else netlist_of(run))
                 extracted |= extracted_cells(run)
-                codes = codes_of(run, row["figure"].split(".")[1], worst.value)
-                cells.append(f"{worst.value:.4g} ({describe_run(folder, config.limits, codes)})")
+                name = row["figure"].split(".")[1]
+                codes = codes_of(run, name, worst.value)
+                every = printed_codes(bench, name)
+                described = describe_run(folder, config.limits, codes, every, steps=name == "step_error_db")
+                cells.append(f"{worst.value:.4g} ({described})")
                 statuses.append(meets(row, worst.value))
 
             # one netlist for the row goes in its own column, several are marked cell by cell
@@ -453,7 +476,7 @@ def bench_runs(runs_dir, bench, names):
 
 
 def code_table(runs, name, limits, digits):
-    lines = ["| Run | " + " | ".join(f"code {code}" for code in range(CODES)) + " | Netlist |",
+    lines = ["| Run | " + " | ".join(f"code {code}" for code in COARSE_CODES) + " | Netlist |",
              "|---" * (CODES + 2) + "|"]
     for _, folder, values in runs:
         cells = " | ".join(f"{value:.{digits}f}" for value in values[name])
@@ -497,31 +520,54 @@ def save(fig, plt, path, source):
 COLOURS = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red", "fs": "tab:purple"}
 
 
-def gain_runs(config):
-    """(corner, run folder, gain_db, error_db) of every run of the gain bench that the gain_error row asks for."""
-    row = next(spec for spec in config.limits["spec"] if spec["figure"] == "gain.error_db")
-    temperatures = row.get("at", {}).get("temp", [None])
+def fine_runs(config):
+    """(corner, run folder, gain_db, gain + 4 + n/4, signed step errors) of every run of the fine
+    bench that the gain_error_fine row asks for."""
+    row = next(spec for spec in config.limits["spec"] if spec["figure"] == "fine.error_db")
+    temperatures = [float(value) for value in row.get("at", {}).get("temp", [])]
+    codes = np.arange(FINE_CODES)
+    bench = config.spec_dir / "fine"
+    folders = {}
+    for folder in sorted(bench.iterdir()) if bench.is_dir() else []:
+        corner, settings, sample = run_settings(folder.name)
+        if sample is not None and set(settings) <= {"temp"}:
+            folders[(corner, settings.get("temp"), sample)] = folder
     found = []
     for corner in row.get("corners", CORNERS):
-        for temperature in temperatures:
+        for temperature in temperatures or [None]:
             for sample in range(1, row.get("samples", 0) + 1):
-                name = corner + (f"_temp_{temperature:g}" if temperature is not None else "") + f"_sample_{sample}"
-                folder = config.spec_dir / "gain" / name
-                values = per_code(folder / "run.log", ["gain_db", "error_db"])
+                folder = folders.get((corner, temperature, sample))
+                if folder is None:
+                    raise DatasheetError(f"no run of bench fine at {corner}, temp {temperature}, sample {sample} "
+                                         f"under {bench}")
+                values = per_code(folder / "run.log", ["gain_db", "error_db"], FINE_CODES)
                 gain, error = np.array(values["gain_db"]), np.array(values["error_db"])
-                signed = gain + 4 + np.arange(CODES)
+                signed = gain + 4 + codes / 4
                 if np.max(np.abs(np.abs(signed) - error)) > 1e-6:
-                    raise DatasheetError(f"{folder / 'run.log'}: error_db is not |gain_db + 4 + code|")
-                found.append((corner, folder, gain, signed))
+                    raise DatasheetError(f"{folder / 'run.log'}: error_db is not |gain_db + 4 + n/4|")
+                steps = per_code(folder / "run.log", ["step_error_db"], FINE_CODES - 1)["step_error_db"]
+                signed_steps = np.diff(gain) + 0.25
+                # the deck carries the last gain to the next code as printed text, six digits
+                if np.max(np.abs(np.abs(signed_steps) - np.array(steps))) > 1e-4:
+                    raise DatasheetError(f"{folder / 'run.log'}: step_error_db is not |gain(n) − gain(n − 1) + 0.25|")
+                found.append((corner, folder, gain, signed, signed_steps))
+    if not found:
+        raise DatasheetError(f"the gain_error_fine row asks for no runs of bench fine under {config.spec_dir}")
     return found
 
 
+def fine_source(runs):
+    samples = max(parse_run(run[1].name)[2] for run in runs)
+    return (f"bench fine, tt ss ff fs at −40 and 125 °C, {samples} mismatch samples each, spuatt, "
+            f"{netlist_of(runs[0][1])}")
+
+
 def plot_gain(config, path):
-    runs = gain_runs(config)
-    fig, plt = figure("Gain and gain error against code, bench gain, configuration spuatt")
+    runs = fine_runs(config)
+    fig, plt = figure("Gain and gain error against code n = 4k + f, bench fine, configuration spuatt")
     left, right = fig.subplots(1, 2)
-    codes = np.arange(CODES)
-    offsets = {corner: (index - 1.5) * 0.08 for index, corner in enumerate(CORNERS)}
+    codes = np.arange(FINE_CODES)
+    offsets = {corner: (index - 1.5) * 0.1 for index, corner in enumerate(CORNERS)}
     for corner in CORNERS:
         chosen = [run for run in runs if run[0] == corner]
         if not chosen:
@@ -529,21 +575,43 @@ def plot_gain(config, path):
         gains = np.concatenate([run[2] for run in chosen])
         errors = np.concatenate([run[3] for run in chosen])
         x = np.tile(codes, len(chosen)) + offsets[corner]
-        left.plot(x, gains, ".", ms=2, color=COLOURS[corner], label=corner)
-        right.plot(x, errors, ".", ms=2, color=COLOURS[corner], label=corner)
-    left.plot(codes, -4.0 - codes, "-", color="0.5", lw=0.8, label="programmed")
+        left.plot(x, gains, ".", ms=1.5, color=COLOURS[corner], label=corner)
+        right.plot(x, errors, ".", ms=1.5, color=COLOURS[corner], label=corner)
+    left.plot(codes, -4.0 - codes / 4, "-", color="0.5", lw=0.8, label="programmed")
     left.set(xlabel="code", ylabel="gain (dB)")
-    row = next(spec for spec in config.limits["spec"] if spec["name"] == "gain_error")
+    row = next(spec for spec in config.limits["spec"] if spec["name"] == "gain_error_fine")
     for limit in (row["max"], -row["max"]):
         right.axhline(limit, color="k", lw=0.8, ls="--")
     right.set(xlabel="code", ylabel="gain − programmed (dB)", ylim=(-1.0, 1.0))
     for axes in (left, right):
         axes.grid(True, lw=0.3)
-        axes.set_xticks(codes)
+        axes.set_xticks(COARSE_CODES + (31,))
     right.legend(loc="lower right", fontsize=7, ncol=2)
-    samples = max(parse_run(run[1].name)[2] for run in runs)
-    source = (f"bench gain, tt ss ff fs at −40 and 125 °C, {samples} mismatch samples each, spuatt, "
-              f"{netlist_of(runs[0][1])}")
+    source = fine_source(runs)
+    save(fig, plt, path, source)
+    return source
+
+
+def plot_steps(config, path):
+    runs = fine_runs(config)
+    fig, plt = figure("Error of each 0.25 dB step, into code n, bench fine, configuration spuatt")
+    axes = fig.subplots()
+    codes = np.arange(1, FINE_CODES)
+    offsets = {corner: (index - 1.5) * 0.1 for index, corner in enumerate(CORNERS)}
+    for corner in CORNERS:
+        chosen = [run for run in runs if run[0] == corner]
+        if not chosen:
+            continue
+        steps = np.concatenate([run[4] for run in chosen])
+        axes.plot(np.tile(codes, len(chosen)) + offsets[corner], steps, ".", ms=1.5, color=COLOURS[corner], label=corner)
+    row = next(spec for spec in config.limits["spec"] if spec["name"] == "fine_step")
+    for limit in (row["max"], -row["max"]):
+        axes.axhline(limit, color="k", lw=0.8, ls="--")
+    axes.set(xlabel="code after the step", ylabel="gain(n) − gain(n − 1) + 0.25 (dB)", ylim=(-0.12, 0.12),
+             xticks=COARSE_CODES + (31,))
+    axes.grid(True, lw=0.3)
+    axes.legend(loc="lower right", fontsize=7, ncol=4)
+    source = fine_source(runs)
     save(fig, plt, path, source)
     return source
 
@@ -562,7 +630,7 @@ def plot_response(config, path):
     plots = raw.expect(raw.read(folder / "bandwidth.raw"), CODES, "ac")
     fig, plt = figure(f"Frequency response, bench bandwidth, {describe_run(folder.name, config.limits)}")
     axes = fig.subplots()
-    for code, plot in enumerate(plots):
+    for code, plot in zip(COARSE_CODES, plots):
         axes.semilogx(plot.scale.real, 20 * np.log10(bandwidth_gain(plot)), lw=1, label=f"code {code}")
     axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", ylim=(-30, 0))
     axes.grid(True, which="both", lw=0.3)
@@ -578,7 +646,7 @@ def plot_thd(config, path):
         raise DatasheetError(f"no run of bench thd under {config.spec_dir}")
     fig, plt = figure("THD at 5 MHz, 200 mVpp differential, bench thd, configuration spuatt")
     axes = fig.subplots()
-    codes = np.arange(CODES)
+    codes = np.array(COARSE_CODES)
     for folder in folders:
         corner, temperature, _ = parse_run(folder.name)
         values = per_code(folder / "post.log", ["thd_dbc"])["thd_dbc"]
@@ -602,7 +670,7 @@ def plot_settling(config, path):
     steps = step_errors(plot)
     index = max(range(len(steps)), key=lambda number: steps[number][2])
     before, code, _ = steps[index]
-    _, start, end = segments(plot)[index + 1]
+    _, start, end = segments(plot, bits=FINE)[index + 1]
     time, ratio = plot.scale.real, np.abs(settling_gain(plot))
     inside = (time >= start) & (time <= end)
     final = np.interp(end, time, ratio)
@@ -624,13 +692,14 @@ def plot_settling(config, path):
 
 def plot_loop(config, path):
     _, folder = worst_run(config, "phase_margin")
-    plots = raw.expect(raw.read(folder / "loop.raw"), 2 * CODES, "ac")
+    codes = printed_codes("loop", "pm_deg")
+    plots = raw.expect(raw.read(folder / "loop.raw"), 2 * len(codes), "ac")
     run = describe_run(folder.name, config.limits)
     fig, plt = figure(f"Master loop gain, bench loop, {run}")
     magnitude, phase = fig.subplots(2, 1, sharex=True)
-    for code in range(CODES):
-        frequency = plots[2 * code].scale.real
-        gain = loop_gain(plots[2 * code], plots[2 * code + 1])
+    for index, code in enumerate(codes):
+        frequency = plots[2 * index].scale.real
+        gain = loop_gain(plots[2 * index], plots[2 * index + 1])
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), lw=1, label=f"code {code}")
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), lw=1)
     magnitude.axhline(0, color="k", lw=0.8)
@@ -661,7 +730,8 @@ def draw_plots(config, folder):
     """The plots, drawn into folder, and their captions for the plots block."""
     captions = []
     for name, title, draw in (
-        ("gain", "Gain and gain error against code", plot_gain),
+        ("gain", "Gain and gain error at the 32 codes", plot_gain),
+        ("steps", "Error of each 0.25 dB step", plot_steps),
         ("response", "Frequency response at the corner of least bandwidth", plot_response),
         ("thd", "THD against code", plot_thd),
         ("settling", "The slowest one-code step", plot_settling),

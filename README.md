@@ -1,22 +1,26 @@
 # spuatt
 
-spuatt is a 3-bit differential attenuator for the IF gain chain of a wideband receiver, on SKY130.
-Code k (k = 4·b2 + 2·b1 + b0) sets the gain from the input pins to the output pins to −(4 + k) dB,
-from −4 to −11 dB in 1 dB steps, and the gain must hold within 0.8 dB over process, supply
-(1.62 to 1.98 V), temperature (−40 to 125 °C) and mismatch, with at least 100 MHz of bandwidth.
+spuatt is a differential attenuator for the IF gain chain of a wideband receiver, on SKY130. The
+coarse code k (k = 4·b2 + 2·b1 + b0) and the fine code f (f = 2·f1 + f0) set the gain from the
+input pins to the output pins to −(4 + k + f/4) dB, 32 codes from −4 to −11.75 dB in 0.25 dB steps.
+The gain must hold within 0.8 dB over process, supply (1.62 to 1.98 V), temperature (−40 to 125 °C)
+and mismatch, each step must be 0.25 dB within 0.1 dB, and the bandwidth must be at least 100 MHz.
+We number the codes n = 4k + f, so that code n sets −(4 + n/4) dB.
 
 Each side has a res_high_po arm from its input pin to a divider node, and one nfet_01v8_lvt in deep
 triode sits between the two divider nodes. Because the device is driven symmetrically, its v_ds/2 term
 cancels. A master copy of the divider is driven from rp and rn, and an error amplifier servos its
 gate until the master's ratio equals the ratio of a tap pair on a logarithmic resistor string across
 the same two nets. The slave shares the gate, so its gain follows a resistor ratio rather than
-mobility or threshold. spuatt_ref puts rp and rn on the input common mode, 0.1 V either side of it
-for refp and refn at 0.40 and 0.20 V, so that the master sees the overdrive that the slave sees
-wherever the driver puts the inputs. PMOS source followers drive the output pins.
+mobility or threshold. The fine code needs no second signal stage: the string has nine coarse tap
+pairs, and four equal resistors across each neighbouring pair of taps give the three steps between
+them, so the amplifier compares whichever of the 32 ratios the code selects. spuatt_ref puts rp
+and rn on the input common mode, 0.1 V either side of it for refp and refn at 0.40 and 0.20 V, so
+that the master sees the overdrive that the slave sees wherever the driver puts the inputs. PMOS source followers drive the output pins.
 
 ```
 refp, refn, inp, inn ──► spuatt_ref ──► rp, rn
-rp, rn ──► spuatt_taps (b2 b1 b0) ──► tapp, tapn ──┐
+rp, rn ──► spuatt_taps (b2..f0) ─────► tapp, tapn ──┐
 rp, rn ──► master divider, Mm ───────► mp, mn ─────┴──► spuatt_ea ──► vg ──► gates of Mm and Ms
 inp, inn ► slave divider, Ms ────────► dp, dn ─────────► spuatt_sf ──► outp, outn
 ibias ───► spuatt_bias ──► vbp (to spuatt_ea and spuatt_ref), ibf (10 µA from the followers' diode)
@@ -30,7 +34,8 @@ the master and slave dividers together are spuatt_core
 | outp, outn | 0.60 to 1.07 V common mode (bench sf_ac, tt, ss, ff and fs at both temperature ends), 0.5 pF load each |
 | refp, refn | 0.40 V and 0.20 V, into gates only, so a resistor divider can drive them |
 | ibias | 10 µA ± 20 % into the pin |
-| b2, b1, b0 | 0 or vdd, b2 is the MSB |
+| b2, b1, b0 | coarse code, 0 or vdd, b2 is the MSB |
+| f1, f0 | fine code, 0 or vdd, f1 is the MSB |
 | vdd, vss | 1.62 to 1.98 V |
 
 ## Results

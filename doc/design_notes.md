@@ -749,3 +749,48 @@ recorded here and not on the pending list.
 diode Mvtc_diode (10 mV at fs, 125 °C, which being a diode cannot leave saturation), its NMOS
 cascodes Mcascode_diode and Mcascode_y (19 mV at ff, 125 °C) and spuatt_ref's pairs Min_refn and
 Min_rn (21 mV at fs, 125 °C). None of them moves a row, and every row passes at those corners.
+
+## Fine stage
+
+The fine code adds 0, 0.25, 0.5 or 0.75 dB to the coarse code's attenuation, and the servo turns
+any ratio that the amplifier compares into a gain, so the fine stage lives in spuatt_taps alone. The
+string has nine coarse tap pairs (the ninth at −12 dB, the far end of code 7's steps), and four equal
+res_high_po 1.41/48 pieces across each neighbouring pair of taps on each side give the nodes of codes
+4k + 1 to 4k + 3. A five-level NMOS tree on f0, f1, b0, b1 and b2 picks one of the 32 nodes on
+each side. We did not take a longer string of whole units, which needs about 650 units for 0.025 dB
+with taps that settle in about 1 µs, nor sub-pairs in the amplifier, which would put switches and
+their offsets into the block that already sets the gain's random error. A sub-string interpolates
+the ratio linearly, so the midpoint lies 0.0145 dB off the logarithmic one, and the tap search takes
+that into account together with the rounding. The level correction between coarse codes is
+interpolated linearly, and for the ninth pair it carries on the last step of the eighth, shrunk
+as the steps shrink from code 5 on.
+
+**Whole units at today's length stop at 0.05 dB.** With sub-strings on a string of 100 to 160 units,
+the best placement of whole-unit taps left 0.052 dB on some code (scratch run of the string
+search). The span of a pair can only move a unit at a time, and at code 31 a unit is 0.3 % of it.
+Half units on a 133-unit string, or whole units on a 266-unit one, bring it to 0.027 dB. We took
+the second, which needs half the cells for twice the resistance (34.0 kΩ, 5.8 µA from spuatt_ref,
+bench taps_dc at tt).
+
+**A tap search that leaned on the sub-strings.** Left free to move the upper and lower tap of a
+pair apart, the search used each sub-string's load as a trim and reached 0.021 dB, but 0.030 dB
+with the piece 10 % off (scratch run of the search, pieces of 23.6 units on a 133-unit string). The
+piece is a different res_high_po cell from the string's unit, and its ratio to the unit moves by
+5 % from −40 to 27 °C (82.3 and 86.6 units, scratch run at tt). The search now keeps each pair within
+one unit of centred, takes pieces of a third of the string, and judges each placement at pieces
+15 % either side of nominal: 0.027 dB a code and 0.029 dB a step at worst.
+
+**Sub-string nodes settle more slowly.** A node between two taps sits behind up to one piece
+(11 kΩ) besides the string, against the 11.4 pF of decoupling on tapp and tapn. It comes within
+0.01 dB in 460 to 600 ns, against 180 to 220 ns at the coarse taps (bench taps_dc, tt), and the
+tap figure Re(Z_tap)·1.5 pF at 12 MHz stays at 0.13 to 0.42 ns. In the settling bench the step
+from 6.3 to 7.3 (codes 27 to 31) leaves 0.062 dB after 1 µs at fs, 125 °C with 8 µA, against
+0.022 dB for the step into code 28. Most of it is the master loop at its lowest loop gain, which
+the tap then delays a little, and the row allows 0.1 dB.
+
+**Figures.** Bench fine with 20 samples at tt, ss, ff and fs at both temperature ends (extracted
+core, other blocks schematic, commit 836c7be) gives a worst gain error of 0.494 dB (ss, −40 °C,
+sample 15) and a worst step error of 0.031 dB (ss, 125 °C, sample 13). Without mismatch the steps
+are within 0.024 dB and the codes within 0.133 dB (fs, 125 °C). The gate reaches 1.373 V at code 31
+(fs, 125 °C, 20 samples). The loop bench, now with code 31, keeps at least 62.1° (tt and ff at both
+ends, ibias at 8, 10 and 12 µA).
