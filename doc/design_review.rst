@@ -297,14 +297,19 @@ column names the test or run that covers each finding, or the part that will bri
      - serious
      - A coarse string with a sub-string, or interpolation inside the amplifier, with a step budget of
        0.03 dB each for rounding, c_k and random terms.
-     - ``fine_step`` row, pending until the fine stage is built
+     - Closed. Nine coarse pairs with four-step sub-strings; the string script prints at most 0.027 dB
+       a code and 0.029 dB a step, and the ``fine_step`` row (bench ``fine``, 20 samples, four corners,
+       both ends) reads 0.031 dB at worst (ss, 125 °C, sample 13; run of commit 836c7be)
    * - 37
      - Code 31 (k = 7, f = 3) is the new worst code. vg is 1.345 V at 0.30 V and 1.406 V at 0.35 V
        of input common mode (fs, 125 °C, 1.62 V), plus σ 21 mV from the amplifier's offset, and its
        crossing is 18 % below code 7's.
      - serious
      - Budgets named at code 31. The worst sample at 0.35 V stays under 1.47 V.
-     - ``gain_error_cm`` and ``settling_bias`` at code 7 now; at code 31 with the fine stage
+     - Closed. Benches ``loop`` and ``settling`` run code 31, so ``phase_margin``, ``phase_margin_bias``,
+       ``settling`` and ``settling_bias`` judge it: the step into code 31 settles to 0.062 dB at fs,
+       125 °C, 8 µA. Bench ``fine`` at fs, 125 °C with the inputs at 0.35 V puts vg at 1.434 V at
+       most over 20 samples, under 1.47 V
    * - 38
      - ±5 % on rp − rn costs ±0.047 dB at ss, −40 °C, code 0, because c_k follows the master's drive.
      - minor

@@ -792,5 +792,8 @@ the tap then delays a little, and the row allows 0.1 dB.
 core, other blocks schematic, commit 836c7be) gives a worst gain error of 0.494 dB (ss, −40 °C,
 sample 15) and a worst step error of 0.031 dB (ss, 125 °C, sample 13). Without mismatch the steps
 are within 0.024 dB and the codes within 0.133 dB (fs, 125 °C). The gate reaches 1.373 V at code 31
-(fs, 125 °C, 20 samples). The loop bench, now with code 31, keeps at least 62.1° (tt and ff at both
-ends, ibias at 8, 10 and 12 µA).
+(fs, 125 °C, 20 samples) and 1.434 V with the inputs at 0.35 V (bench fine with vicm at 0.35, where
+the worst gain error is 0.386 dB). That is under vdd − 0.15 V = 1.47 V, but above the 1.42 V up to
+which the amplifier keeps 74 dB, so the gain error budget's finite-gain term at code 31 runs a
+little over its line there. The loop bench, now with code 31, keeps at least 62.1° (tt and ff at
+both ends, ibias at 8, 10 and 12 µA).
