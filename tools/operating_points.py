@@ -13,12 +13,13 @@ from crossing_runs import (ROOT, locked_corners, read_log, parse_crossing, prepa
 CONFIG = "tools/op.toml"
 OUT = ROOT / "build/op"
 DOCUMENT = ROOT / "doc/operating_points.md"
-CODES = (0, 7)
+# codes n = 4k + f
+CODES = (0, 28, 31)
 NEAR_MV = 50
 
 # triode devices and switches, which need no saturation margin. The core runs as its extraction,
 # whose devices are numbered; every one of them is a finger of Ms or Mm or a dummy.
-UNSATURATED = [("spuatt_core", "*"), ("spuatt_taps", "Mtg*"), ("spuatt_taps", "Minv*"),
+UNSATURATED = [("spuatt_core", "*"), ("spuatt_taps", "Mu*"), ("spuatt_taps", "Ml*"), ("spuatt_taps", "Minv*"),
                ("spuatt_ea", "Mswitch_*"), ("spuatt_ea", "Mkeeper_*"), ("spuatt_ea", "Minv_*")]
 
 DEVICE = re.compile(r"^(m\.\S+):\s*$")
@@ -265,7 +266,7 @@ def write(runs, table, left_out, universe):
         summary,
         "",
         "Every MOS in spuatt that must stay saturated is listed here with its margin V_ds − V_dsat at",
-        "codes 0 and 7, lowest first. The figures are those that ngspice's BSIM4 reports for each",
+        "codes 0, 28 and 31 (n = 4k + f), lowest first. The figures are those that ngspice's BSIM4 reports for each",
         "instance after `op` in bench/op.sp, which holds the gain bench's fixtures with the inputs at",
         "their 0.3 V common mode. V_ds is taken between the device's internal drain and source nodes, so",
         "it reads a few mV under the terminal voltage where the series resistance carries current. For",

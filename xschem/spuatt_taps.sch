@@ -126,8 +126,8 @@ N 1520 230 1520 260 {lab=mu1[0:15]}
 N 1520 260 1640 260 {lab=mu1[0:15]}
 N 1640 230 1640 260 {lab=mu1[0:15]}
 N 1640 260 1700 260 {lab=mu1[0:15]}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=Mu1e[0:15] W=16 L=0.15 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 200 0 0 {name=Mu1o[0:15] W=16 L=0.15 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=Mu1e[0:15] W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 200 0 0 {name=Mu1o[0:15] W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 60 0 0 {name=l32 lab=s[51],pu[2],s[59],pu[6],s[67],pu[10],s[74],pu[14],s[80],pu[18],s[85],pu[22],s[90],pu[26],s[95],pu[30]}
 C {lab_pin.sym} 1640 120 0 1 {name=l33 lab=pu[1:31:2]}
 C {lab_pin.sym} 1480 200 0 0 {name=l34 lab=f0b}
@@ -141,8 +141,8 @@ N 1820 230 1820 260 {lab=mu2[0:7]}
 N 1820 260 1940 260 {lab=mu2[0:7]}
 N 1940 230 1940 260 {lab=mu2[0:7]}
 N 1940 260 2000 260 {lab=mu2[0:7]}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=Mu2e[0:7] W=16 L=0.15 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 200 0 0 {name=Mu2o[0:7] W=16 L=0.15 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=Mu2e[0:7] W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 200 0 0 {name=Mu2o[0:7] W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 140 3 0 {name=l39 lab=mu1[0:14:2]}
 C {lab_pin.sym} 1940 140 3 0 {name=l40 lab=mu1[1:15:2]}
 C {lab_pin.sym} 1780 200 0 0 {name=l41 lab=f1b}
@@ -195,7 +195,9 @@ C {lab_pin.sym} 2680 200 0 0 {name=l62 lab=b2b}
 C {lab_pin.sym} 2800 200 0 0 {name=l63 lab=b2}
 C {lab_pin.sym} 2720 200 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 2840 200 0 1 {name=l65 lab=vss}
-T {NMOS only: about 110 ohm at ss, 1.62 V, 125 C. A PMOS half would see V_sg of 0.36 V at most and never conduct} 1500 320 0 0 0.2 0.2 {}
+T {NMOS only: W = 16 is about 110 ohm at ss, 1.62 V, 125 C. A PMOS half would see V_sg of 0.36 V at most and never conduct} 1500 320 0 0 0.2 0.2 {}
+T {f0 and f1 levels at W = 2: half their gates sit at vdd and couple its ripple into the string. With W = 16 there the common mode} 1500 380 0 0 0.2 0.2 {}
+T {of rp and rn against vdd was -23.8 to -27.6 dB, against -28.5 to -32.0 dB at W = 2 (ref_dc, tt). Each is about 0.9 kohm, small beside a piece} 1500 410 0 0 0.2 0.2 {}
 T {Leaf 4k + f of the first level is the node of code 4k + f; the levels decode f0, f1, b0, b1, b2 in turn} 1500 350 0 0 0.2 0.2 {}
 N 1520 660 1520 770 {lab=s[215],pl[2],s[206],pl[6],s[199],pl[10],s[192],pl[14],s[186],pl[18],s[180],pl[22],s[175],pl[26],s[171],pl[30]}
 N 1640 720 1640 770 {lab=pl[1:31:2]}
@@ -203,8 +205,8 @@ N 1520 830 1520 860 {lab=ml1[0:15]}
 N 1520 860 1640 860 {lab=ml1[0:15]}
 N 1640 830 1640 860 {lab=ml1[0:15]}
 N 1640 860 1700 860 {lab=ml1[0:15]}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=Ml1e[0:15] W=16 L=0.15 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 800 0 0 {name=Ml1o[0:15] W=16 L=0.15 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=Ml1e[0:15] W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 800 0 0 {name=Ml1o[0:15] W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 660 0 0 {name=l66 lab=s[215],pl[2],s[206],pl[6],s[199],pl[10],s[192],pl[14],s[186],pl[18],s[180],pl[22],s[175],pl[26],s[171],pl[30]}
 C {lab_pin.sym} 1640 720 0 1 {name=l67 lab=pl[1:31:2]}
 C {lab_pin.sym} 1480 800 0 0 {name=l68 lab=f0b}
@@ -218,8 +220,8 @@ N 1820 830 1820 860 {lab=ml2[0:7]}
 N 1820 860 1940 860 {lab=ml2[0:7]}
 N 1940 830 1940 860 {lab=ml2[0:7]}
 N 1940 860 2000 860 {lab=ml2[0:7]}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=Ml2e[0:7] W=16 L=0.15 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 800 0 0 {name=Ml2o[0:7] W=16 L=0.15 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=Ml2e[0:7] W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 800 0 0 {name=Ml2o[0:7] W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 740 3 0 {name=l73 lab=ml1[0:14:2]}
 C {lab_pin.sym} 1940 740 3 0 {name=l74 lab=ml1[1:15:2]}
 C {lab_pin.sym} 1780 800 0 0 {name=l75 lab=f1b}
@@ -277,7 +279,7 @@ N 3000 430 3000 500 {lab=vss}
 N 3120 260 3120 370 {lab=tapp}
 N 3120 430 3120 500 {lab=vss}
 N 3000 500 3120 500 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 400 0 0 {name=Ctapp[0:13] W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 400 0 0 {name=Ctapp[0:9] W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {capa.sym} 3120 400 0 0 {name=Cw_tapp value=20f}
 C {lab_pin.sym} 3120 260 0 1 {name=l100 lab=tapp}
 C {lab_pin.sym} 3120 500 0 1 {name=l101 lab=vss}
@@ -286,10 +288,10 @@ N 3000 1030 3000 1100 {lab=vss}
 N 3120 860 3120 970 {lab=tapn}
 N 3120 1030 3120 1100 {lab=vss}
 N 3000 1100 3120 1100 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1000 0 0 {name=Ctapn[0:13] W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 1000 0 0 {name=Ctapn[0:9] W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {capa.sym} 3120 1000 0 0 {name=Cw_tapn value=20f}
 C {lab_pin.sym} 3120 860 0 1 {name=l102 lab=tapn}
 C {lab_pin.sym} 3120 1100 0 1 {name=l103 lab=vss}
-T {14 plates a side, about 11.4 pF: swamp the EA tail coupling} 2980 1140 0 0 0.2 0.2 {}
+T {10 plates a side, about 8.1 pF: swamp the EA tail coupling. 14 left 0.070 dB at code 31 after 1 us (settling, fs, 125 C, 8 uA), 10 leave 0.053 dB} 2980 1140 0 0 0.2 0.2 {}
 T {estimated wire load} 3160 420 0 0 0.2 0.2 {}
 T {estimated wire load} 3160 1020 0 0 0.2 0.2 {}

@@ -780,13 +780,26 @@ piece is a different res_high_po cell from the string's unit, and its ratio to t
 one unit of centred, takes pieces of a third of the string, and judges each placement at pieces
 15 % either side of nominal: 0.027 dB a code and 0.029 dB a step at worst.
 
+**Supply ripple through the tap switches.** With all 124 switches at W = 16, half of the gates sit
+at vdd through their inverters, and their channel capacitance couples vdd into the string, so the
+common mode of rp and rn against vdd went from −30.3 to −32.6 dB before the fine stage to −23.8 to
+−27.6 dB (bench ref_dc, tt, codes 0 to 7), and ripple_spur fell to −61.5 dBc (bench ripple, ss,
+−40 °C, 12 MHz, against −66.5 dBc before). The first two levels, on f0 and f1, hold 96 of the
+switches, and they now use W = 2. That brings ref_dc back to −28.5 to −32.0 dB and ripple_spur to
+−65.3 dBc in the same run. Each small switch
+is about 0.9 kΩ, little beside a sub-string piece of 11 kΩ.
+
 **Sub-string nodes settle more slowly.** A node between two taps sits behind up to one piece
-(11 kΩ) besides the string, against the 11.4 pF of decoupling on tapp and tapn. It comes within
-0.01 dB in 460 to 600 ns, against 180 to 220 ns at the coarse taps (bench taps_dc, tt), and the
-tap figure Re(Z_tap)·1.5 pF at 12 MHz stays at 0.13 to 0.42 ns. In the settling bench the step
-from 6.3 to 7.3 (codes 27 to 31) leaves 0.062 dB after 1 µs at fs, 125 °C with 8 µA, against
-0.022 dB for the step into code 28. Most of it is the master loop at its lowest loop gain, which
-the tap then delays a little, and the row allows 0.1 dB.
+(11 kΩ) besides the string, against the decoupling on tapp and tapn. With the first build's 14
+plates (11.4 pF) it came within 0.01 dB in 460 to 600 ns, against 180 to 220 ns at the coarse
+taps (bench taps_dc, tt), and in the settling bench the step from 6.3 to 7.3 (codes 27 to 31) left
+0.062 dB after 1 µs at fs, 125 °C with 8 µA, against 0.022 dB for the step into code 28. The small
+switches above raised it to 0.070 dB. Most of it is the master loop at its lowest loop gain, but
+the tap node adds its own lag, so the plates went down to 10 (8.1 pF). In scratch copies of the
+same runs, 10 plates give 0.053 dB there and 7 give 0.044 dB, while the master loop's worst margin
+at ff, −40 °C falls from 63.2° to 61.8° and 60.4° (bench loop) and the worst spur at ss, −40 °C,
+12 MHz goes from −65.3 to −64.7 dBc with 10 plates (bench ripple). The tap figure Re(Z_tap)·1.5 pF
+at 12 MHz is then 0.31 to 0.98 ns at ff (bench taps_dc, both ends), just inside its 1 ns.
 
 **Figures.** Bench fine with 20 samples at tt, ss, ff and fs at both temperature ends (extracted
 core, other blocks schematic, commit 836c7be) gives a worst gain error of 0.494 dB (ss, −40 °C,
