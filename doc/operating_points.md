@@ -38,7 +38,7 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 
 | margin (mV) | cell | device | corner | temperature | vdd | code | V_ds (V) | V_dsat (V) |
 |---|---|---|---|---|---|---|---|---|
-| 9 | spuatt_ref | Min_rn | fs | 125 °C | 1.62 V | 0 | 0.1491 | 0.1404 |
+| 9 | spuatt_ref | Min_rn | fs | 125 °C | 1.62 V | 0 | 0.149 | 0.1404 |
 | 10 | spuatt_ea | Mvtc_diode | fs | 125 °C | 1.62 V | 0 | 0.4449 | 0.435 |
 | 10 | spuatt_ea | Mvtc_diode | fs | 125 °C | 1.62 V | 28 | 0.4449 | 0.435 |
 | 10 | spuatt_ea | Mvtc_diode | fs | 125 °C | 1.62 V | 31 | 0.4449 | 0.435 |
@@ -220,8 +220,8 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 86 | spuatt_ea | Mtail2 | tt | -40 °C | 1.8 V | 31 | 0.1681 | 0.08185 |
 | 86 | spuatt_ea | Mmirror_diode | ss | 125 °C | 1.62 V | 28 | 0.152 | 0.06564 |
 | 86 | spuatt_ea | Mmirror_diode | ss | 125 °C | 1.62 V | 31 | 0.152 | 0.06564 |
-| 86 | spuatt_ea | Mmirror_diode | ss, R and C low | 125 °C | 1.62 V | 28 | 0.152 | 0.06564 |
 | 86 | spuatt_ea | Mmirror_diode | ss, R and C low | 125 °C | 1.62 V | 31 | 0.152 | 0.06564 |
+| 86 | spuatt_ea | Mmirror_diode | ss, R and C low | 125 °C | 1.62 V | 28 | 0.152 | 0.06564 |
 | 86 | spuatt_ea | Mmirror_diode | ss | 125 °C | 1.62 V | 0 | 0.152 | 0.06563 |
 | 86 | spuatt_ea | Mmirror_diode | ss, R and C low | 125 °C | 1.62 V | 0 | 0.152 | 0.06563 |
 | 86 | spuatt_ea | Mmirror_y | ss, R and C low | 125 °C | 1.62 V | 31 | 0.152 | 0.06564 |
@@ -315,7 +315,7 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 128 | spuatt_ea | Mtail1 | ss, R and C low | 125 °C | 1.62 V | 31 | 0.2452 | 0.1174 |
 | 128 | spuatt_ea | Mtail1 | ss | 125 °C | 1.62 V | 31 | 0.2452 | 0.1174 |
 | 129 | spuatt_ref | Mout_rn | fs | 125 °C | 1.62 V | 0 | 0.199 | 0.06972 |
-| 130 | spuatt_ref | Mout_rn | ss, R and C low | 125 °C | 1.62 V | 0 | 0.1997 | 0.06981 |
+| 130 | spuatt_ref | Mout_rn | ss, R and C low | 125 °C | 1.62 V | 0 | 0.1997 | 0.06982 |
 | 130 | spuatt_ref | Mout_rn | ff | 125 °C | 1.98 V | 0 | 0.1997 | 0.06934 |
 | 130 | spuatt_ea | Mtail2 | ss, R and C low | 125 °C | 1.62 V | 31 | 0.2477 | 0.1174 |
 | 130 | spuatt_ea | Mtail2 | ss | 125 °C | 1.62 V | 31 | 0.2477 | 0.1174 |
@@ -323,7 +323,7 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 130 | spuatt_ea | Mtail2 | ss | 125 °C | 1.62 V | 28 | 0.2478 | 0.1174 |
 | 132 | spuatt_ea | Mtail2 | ss, R and C low | 125 °C | 1.62 V | 0 | 0.2492 | 0.1174 |
 | 132 | spuatt_ea | Mtail2 | ss | 125 °C | 1.62 V | 0 | 0.2493 | 0.1174 |
-| 132 | spuatt_ref | Mout_rn | tt | 125 °C | 1.8 V | 0 | 0.1996 | 0.06749 |
+| 132 | spuatt_ref | Mout_rn | tt | 125 °C | 1.8 V | 0 | 0.1996 | 0.0675 |
 | 133 | spuatt_ref | Mout_rn | ss | 125 °C | 1.62 V | 0 | 0.1995 | 0.06611 |
 | 141 | spuatt_ea | Mtcas1 | ss | -40 °C | 1.62 V | 28 | 0.2252 | 0.08373 |
 | 143 | spuatt_ea | Mtcas1 | ss | -40 °C | 1.62 V | 31 | 0.227 | 0.08366 |
@@ -420,7 +420,7 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 174 | spuatt_ea | Mtail2 | fs | 125 °C | 1.62 V | 31 | 0.2914 | 0.1169 |
 | 175 | spuatt_ea | Mtail2 | fs | 125 °C | 1.62 V | 28 | 0.2915 | 0.1169 |
 | 176 | spuatt_ea | Mtail2 | fs | 125 °C | 1.62 V | 0 | 0.2928 | 0.1169 |
-| 176 | spuatt_ea | Min_tapn | fs | 125 °C | 1.62 V | 0 | 0.4063 | 0.2302 |
+| 176 | spuatt_ea | Min_tapn | fs | 125 °C | 1.62 V | 0 | 0.4064 | 0.2302 |
 | 176 | spuatt_ref | Min_refp | fs | 125 °C | 1.62 V | 0 | 0.315 | 0.1386 |
 | 176 | spuatt_ea | Min_mn | fs | 125 °C | 1.62 V | 0 | 0.4066 | 0.2302 |
 | 178 | spuatt_ea | Mvtc_diode | tt | 125 °C | 1.8 V | 0 | 0.5631 | 0.3849 |
@@ -440,7 +440,7 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 188 | spuatt_ea | Mtcas2 | ss | -40 °C | 1.62 V | 28 | 0.2704 | 0.08204 |
 | 189 | spuatt_ref | Min_rp | fs | 125 °C | 1.62 V | 0 | 0.327 | 0.1383 |
 | 189 | spuatt_ea | Mtcas1 | ss, R and C low | 125 °C | 1.62 V | 28 | 0.3259 | 0.1367 |
-| 189 | spuatt_ea | Mtcas1 | ss | 125 °C | 1.62 V | 28 | 0.326 | 0.1367 |
+| 189 | spuatt_ea | Mtcas1 | ss | 125 °C | 1.62 V | 28 | 0.3259 | 0.1367 |
 | 190 | spuatt_ref | Mtail_cm | ss | -40 °C | 1.62 V | 31 | 0.4843 | 0.2945 |
 | 190 | spuatt_ref | Mtail_cm | ss | -40 °C | 1.62 V | 28 | 0.4843 | 0.2945 |
 | 190 | spuatt_ref | Mtail_cm | ss | -40 °C | 1.62 V | 0 | 0.4844 | 0.2945 |
@@ -460,7 +460,7 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 203 | spuatt_bias | Mp | tt | 125 °C | 1.8 V | 31 | 0.593 | 0.3903 |
 | 204 | spuatt_ref | Min_refp | fs | 125 °C | 1.62 V | 28 | 0.3421 | 0.1382 |
 | 204 | spuatt_ref | Min_rn | ss | 125 °C | 1.62 V | 0 | 0.3274 | 0.1232 |
-| 205 | spuatt_ea | Min_tapn | fs | 125 °C | 1.62 V | 28 | 0.4351 | 0.2306 |
+| 205 | spuatt_ea | Min_tapn | fs | 125 °C | 1.62 V | 28 | 0.4351 | 0.2305 |
 | 205 | spuatt_ea | Min_mn | fs | 125 °C | 1.62 V | 28 | 0.4352 | 0.2305 |
 | 206 | spuatt_ref | Min_refp | fs | 125 °C | 1.62 V | 31 | 0.3444 | 0.1382 |
 | 207 | spuatt_ea | Min_tapn | fs | 125 °C | 1.62 V | 31 | 0.4371 | 0.2306 |
@@ -499,13 +499,13 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 228 | spuatt_ref | Mtail_diff1 | ff, R and C high | -40 °C | 1.62 V | 28 | 0.5171 | 0.2891 |
 | 228 | spuatt_ref | Mtail_diff1 | ff, R and C high | -40 °C | 1.62 V | 31 | 0.5171 | 0.2891 |
 | 234 | spuatt_ea | Mtcas2 | ss, R and C low | 125 °C | 1.62 V | 31 | 0.3695 | 0.1352 |
-| 234 | spuatt_ea | Mtcas2 | ss | 125 °C | 1.62 V | 31 | 0.3697 | 0.1352 |
+| 234 | spuatt_ea | Mtcas2 | ss | 125 °C | 1.62 V | 31 | 0.3696 | 0.1352 |
 | 235 | spuatt_ea | Mload_cascode | ss | 125 °C | 1.62 V | 28 | 0.3426 | 0.1078 |
 | 235 | spuatt_ea | Mvbc_sink | ss | -40 °C | 1.62 V | 0 | 0.3803 | 0.145 |
 | 235 | spuatt_ea | Mvbc_sink | ss | -40 °C | 1.62 V | 28 | 0.3803 | 0.145 |
 | 235 | spuatt_ea | Mvbc_sink | ss | -40 °C | 1.62 V | 31 | 0.3803 | 0.145 |
 | 236 | spuatt_ea | Mtcas2 | ss, R and C low | 125 °C | 1.62 V | 28 | 0.3713 | 0.1351 |
-| 236 | spuatt_ea | Mtcas2 | ss | 125 °C | 1.62 V | 28 | 0.3715 | 0.1351 |
+| 236 | spuatt_ea | Mtcas2 | ss | 125 °C | 1.62 V | 28 | 0.3714 | 0.1351 |
 | 238 | spuatt_bias | Mp | ss | 125 °C | 1.62 V | 0 | 0.6316 | 0.3937 |
 | 238 | spuatt_bias | Mp | ss | 125 °C | 1.62 V | 28 | 0.6316 | 0.3937 |
 | 238 | spuatt_bias | Mp | ss | 125 °C | 1.62 V | 31 | 0.6316 | 0.3937 |
@@ -519,7 +519,7 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 246 | spuatt_ea | Mcascode_y | ff, R and C high | -40 °C | 1.62 V | 31 | 0.3502 | 0.1045 |
 | 246 | spuatt_ea | Mcascode_y | ff, R and C high | -40 °C | 1.62 V | 28 | 0.3502 | 0.1045 |
 | 246 | spuatt_ea | Mcascode_y | ff, R and C high | -40 °C | 1.62 V | 0 | 0.3503 | 0.1044 |
-| 246 | spuatt_ref | Min_rn | ss, R and C low | 125 °C | 1.62 V | 31 | 0.3693 | 0.123 |
+| 246 | spuatt_ref | Min_rn | ss, R and C low | 125 °C | 1.62 V | 31 | 0.3692 | 0.123 |
 | 246 | spuatt_ea | Mcascode_diode | ff | -40 °C | 1.98 V | 28 | 0.3526 | 0.1061 |
 | 246 | spuatt_ea | Mcascode_diode | ff | -40 °C | 1.98 V | 31 | 0.3526 | 0.1061 |
 | 246 | spuatt_ea | Mcascode_diode | ff | -40 °C | 1.98 V | 0 | 0.3526 | 0.1061 |
@@ -531,8 +531,8 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 251 | spuatt_ea | Min_tapp | fs | 125 °C | 1.62 V | 31 | 0.4818 | 0.2311 |
 | 251 | spuatt_ea | Min_mp | fs | 125 °C | 1.62 V | 31 | 0.4818 | 0.2311 |
 | 251 | spuatt_ea | Mtcas1 | ff, R and C high | -40 °C | 1.62 V | 31 | 0.3405 | 0.08923 |
-| 253 | spuatt_ea | Min_tapp | fs | 125 °C | 1.62 V | 28 | 0.4837 | 0.2312 |
-| 253 | spuatt_ea | Min_mp | fs | 125 °C | 1.62 V | 28 | 0.4836 | 0.2311 |
+| 253 | spuatt_ea | Min_mp | fs | 125 °C | 1.62 V | 28 | 0.4837 | 0.2311 |
+| 253 | spuatt_ea | Min_tapp | fs | 125 °C | 1.62 V | 28 | 0.4837 | 0.2311 |
 | 255 | spuatt_ref | Mtail_diff2 | ss | -40 °C | 1.62 V | 31 | 0.5499 | 0.2945 |
 | 255 | spuatt_ref | Mtail_diff2 | ss | -40 °C | 1.62 V | 28 | 0.5499 | 0.2945 |
 | 255 | spuatt_ref | Mtail_diff2 | ss | -40 °C | 1.62 V | 0 | 0.5499 | 0.2945 |
@@ -541,8 +541,8 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 263 | spuatt_ea | Mcascode_diode | tt | -40 °C | 1.8 V | 31 | 0.3687 | 0.1055 |
 | 263 | spuatt_ea | Mtcas2 | ss, R and C low | 125 °C | 1.62 V | 0 | 0.3975 | 0.1343 |
 | 263 | spuatt_ea | Mcascode_y | tt | -40 °C | 1.8 V | 31 | 0.3689 | 0.1055 |
-| 263 | spuatt_ea | Mcascode_y | tt | -40 °C | 1.8 V | 28 | 0.3689 | 0.1055 |
 | 263 | spuatt_ea | Mtcas2 | ss | 125 °C | 1.62 V | 0 | 0.3977 | 0.1343 |
+| 263 | spuatt_ea | Mcascode_y | tt | -40 °C | 1.8 V | 28 | 0.3689 | 0.1055 |
 | 263 | spuatt_ea | Mcascode_y | tt | -40 °C | 1.8 V | 0 | 0.369 | 0.1055 |
 | 267 | spuatt_ref | Mmirror_cm_b | ff | 125 °C | 1.98 V | 0 | 0.3711 | 0.1039 |
 | 272 | spuatt_ea | Mvbc_sink | ff, R and C high | -40 °C | 1.62 V | 0 | 0.4147 | 0.1429 |
@@ -563,11 +563,11 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 280 | spuatt_ea | Mcascode_diode | ss | -40 °C | 1.62 V | 0 | 0.3846 | 0.1048 |
 | 280 | spuatt_ea | Mcascode_diode | ss | -40 °C | 1.62 V | 28 | 0.3846 | 0.1048 |
 | 280 | spuatt_ea | Mcascode_diode | ss | -40 °C | 1.62 V | 31 | 0.3846 | 0.1048 |
-| 280 | spuatt_ea | Min_mp | fs | 125 °C | 1.62 V | 0 | 0.5115 | 0.2315 |
+| 280 | spuatt_ea | Min_mp | fs | 125 °C | 1.62 V | 0 | 0.5116 | 0.2315 |
 | 280 | spuatt_ea | Mcascode_y | ss | -40 °C | 1.62 V | 31 | 0.385 | 0.1048 |
 | 280 | spuatt_ea | Mcascode_y | ss | -40 °C | 1.62 V | 28 | 0.385 | 0.1048 |
-| 280 | spuatt_ea | Min_tapp | fs | 125 °C | 1.62 V | 0 | 0.5118 | 0.2315 |
 | 280 | spuatt_ea | Mcascode_y | ss | -40 °C | 1.62 V | 0 | 0.385 | 0.1048 |
+| 280 | spuatt_ea | Min_tapp | fs | 125 °C | 1.62 V | 0 | 0.5118 | 0.2315 |
 | 281 | spuatt_ea | Mcascode_diode | ss, R and C high | -40 °C | 1.98 V | 0 | 0.3873 | 0.1065 |
 | 281 | spuatt_ea | Mcascode_diode | ss, R and C high | -40 °C | 1.98 V | 28 | 0.3873 | 0.1065 |
 | 281 | spuatt_ea | Mcascode_diode | ss, R and C high | -40 °C | 1.98 V | 31 | 0.3873 | 0.1065 |
@@ -620,7 +620,7 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 303 | spuatt_ea | Mvbc_sink | fs | -40 °C | 1.62 V | 0 | 0.4473 | 0.1442 |
 | 303 | spuatt_ea | Mvbc_sink | fs | -40 °C | 1.62 V | 28 | 0.4473 | 0.1442 |
 | 303 | spuatt_ea | Mvbc_sink | fs | -40 °C | 1.62 V | 31 | 0.4473 | 0.1442 |
-| 303 | spuatt_ref | Mout_rp | tt | 125 °C | 1.8 V | 28 | 0.3997 | 0.09621 |
+| 303 | spuatt_ref | Mout_rp | tt | 125 °C | 1.8 V | 28 | 0.3997 | 0.09622 |
 | 304 | spuatt_ea | Mtcas1 | fs | 125 °C | 1.62 V | 28 | 0.4547 | 0.1509 |
 | 304 | spuatt_ref | Mout_rp | tt | 125 °C | 1.8 V | 31 | 0.3997 | 0.09536 |
 | 304 | spuatt_ref | Mmirror_cm_b | tt | 125 °C | 1.8 V | 28 | 0.4081 | 0.1037 |
@@ -628,20 +628,20 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 306 | spuatt_ea | Mtcas1 | fs | 125 °C | 1.62 V | 31 | 0.4565 | 0.1509 |
 | 306 | spuatt_ref | Mmirror_cm_b | tt | 125 °C | 1.8 V | 31 | 0.4094 | 0.1037 |
 | 307 | spuatt_ref | Min_vc | ff | 125 °C | 1.98 V | 28 | 0.4205 | 0.1139 |
-| 309 | spuatt_ref | Mout_rp | fs | 125 °C | 1.62 V | 28 | 0.3992 | 0.09059 |
+| 309 | spuatt_ref | Mout_rp | fs | 125 °C | 1.62 V | 28 | 0.3992 | 0.0906 |
 | 309 | spuatt_ref | Min_rn | ff, R and C high | -40 °C | 1.62 V | 28 | 0.3948 | 0.08562 |
 | 309 | spuatt_ref | Mout_rp | ff | 125 °C | 1.98 V | 28 | 0.3996 | 0.09032 |
-| 310 | spuatt_ref | Mout_rp | ss, R and C low | 125 °C | 1.62 V | 28 | 0.3997 | 0.09021 |
+| 310 | spuatt_ref | Mout_rp | ss, R and C low | 125 °C | 1.62 V | 28 | 0.3997 | 0.09022 |
 | 310 | spuatt_ref | Mout_rp | fs | 125 °C | 1.62 V | 31 | 0.3991 | 0.08955 |
 | 310 | spuatt_ref | Mtail_diff1 | tt | -40 °C | 1.8 V | 0 | 0.6016 | 0.292 |
 | 310 | spuatt_ref | Mtail_diff1 | tt | -40 °C | 1.8 V | 28 | 0.6016 | 0.292 |
 | 310 | spuatt_ref | Mtail_diff1 | tt | -40 °C | 1.8 V | 31 | 0.6016 | 0.292 |
 | 310 | spuatt_ref | Min_rn | ff, R and C high | -40 °C | 1.62 V | 31 | 0.3959 | 0.08561 |
-| 310 | spuatt_ref | Mout_rp | ff | 125 °C | 1.98 V | 31 | 0.3996 | 0.08925 |
+| 310 | spuatt_ref | Mout_rp | ff | 125 °C | 1.98 V | 31 | 0.3996 | 0.08926 |
 | 310 | spuatt_ea | Mtail_sink | ff, R and C high | -40 °C | 1.62 V | 0 | 0.4533 | 0.1429 |
 | 310 | spuatt_ea | Mtail_sink | ff, R and C high | -40 °C | 1.62 V | 28 | 0.4533 | 0.1429 |
 | 310 | spuatt_ea | Mtail_sink | ff, R and C high | -40 °C | 1.62 V | 31 | 0.4533 | 0.1429 |
-| 311 | spuatt_ref | Mout_rp | ss, R and C low | 125 °C | 1.62 V | 31 | 0.3997 | 0.0891 |
+| 311 | spuatt_ref | Mout_rp | ss, R and C low | 125 °C | 1.62 V | 31 | 0.3997 | 0.08911 |
 | 311 | spuatt_ref | Mmirror_cm_b | ss, R and C low | 125 °C | 1.62 V | 0 | 0.4148 | 0.1036 |
 | 313 | spuatt_ref | Min_refn | ff, R and C high | -40 °C | 1.62 V | 31 | 0.3985 | 0.08558 |
 | 313 | spuatt_ref | Min_refn | ff, R and C high | -40 °C | 1.62 V | 28 | 0.3985 | 0.08558 |
@@ -699,7 +699,7 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 333 | spuatt_ref | Mout_rp | ss, R and C high | -40 °C | 1.98 V | 0 | 0.3998 | 0.06639 |
 | 334 | spuatt_ref | Mout_rp | ss | -40 °C | 1.62 V | 0 | 0.3998 | 0.06615 |
 | 334 | spuatt_ref | Mout_rp | ff, R and C high | -40 °C | 1.62 V | 0 | 0.3997 | 0.06585 |
-| 334 | spuatt_ref | Mmirror_diff_b | ss, R and C low | 125 °C | 1.62 V | 31 | 0.4685 | 0.1343 |
+| 334 | spuatt_ref | Mmirror_diff_b | ss, R and C low | 125 °C | 1.62 V | 31 | 0.4686 | 0.1343 |
 | 335 | spuatt_ref | Mmirror_cm_b | ss, R and C low | 125 °C | 1.62 V | 28 | 0.4382 | 0.1036 |
 | 335 | spuatt_ea | Min_tapn | fs | -40 °C | 1.62 V | 0 | 0.4859 | 0.1508 |
 | 335 | spuatt_ea | Min_mn | fs | -40 °C | 1.62 V | 0 | 0.486 | 0.1508 |
@@ -732,8 +732,8 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 341 | spuatt_ref | Mout_rp | ff, R and C high | -40 °C | 1.62 V | 31 | 0.3998 | 0.05889 |
 | 342 | spuatt_ref | Min_rp | ff | 125 °C | 1.98 V | 31 | 0.4744 | 0.1319 |
 | 342 | spuatt_ref | Min_rp | ff | 125 °C | 1.98 V | 28 | 0.4744 | 0.1319 |
-| 343 | spuatt_ref | Mmirror_cm_b | fs | 125 °C | 1.62 V | 28 | 0.4464 | 0.1038 |
 | 343 | spuatt_ref | Min_rp | ff | 125 °C | 1.98 V | 0 | 0.4745 | 0.1319 |
+| 343 | spuatt_ref | Mmirror_cm_b | fs | 125 °C | 1.62 V | 28 | 0.4464 | 0.1038 |
 | 343 | spuatt_ref | Mout_rp | tt | -40 °C | 1.8 V | 28 | 0.3999 | 0.05683 |
 | 344 | spuatt_ref | Mmirror_cm_a | fs | 125 °C | 1.62 V | 31 | 0.4474 | 0.1038 |
 | 344 | spuatt_ref | Mmirror_cm_a | fs | 125 °C | 1.62 V | 28 | 0.4474 | 0.1038 |
@@ -746,7 +746,7 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 345 | spuatt_ea | Mload_sink | ss | -40 °C | 1.62 V | 28 | 0.4896 | 0.145 |
 | 345 | spuatt_ea | Mload_sink | ss | -40 °C | 1.62 V | 31 | 0.4896 | 0.145 |
 | 346 | spuatt_ea | Mtcas1 | tt | -40 °C | 1.8 V | 31 | 0.4282 | 0.08226 |
-| 346 | spuatt_ref | Mmirror_diff_b | fs | 125 °C | 1.62 V | 28 | 0.4812 | 0.1347 |
+| 347 | spuatt_ref | Mmirror_diff_b | fs | 125 °C | 1.62 V | 28 | 0.4812 | 0.1347 |
 | 347 | spuatt_ref | Mout_rp | ff | -40 °C | 1.98 V | 28 | 0.3998 | 0.05289 |
 | 347 | spuatt_ea | Mload_cascode | fs | -40 °C | 1.62 V | 28 | 0.4231 | 0.07592 |
 | 347 | spuatt_ref | Mout_rp | fs | -40 °C | 1.62 V | 28 | 0.3999 | 0.05254 |
@@ -761,8 +761,8 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 350 | spuatt_ref | Min_vm | ss, R and C low | 125 °C | 1.62 V | 31 | 0.4563 | 0.1068 |
 | 350 | spuatt_ea | Mtcas2 | fs | 125 °C | 1.62 V | 31 | 0.4991 | 0.1495 |
 | 350 | spuatt_ref | Mmirror_diff_b | tt | 125 °C | 1.8 V | 0 | 0.4847 | 0.1345 |
-| 350 | spuatt_ref | Min_vc | ss, R and C low | 125 °C | 1.62 V | 28 | 0.4573 | 0.1068 |
-| 352 | spuatt_ea | Mtcas2 | fs | 125 °C | 1.62 V | 28 | 0.5009 | 0.1494 |
+| 350 | spuatt_ref | Min_vc | ss, R and C low | 125 °C | 1.62 V | 28 | 0.4572 | 0.1068 |
+| 351 | spuatt_ea | Mtcas2 | fs | 125 °C | 1.62 V | 28 | 0.5009 | 0.1494 |
 | 352 | spuatt_ea | Mtcas2 | fs | -40 °C | 1.62 V | 0 | 0.4439 | 0.09189 |
 | 354 | spuatt_ref | Mmirror_diff_a | ss | 125 °C | 1.62 V | 0 | 0.4884 | 0.1343 |
 | 354 | spuatt_ref | Mmirror_diff_a | ss, R and C low | 125 °C | 1.62 V | 0 | 0.4884 | 0.1343 |
@@ -774,13 +774,13 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 355 | spuatt_ref | Min_rn | ff | -40 °C | 1.98 V | 0 | 0.4386 | 0.08323 |
 | 356 | spuatt_ref | Mmirror_diff_b | ss | 125 °C | 1.62 V | 31 | 0.4906 | 0.1343 |
 | 358 | spuatt_ref | Mmirror_diff_b | ss | 125 °C | 1.62 V | 28 | 0.492 | 0.1343 |
-| 359 | spuatt_ea | Mtcas1 | tt | 125 °C | 1.8 V | 0 | 0.4966 | 0.1376 |
+| 359 | spuatt_ea | Mtcas1 | tt | 125 °C | 1.8 V | 0 | 0.4965 | 0.1376 |
 | 359 | spuatt_ea | Mvtc_diode | fs | -40 °C | 1.62 V | 0 | 0.6346 | 0.2756 |
 | 359 | spuatt_ea | Mvtc_diode | fs | -40 °C | 1.62 V | 28 | 0.6346 | 0.2756 |
 | 359 | spuatt_ea | Mvtc_diode | fs | -40 °C | 1.62 V | 31 | 0.6346 | 0.2756 |
-| 360 | spuatt_ea | Min_tapn | tt | 125 °C | 1.8 V | 0 | 0.5715 | 0.2116 |
-| 360 | spuatt_ea | Min_mn | tt | 125 °C | 1.8 V | 0 | 0.5719 | 0.2115 |
-| 361 | spuatt_ea | Min_tapn | ff | 125 °C | 1.98 V | 28 | 0.5808 | 0.22 |
+| 360 | spuatt_ea | Min_tapn | tt | 125 °C | 1.8 V | 0 | 0.5716 | 0.2116 |
+| 360 | spuatt_ea | Min_mn | tt | 125 °C | 1.8 V | 0 | 0.5719 | 0.2116 |
+| 361 | spuatt_ea | Min_tapn | ff | 125 °C | 1.98 V | 28 | 0.5809 | 0.22 |
 | 361 | spuatt_ref | Min_vc | tt | 125 °C | 1.8 V | 0 | 0.4712 | 0.1102 |
 | 361 | spuatt_ea | Min_mn | ff | 125 °C | 1.98 V | 28 | 0.581 | 0.2199 |
 | 362 | spuatt_ref | Mmirror_diff_a | fs | 125 °C | 1.62 V | 0 | 0.4969 | 0.1347 |
@@ -867,8 +867,8 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 388 | spuatt_bias | Mn1c | ff, R and C high | -40 °C | 1.62 V | 28 | 0.4643 | 0.07665 |
 | 388 | spuatt_bias | Mn1c | ff, R and C high | -40 °C | 1.62 V | 31 | 0.4643 | 0.07665 |
 | 388 | spuatt_ea | Min_tapn | tt | 125 °C | 1.8 V | 28 | 0.5997 | 0.2119 |
-| 388 | spuatt_ea | Mtcas1 | tt | 125 °C | 1.8 V | 31 | 0.5248 | 0.1368 |
-| 388 | spuatt_ea | Min_mn | tt | 125 °C | 1.8 V | 28 | 0.6 | 0.2118 |
+| 388 | spuatt_ea | Mtcas1 | tt | 125 °C | 1.8 V | 31 | 0.5247 | 0.1368 |
+| 388 | spuatt_ea | Min_mn | tt | 125 °C | 1.8 V | 28 | 0.6 | 0.2119 |
 | 388 | spuatt_ref | Min_vc | ss | 125 °C | 1.62 V | 0 | 0.4951 | 0.1067 |
 | 389 | spuatt_sf | Mun | ss | -40 °C | 1.62 V | 0 | 0.5458 | 0.1572 |
 | 389 | spuatt_sf | Mup | ss | -40 °C | 1.62 V | 0 | 0.5458 | 0.1572 |
@@ -877,8 +877,8 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 389 | spuatt_sf | Mun | ss | -40 °C | 1.62 V | 31 | 0.5458 | 0.1572 |
 | 389 | spuatt_sf | Mup | ss | -40 °C | 1.62 V | 31 | 0.5458 | 0.1572 |
 | 389 | spuatt_ref | Min_refp | ss | 125 °C | 1.62 V | 28 | 0.512 | 0.1232 |
-| 390 | spuatt_ea | Min_tapn | tt | 125 °C | 1.8 V | 31 | 0.6016 | 0.2119 |
-| 390 | spuatt_ea | Min_mn | tt | 125 °C | 1.8 V | 31 | 0.6019 | 0.2118 |
+| 390 | spuatt_ea | Min_tapn | tt | 125 °C | 1.8 V | 31 | 0.6017 | 0.2119 |
+| 390 | spuatt_ea | Min_mn | tt | 125 °C | 1.8 V | 31 | 0.6019 | 0.2119 |
 | 390 | spuatt_ref | Min_refp | ss | 125 °C | 1.62 V | 31 | 0.5134 | 0.1232 |
 | 390 | spuatt_ref | Mtail_diff1 | ss, R and C high | -40 °C | 1.98 V | 0 | 0.6852 | 0.2948 |
 | 390 | spuatt_ref | Mtail_diff1 | ss, R and C high | -40 °C | 1.98 V | 28 | 0.6852 | 0.2948 |
@@ -937,7 +937,7 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 412 | spuatt_bias | Mn1c | ss, R and C high | -40 °C | 1.98 V | 31 | 0.4889 | 0.07732 |
 | 412 | spuatt_ref | Min_rn | ss | -40 °C | 1.62 V | 28 | 0.4887 | 0.07683 |
 | 412 | spuatt_ref | Min_refp | ss, R and C low | 125 °C | 1.62 V | 31 | 0.5354 | 0.1232 |
-| 412 | spuatt_ea | Min_tapn | ss | 125 °C | 1.62 V | 28 | 0.6167 | 0.2042 |
+| 413 | spuatt_ea | Min_tapn | ss | 125 °C | 1.62 V | 28 | 0.6167 | 0.2042 |
 | 413 | spuatt_ref | Mtail_cm | tt | -40 °C | 1.8 V | 31 | 0.7045 | 0.292 |
 | 413 | spuatt_ref | Mtail_cm | tt | -40 °C | 1.8 V | 28 | 0.7045 | 0.292 |
 | 413 | spuatt_ref | Mtail_cm | tt | -40 °C | 1.8 V | 0 | 0.7046 | 0.292 |
@@ -946,11 +946,11 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 413 | spuatt_bias | Mn1c | ss | -40 °C | 1.62 V | 28 | 0.4901 | 0.07731 |
 | 413 | spuatt_bias | Mn1c | ss | -40 °C | 1.62 V | 31 | 0.4901 | 0.07731 |
 | 413 | spuatt_ref | Mmirror_cm_b | ff, R and C high | -40 °C | 1.62 V | 0 | 0.4771 | 0.0642 |
-| 413 | spuatt_ea | Min_mn | ss | 125 °C | 1.62 V | 28 | 0.6171 | 0.2041 |
+| 413 | spuatt_ea | Min_mn | ss | 125 °C | 1.62 V | 28 | 0.6171 | 0.2042 |
 | 413 | spuatt_ref | Min_rn | ss | -40 °C | 1.62 V | 31 | 0.4899 | 0.07683 |
-| 413 | spuatt_ea | Min_mn | ss, R and C low | 125 °C | 1.62 V | 28 | 0.6172 | 0.2042 |
-| 414 | spuatt_ea | Min_tapn | ss | 125 °C | 1.62 V | 31 | 0.6186 | 0.2043 |
-| 415 | spuatt_ea | Min_tapn | ss, R and C low | 125 °C | 1.62 V | 31 | 0.6189 | 0.2043 |
+| 413 | spuatt_ea | Min_mn | ss, R and C low | 125 °C | 1.62 V | 28 | 0.6173 | 0.2042 |
+| 414 | spuatt_ea | Min_tapn | ss | 125 °C | 1.62 V | 31 | 0.6186 | 0.2042 |
+| 415 | spuatt_ea | Min_tapn | ss, R and C low | 125 °C | 1.62 V | 31 | 0.6189 | 0.2042 |
 | 415 | spuatt_ea | Min_mn | ss | 125 °C | 1.62 V | 31 | 0.619 | 0.2042 |
 | 415 | spuatt_ea | Min_mn | ss, R and C low | 125 °C | 1.62 V | 31 | 0.6191 | 0.2042 |
 | 415 | spuatt_bias | Mpc | fs | -40 °C | 1.62 V | 0 | 0.7065 | 0.291 |
@@ -996,17 +996,17 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 434 | spuatt_ref | Mmirror_cm_a | ff | -40 °C | 1.98 V | 0 | 0.4983 | 0.06442 |
 | 434 | spuatt_ea | Mtcas2 | tt | 125 °C | 1.8 V | 28 | 0.5695 | 0.1355 |
 | 434 | spuatt_ea | Mtcas1 | ss, R and C high | -40 °C | 1.98 V | 28 | 0.5107 | 0.07652 |
-| 434 | spuatt_ea | Min_mp | tt | 125 °C | 1.8 V | 31 | 0.6466 | 0.2123 |
-| 434 | spuatt_ea | Min_tapp | tt | 125 °C | 1.8 V | 31 | 0.6468 | 0.2124 |
+| 434 | spuatt_ea | Min_mp | tt | 125 °C | 1.8 V | 31 | 0.6466 | 0.2124 |
+| 434 | spuatt_ea | Min_tapp | tt | 125 °C | 1.8 V | 31 | 0.6469 | 0.2124 |
 | 435 | spuatt_ref | Mmirror_diff_b | ff | -40 °C | 1.98 V | 31 | 0.5189 | 0.08407 |
 | 436 | spuatt_ea | Min_tapn | ff, R and C high | -40 °C | 1.62 V | 0 | 0.5791 | 0.1434 |
 | 436 | spuatt_ea | Min_mn | ff, R and C high | -40 °C | 1.62 V | 0 | 0.5793 | 0.1434 |
 | 436 | spuatt_ea | Mtcas1 | ss, R and C high | -40 °C | 1.98 V | 31 | 0.5126 | 0.07648 |
 | 436 | spuatt_ea | Min_mp | tt | 125 °C | 1.8 V | 28 | 0.6485 | 0.2124 |
-| 436 | spuatt_ea | Min_tapp | tt | 125 °C | 1.8 V | 28 | 0.6487 | 0.2125 |
+| 436 | spuatt_ea | Min_tapp | tt | 125 °C | 1.8 V | 28 | 0.6488 | 0.2124 |
 | 437 | spuatt_ref | Mmirror_diff_b | ff | -40 °C | 1.98 V | 28 | 0.5208 | 0.08407 |
-| 437 | spuatt_ea | Min_mp | ff | 125 °C | 1.98 V | 0 | 0.6579 | 0.2209 |
-| 437 | spuatt_ea | Min_tapp | ff | 125 °C | 1.98 V | 0 | 0.6582 | 0.221 |
+| 437 | spuatt_ea | Min_mp | ff | 125 °C | 1.98 V | 0 | 0.658 | 0.2209 |
+| 437 | spuatt_ea | Min_tapp | ff | 125 °C | 1.98 V | 0 | 0.6582 | 0.2209 |
 | 439 | spuatt_ref | Mmirror_cm_b | tt | -40 °C | 1.8 V | 0 | 0.503 | 0.06419 |
 | 439 | spuatt_ea | Min_mp | fs | -40 °C | 1.62 V | 0 | 0.5915 | 0.1526 |
 | 439 | spuatt_ea | Min_tapp | fs | -40 °C | 1.62 V | 0 | 0.5916 | 0.1526 |
@@ -1053,7 +1053,7 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 457 | spuatt_bias | Mn3 | ss, R and C high | -40 °C | 1.98 V | 31 | 0.5066 | 0.05006 |
 | 458 | spuatt_ea | Min_mp | ss | 125 °C | 1.62 V | 31 | 0.663 | 0.2046 |
 | 459 | spuatt_ea | Min_mp | ss, R and C low | 125 °C | 1.62 V | 31 | 0.6632 | 0.2046 |
-| 459 | spuatt_ea | Min_tapp | ss | 125 °C | 1.62 V | 31 | 0.6634 | 0.2047 |
+| 459 | spuatt_ea | Min_tapp | ss | 125 °C | 1.62 V | 31 | 0.6634 | 0.2046 |
 | 459 | spuatt_ea | Min_tapp | ss, R and C low | 125 °C | 1.62 V | 31 | 0.6635 | 0.2046 |
 | 459 | spuatt_ea | Mtail_sink | ss | 125 °C | 1.62 V | 0 | 0.6921 | 0.2327 |
 | 459 | spuatt_ea | Mtail_sink | ss | 125 °C | 1.62 V | 28 | 0.6921 | 0.2327 |
@@ -1067,8 +1067,8 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 460 | spuatt_ea | Mncas_source | fs | -40 °C | 1.62 V | 31 | 0.7511 | 0.291 |
 | 460 | spuatt_ea | Min_mp | ss | 125 °C | 1.62 V | 28 | 0.6649 | 0.2046 |
 | 460 | spuatt_ea | Min_mp | ss, R and C low | 125 °C | 1.62 V | 28 | 0.665 | 0.2046 |
-| 461 | spuatt_ea | Min_tapp | ss | 125 °C | 1.62 V | 28 | 0.6653 | 0.2047 |
-| 461 | spuatt_ea | Min_tapp | ss, R and C low | 125 °C | 1.62 V | 28 | 0.6653 | 0.2047 |
+| 461 | spuatt_ea | Min_tapp | ss | 125 °C | 1.62 V | 28 | 0.6653 | 0.2046 |
+| 461 | spuatt_ea | Min_tapp | ss, R and C low | 125 °C | 1.62 V | 28 | 0.6654 | 0.2046 |
 | 462 | spuatt_ea | Mtcas2 | tt | 125 °C | 1.8 V | 0 | 0.5963 | 0.1348 |
 | 463 | spuatt_ref | Min_refp | ff, R and C high | -40 °C | 1.62 V | 0 | 0.5497 | 0.08667 |
 | 463 | spuatt_ea | Min_mp | tt | 125 °C | 1.8 V | 0 | 0.676 | 0.2127 |
@@ -1079,7 +1079,7 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 464 | spuatt_bias | Mn4 | ss, R and C low | 125 °C | 1.62 V | 0 | 0.5443 | 0.08076 |
 | 464 | spuatt_bias | Mn4 | ss, R and C low | 125 °C | 1.62 V | 28 | 0.5443 | 0.08076 |
 | 464 | spuatt_bias | Mn4 | ss, R and C low | 125 °C | 1.62 V | 31 | 0.5443 | 0.08076 |
-| 464 | spuatt_ea | Min_tapp | tt | 125 °C | 1.8 V | 0 | 0.6764 | 0.2128 |
+| 464 | spuatt_ea | Min_tapp | tt | 125 °C | 1.8 V | 0 | 0.6764 | 0.2127 |
 | 464 | spuatt_ea | Min_mn | ff, R and C high | -40 °C | 1.62 V | 28 | 0.6075 | 0.1438 |
 | 465 | spuatt_ea | Min_tapn | ff, R and C high | -40 °C | 1.62 V | 31 | 0.6093 | 0.1438 |
 | 466 | spuatt_ea | Min_mn | ff, R and C high | -40 °C | 1.62 V | 31 | 0.6094 | 0.1438 |
@@ -1165,11 +1165,11 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 486 | spuatt_ref | Mmirror_diff_a | ss, R and C high | -40 °C | 1.98 V | 0 | 0.5702 | 0.08375 |
 | 486 | spuatt_ref | Mmirror_diff_a | ss, R and C high | -40 °C | 1.98 V | 28 | 0.5702 | 0.08377 |
 | 486 | spuatt_ref | Mmirror_diff_a | ss, R and C high | -40 °C | 1.98 V | 31 | 0.5702 | 0.08377 |
-| 487 | spuatt_ea | Min_mp | ss | 125 °C | 1.62 V | 0 | 0.6921 | 0.2048 |
-| 487 | spuatt_ea | Min_mp | ss, R and C low | 125 °C | 1.62 V | 0 | 0.6921 | 0.2048 |
+| 487 | spuatt_ea | Min_mp | ss | 125 °C | 1.62 V | 0 | 0.6921 | 0.2049 |
+| 487 | spuatt_ea | Min_mp | ss, R and C low | 125 °C | 1.62 V | 0 | 0.6922 | 0.2049 |
 | 488 | spuatt_ea | Min_tapp | ss | 125 °C | 1.62 V | 0 | 0.6926 | 0.2049 |
 | 488 | spuatt_ref | Mmirror_diff_b | fs | -40 °C | 1.62 V | 28 | 0.5712 | 0.0835 |
-| 488 | spuatt_ea | Min_tapp | ss, R and C low | 125 °C | 1.62 V | 0 | 0.6926 | 0.2049 |
+| 488 | spuatt_ea | Min_tapp | ss, R and C low | 125 °C | 1.62 V | 0 | 0.6927 | 0.2049 |
 | 488 | spuatt_ea | Min_tapn | ff | -40 °C | 1.98 V | 0 | 0.6284 | 0.1402 |
 | 488 | spuatt_ea | Min_mn | ff | -40 °C | 1.98 V | 0 | 0.6286 | 0.1402 |
 | 491 | spuatt_ref | Min_vc | ff | -40 °C | 1.98 V | 0 | 0.5626 | 0.07199 |
@@ -1354,7 +1354,7 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 579 | spuatt_ref | Min_refp | ss | -40 °C | 1.62 V | 31 | 0.6564 | 0.07733 |
 | 581 | spuatt_ea | Mtcas1 | ff | 125 °C | 1.98 V | 28 | 0.7193 | 0.138 |
 | 582 | spuatt_ea | Mload_cascode | tt | -40 °C | 1.8 V | 28 | 0.6581 | 0.07578 |
-| 583 | spuatt_ea | Mtcas1 | ff | 125 °C | 1.98 V | 31 | 0.7212 | 0.1379 |
+| 583 | spuatt_ea | Mtcas1 | ff | 125 °C | 1.98 V | 31 | 0.7211 | 0.1379 |
 | 586 | spuatt_ea | Mncas_source | tt | 125 °C | 1.8 V | 0 | 0.9766 | 0.3903 |
 | 586 | spuatt_ea | Mncas_source | tt | 125 °C | 1.8 V | 28 | 0.9766 | 0.3903 |
 | 586 | spuatt_ea | Mncas_source | tt | 125 °C | 1.8 V | 31 | 0.9766 | 0.3903 |
@@ -1442,7 +1442,7 @@ The crossings are copies of one corner's deck with the kit's corner files, `.tem
 | 625 | spuatt_ea | Mtcas2 | ff | -40 °C | 1.98 V | 0 | 0.7055 | 0.08059 |
 | 626 | spuatt_ea | Min_tapn | ss, R and C high | -40 °C | 1.98 V | 28 | 0.753 | 0.1267 |
 | 627 | spuatt_ea | Min_mn | ss, R and C high | -40 °C | 1.98 V | 28 | 0.7533 | 0.1267 |
-| 628 | spuatt_ea | Mtcas2 | ff | 125 °C | 1.98 V | 31 | 0.7647 | 0.1368 |
+| 628 | spuatt_ea | Mtcas2 | ff | 125 °C | 1.98 V | 31 | 0.7646 | 0.1368 |
 | 628 | spuatt_ea | Min_tapn | ss, R and C high | -40 °C | 1.98 V | 31 | 0.755 | 0.1268 |
 | 628 | spuatt_ea | Mvbc_sink | ff | -40 °C | 1.98 V | 0 | 0.7717 | 0.1434 |
 | 628 | spuatt_ea | Mvbc_sink | ff | -40 °C | 1.98 V | 28 | 0.7717 | 0.1434 |
