@@ -801,6 +801,11 @@ at ff, −40 °C falls from 63.2° to 61.8° and 60.4° (bench loop) and the wor
 12 MHz goes from −65.3 to −64.7 dBc with 10 plates (bench ripple). The tap figure Re(Z_tap)·1.5 pF
 at 12 MHz is then 0.31 to 0.98 ns at ff (bench taps_dc, both ends), just inside its 1 ns.
 
+**Operating points at code 31.** make op now runs codes 0, 28 and 31. Seven devices have under
+50 mV: the six of the earlier list and the amplifier's load Mload (35 mV at fs, −40 °C, code 31).
+spuatt_ref's Min_rn fell from 21 to 9 mV (fs, 125 °C, code 0), because the 34 kΩ string draws
+less than half the old string's current from rp and rn. Every row still passes at those corners.
+
 **Figures.** Bench fine with 20 samples at tt, ss, ff and fs at both temperature ends (extracted
 core, other blocks schematic, commit 836c7be) gives a worst gain error of 0.494 dB (ss, −40 °C,
 sample 15) and a worst step error of 0.031 dB (ss, 125 °C, sample 13). Without mismatch the steps
