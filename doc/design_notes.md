@@ -802,7 +802,8 @@ at ff, −40 °C falls from 63.2° to 61.8° and 60.4° (bench loop) and the wor
 at 12 MHz is then 0.31 to 0.98 ns at ff (bench taps_dc, both ends), just inside its 1 ns.
 
 **Operating points at code 31.** make op now runs codes 0, 28 and 31. Seven devices have under
-50 mV: the six of the earlier list and the amplifier's load Mload (35 mV at fs, −40 °C, code 31).
+50 mV: the six of the earlier list and the amplifier's load cascode Mload_cascode, at 44 mV at code
+31 against 109 mV at code 28 (ss transistors with low resistors, 125 °C), where vg is highest.
 spuatt_ref's Min_rn fell from 21 to 9 mV (fs, 125 °C, code 0), because the 34 kΩ string draws
 less than half the old string's current from rp and rn. Every row still passes at those corners.
 
