@@ -838,20 +838,21 @@ block decks on the same netlists as the rows, then runs the model and the transi
 The bench prints agree_db at all 32 codes (row model_agreement), and as its own figures the step
 error 100 ns, 300 ns and 1 µs after the step from code 6 to 7 (f = 0, 100 mV DC across the inputs)
 and the −3 dB frequency at each coarse code, each for the model and for the transistors. At tt
-(commit 9f0667c, spuatt_core extracted, the other blocks schematic, 49 s of CPU):
+(commit 514d5d1, spuatt_core extracted, the other blocks schematic, 55 s of CPU):
 
 | figure | model | transistors |
 |---|---|---|
 | worst agree_db over 32 codes | 0.106 dB (code 9) | |
-| step error at 100 ns | 0.731 dB | 0.711 dB |
-| step error at 300 ns | 0.099 dB | 0.073 dB |
+| step error at 100 ns | 0.734 dB | 0.715 dB |
+| step error at 300 ns | 0.096 dB | 0.061 dB |
 | step error at 1 µs | 0.000 dB | 0.0005 dB |
 | f−3dB, code 0 | 333 MHz | 311 MHz |
 | f−3dB, code 7 | 447 MHz | 429 MHz |
 | loop crossing, code 7 | | 1.30 MHz, 74° |
 
 `make gainmap` checks the temperature law between its three points, and `make twotone` records the
-transistors beside the model at every level (doc/results/). At tt the worst agreement over the six
+transistors beside the model at every level (doc/results/, commit 9f0667c, before the taps'
+switches were resized). At tt the worst agreement over the six
 temperatures is 0.136 dB, at −40 °C, and the step errors at 100 ns agree within 0.07 dB from −40 to
 125 °C (0.574 against 0.509 dB cold, 0.844 against 0.852 dB hot). Over all four corners the worst is 0.149 dB (ss, −40 °C,
 code 0), where a refit at each temperature had given 0.184 dB at tt, −40 °C.
@@ -881,19 +882,19 @@ checks the pole against its equation, so a build like that fails `make test`.
 After the merge the same bench gives 0.137 dB with the law of that commit.
 
 **The longer string is slower.** The 266-unit string puts 7.7 to 9.2 kΩ behind each tap pair and
-24 kΩ behind a fine tap, and after the merge the transistors' step error at 100 ns rose from 0.61
-to 0.71 dB (model bench, tt). The model first had the ratio reach the amplifier at once, and read
-0.48 dB. A probe of the transistors' step shows why: the tap pair takes about 55 ns to make 63 % of
-its move, and vg does not move for the first 30 ns. The tap nodes' load measured in the closed loop
-at 2 MHz is only 3.2 pF, which with 3.85 kΩ a side gives 12 ns, and that is what the model first
-took (0.55 dB at 100 ns). The load is not a plain capacitor. Below the loop's crossing the
-amplifier's input pairs are bootstrapped and the string sees a negative real part of several
-kilohms, so no RC read from an AC run predicts the step. The fit now takes the tap pair's 63 % time
-from a transient of the loop block (codes 6 to 7 with the amplifier's bits held, 58 ns at tt) and
-sets c_tap from it and r_tap7 (15.2 pF). The model then reads 0.731 dB at 100 ns against the
-transistors' 0.711, and 0.099 dB at 300 ns against 0.073. The fine taps' resistance is up to three
-times the coarse ones', so the model's fine steps settle more slowly, which no transistor run has
-checked yet.
+24 kΩ behind a fine tap (differential, at 1 kHz), and after the merge the transistors' step error
+at 100 ns rose from 0.61 to 0.71 dB (model bench, tt). The model first had the ratio reach the
+amplifier at once, and read 0.48 dB. A probe of the transistors' step shows the tap pair taking
+about 55 ns to make 63 % of its move while vg stays put for the first 30 ns. We first gave the tap
+node the amplifier's input load, 3.2 pF a side in the closed loop at 2 MHz, which gives 12 ns and
+0.55 dB. That load was taken between spuatt_taps and the amplifier, so it left out the decoupling
+plates on tapp and tapn inside spuatt_taps (11.4 pF a side then, 8.1 pF since the taps' switches
+were resized). The fit now takes the tap pair's 63 % time from a transient of the loop block (code
+6 to 7 with the amplifier's bits held) and sets c_tap from it and r_tap7: 57.7 ns and 11.9 pF at tt
+after the resize, the plates and the amplifier together. The model then reads 0.734 dB at 100 ns
+against the transistors' 0.715, and 0.096 dB at 300 ns against 0.061. A fine tap sees up to 2.7
+times the resistance of a coarse one, and the model's fine steps settle that much more slowly,
+which no transistor run has checked yet.
 
 **Chord weight and the cold end.** The triode law is fitted on the log current at 1 mV, which places
 the gate, and on the chord conductance's rise at every larger drive, weighted. With a weight of 30
