@@ -848,14 +848,24 @@ and the −3 dB frequency at each coarse code, each for the model and for the tr
 | step error at 1 µs | 0.000 dB | 0.0005 dB |
 | f−3dB, code 0 | 333 MHz | 311 MHz |
 | f−3dB, code 7 | 447 MHz | 429 MHz |
-| loop crossing, code 7 | | 1.30 MHz, 74° |
+| loop crossing, code 7 | | 1.29 MHz, 73° |
 
 `make gainmap` checks the temperature law between its three points, and `make twotone` records the
-transistors beside the model at every level (doc/results/, commit 9f0667c, before the taps'
-switches were resized). At tt the worst agreement over the six
-temperatures is 0.136 dB, at −40 °C, and the step errors at 100 ns agree within 0.07 dB from −40 to
-125 °C (0.574 against 0.509 dB cold, 0.844 against 0.852 dB hot). Over all four corners the worst is 0.149 dB (ss, −40 °C,
-code 0), where a refit at each temperature had given 0.184 dB at tt, −40 °C.
+transistors beside the model at every level (doc/results/, commit 45d8313). At tt the worst
+agreement over the six temperatures is 0.136 dB, at −40 °C, and the step errors at 100 ns agree
+within 0.08 dB from −40 to 125 °C (0.577 against 0.500 dB cold, 0.847 against 0.859 dB hot). Over
+all four corners the worst is 0.149 dB (ss, −40 °C, code 0), where a refit at each temperature had
+given 0.184 dB at tt, −40 °C.
+
+The bench passes the run's own vicm and ibias_dc to both circuits, so the dependences can be
+checked with `--at` (model bench, tt, commit 45d8313, the fit always at 10 µA and 0.30 V):
+
+| run | worst agree_db | step at 100 ns, model / transistors | step at 300 ns | f−3dB code 0 |
+|---|---|---|---|---|
+| ibias 8 µA | 0.085 dB | 0.763 / 0.773 dB | 0.142 / 0.103 dB | 310 / 292 MHz |
+| ibias 12 µA | 0.125 dB | 0.708 / 0.666 dB | 0.063 / 0.040 dB | 351 / 326 MHz |
+| inputs at 0.25 V | 0.085 dB | 0.734 / 0.710 dB | | |
+| inputs at 0.35 V | 0.128 dB | 0.734 / 0.721 dB | | |
 
 **A leak that was an offset.** The first cut read 0.36 dB at code 7 (model bench, tt). The
 amplifier's first stage has a leak that stops it winding up while the output is clamped, written
@@ -908,8 +918,11 @@ five temperatures.
 that at small drive and bends upward (0.07 % at 2 mV, 8.9 % at 80 mV). The law's cubic comes from
 its soft-plus charge in moderate inversion, and no σ that also keeps the master's large-signal
 correction can make up the slope. IM3 at code 0 is 6.0 dB optimistic at 20 mVpp and 0.7 dB at
-200 mVpp (`make twotone`, tt, doc/results/twotone.md). A charge law with the EKV relation between charge and pinch-off
-voltage, or a |v_ds| term outside the charge, is the next thing to try.
+200 mVpp (`make twotone`, tt, doc/results/twotone.md). A scratch fit with the EKV relation between charge and pinch-off
+voltage (2q + ln q = x, current in q² + q) on the same sweeps did no better: 0.090 % at 2 mV and
+9.38 % at 80 mV at code 0's gate, and still half the kit's rise at 0.95 V. A |v_ds| term outside the
+charge, as a chord factor whose slope is fitted against the small-signal conductance, is the next
+thing to try.
 
 | gate (tt, 27 °C) | drive | chord rise, transistors | chord rise, model |
 |---|---|---|---|
