@@ -939,8 +939,8 @@ cancels them.
 
 **The followers' wells on vdd still move the fit.** With tests/faults/follower_well_on_vdd.patch
 applied, the fit's follower gain falls from 0.9756 to 0.8414 and code 0's gain from −3.966 to
-−5.248 dB (model bench, tt, commit 9f0667c). The model refits it and agrees within 0.104 dB, so the
-gain rows must catch it: row function_tt reads 1.386 dB (bench function, tt, same commit).
+−5.248 dB (model bench, tt, commit 68b79b9). The model refits it and agrees within 0.104 dB, so the
+gain rows must catch it: row function_tt reads 1.384 dB (bench function, tt, same commit).
 
 **ngspice printed a figure twice.** A `meas` line prints its result, and a `print` of the same name
 printed it again, so the fit read two values where it expected one. A vector made before an `op`
