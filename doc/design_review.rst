@@ -251,7 +251,11 @@ column names the test or run that covers each finding, or the part that will bri
        The AGC loop will run on it.
      - serious
      - The model becomes the AGC's plant, with the fine stage.
-     - none yet (``model_plant`` in ``signoff/pending``)
+     - Closed for the servo, the bandwidth and the temperature law. Bench ``model`` at tt prints the
+       step from code 6 to 7 (0.096 dB at 300 ns against 0.061 dB on the transistors) and f−3dB at
+       each coarse code (333 against 311 MHz at code 0), and ``make gainmap`` with one law over
+       temperature gives 0.136 dB at tt, −40 °C. The IM3 at 20 mVpp is still 6.0 dB optimistic
+       (``make twotone``), so ``model_plant`` stays in ``signoff/pending``
    * - 30
      - Every series path of the core runs through single via cuts, 100 to 112 Ω per arm, with sp and
        sn 8.6 Ω apart, and one open cut breaks an arm.

@@ -100,14 +100,21 @@ above, A B B A with a dummy at each end, under one gate strap.
 ## Model
 
 `model/spuatt.va` is a Verilog-A model of the whole attenuator with the top level's pins, compiled
-by OpenVAF (`make model`). It holds the arms and the string as resistors, Ms and Mm under one triode
-law, the gate servoed until the master's ratio equals the tap pair's, and the followers' PMOS law
-with its bias source. The model bench (`model/fit.py`, bench `model`) fits it at the corner it is
-given from block decks on the same netlists as the rows, so it follows the extracted core, and then
-runs the model and the transistors at each code. The row model_agreement above is its figure.
-`make gainmap` runs it over every corner from −40 to 125 °C and `make twotone` runs a two-tone
-sweep on it with one level checked on the transistors. Both record their results, misses and
-failed runs too, in `doc/results/` (gainmap.md, twotone.md). Neither runs in CI.
+by OpenVAF (`make model`), written to stand in for spuatt when the receiver's AGC loop is
+simulated. It holds the slave divider with its pole and wire loads, Ms and Mm under one triode law
+with a term in |v_ds|, the nine coarse tap ratios of spuatt_taps with the fine steps between them,
+the master centred on the input common mode as spuatt_ref places it, a two-stage amplifier with its
+fitted gain, crossing, second pole, slew and output swing, and the followers with a current that
+follows ibias. Temperature enters through laws fitted once over −40, 27 and 125 °C, and the
+amplifier's offset is a parameter (ea_offset, 0 by default). The model bench (`model/fit.py`,
+bench `model`) fits it at the corner it is given from block decks on the same netlists as the
+rows, so it follows the extracted core, and then runs the model and the transistors at all 32
+codes. The row model_agreement above is its figure, and the bench also prints the step from code
+6 to 7 at 100 ns, 300 ns and 1 µs and the −3 dB frequency at each coarse code, model and
+transistors side by side. `make gainmap` runs it over every corner from −40 to 125 °C and
+`make twotone` runs a two-tone sweep on it with the transistors at every level. Both record their
+results, misses and failed runs too, in `doc/results/` (gainmap.md, twotone.md). Neither runs in
+CI.
 
 What is still open is listed, with its reason, in `signoff/pending`, which CI prints.
 

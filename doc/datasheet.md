@@ -317,9 +317,14 @@ blocks carry the estimated wire loads of the top-level netlist instead of an ext
 ## Model
 
 The Verilog-A model of the attenuator (`model/spuatt.va`) is fitted to the blocks at the corner it
-runs at and compared with the transistors at every code. In the sign-off it runs at tt, where the
-worst difference is the model_agreement row above. `make gainmap` runs the same bench at every
-corner from −40 to 125 °C, where the model's gain error stays within ±0.18 dB and its worst
-difference from the transistors is 0.184 dB (tt, −40 °C). `make twotone` drives it with two tones at
-4.8 and 5.2 MHz. At code 0 and 200 mVpp it gives −49.5 dBc of IM3 against −47.9 dBc on the
-transistors (tt). Both records, with every point, are in doc/results/ (gainmap.md and twotone.md).
+runs at and compared with the transistors at all 32 codes. In the sign-off it runs at tt, where the
+worst difference is the model_agreement row above. The model carries the master loop's dynamics,
+so a code step takes as long as on the transistors. From code 6 to 7 at tt, 27 °C it is 0.096 dB
+from its final gain after 300 ns against 0.061 dB on the transistors, and its −3 dB frequency reads
+4 to 7 % above theirs (333 against 311 MHz at code 0). `make gainmap` runs the same bench at every
+corner from −40 to 125 °C with one set of temperature laws, where the model's gain error stays
+within 0.241 dB and its worst difference from the transistors is 0.149 dB (ss, −40 °C, code 0).
+`make twotone` drives it with two tones at 4.8 and 5.2 MHz and runs the transistors at every level.
+At code 0 and 200 mVpp it gives −48.8 dBc of IM3 against −48.0 dBc on the transistors, but at
+20 mVpp −72.1 against −66.1 dBc, so small-signal distortion read from the model is optimistic by up
+to 6 dB (tt). Both records, with every point, are in doc/results/ (gainmap.md and twotone.md).

@@ -246,7 +246,11 @@ at ss, −40 °C (`signoff sim signoff/spuatt.toml gain --corner ss --at temp=-4
 
 ## Model
 
-The Verilog-A model (`model/spuatt.va`) is the circuit in equations: the arms and the string as
+These notes are from the first model. The section "Model as the AGC's plant" below describes the
+present one, whose amplifier has two stages and whose two-tone record has a transistor point at
+every level.
+
+The first Verilog-A model (`model/spuatt.va`) was the circuit in equations: the arms and the string as
 resistors of the fitted unit, Ms and Mm under one triode law, the gate set by an amplifier of
 80 dB until the master's ratio equals the tap pair's, and each follower as a PMOS law fed by a
 current source with an output conductance. The model bench (`model/fit.py`) fits it at the corner
