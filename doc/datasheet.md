@@ -277,7 +277,7 @@ about half of the power. This is why the density falls as the code rises.
 | spuatt_core | 64.67 µm | 81.47 µm | 5268 µm² | area from the sign-off run of configuration spuatt_core, width and height from the bounding box of its GDS |
 <!-- end of area -->
 
-The core contains the slave and master dividers. The other four blocks are still schematics and
+The core contains the slave and master dividers. The other five blocks are still schematics and
 have no area yet.
 
 ![spuatt_core as drawn](spuatt_core.png)
@@ -310,8 +310,9 @@ Master loop gain at the corner of least phase margin (bench loop, tt, −40 °C,
 
 The noise and sensitivity figures have no mismatch samples, and no row of the specification
 bounds them. The noise is a small-signal estimate, with no transient noise run. The supply current
-was run at tt only, and the model's two-tone sweep was checked against the transistors at one level. Supply rejection,
-input impedance and output impedance were not measured. Only the core is drawn, so the other four
+was run at tt only, and the model was compared with the transistors at tt in the sign-off and at
+every corner and temperature only by `make gainmap`. Supply rejection,
+input impedance and output impedance were not measured. Only the core is drawn, so the other five
 blocks carry the estimated wire loads of the top-level netlist instead of an extraction.
 
 ## Model
