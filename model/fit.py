@@ -948,7 +948,8 @@ def preambles(params, header, netlist, vdd, temp):
     return {"model": (model, MODEL_INSTANCE, f"pre_osdi {OSDI}"), "transistor": (transistors, TRANSISTOR_INSTANCE, "")}
 
 
-def gain_deck(title, preamble, instance, load=""):
+def ac_deck_head(title, preamble, instance, load):
+    """A deck's lines up to its control loop: the code pins and a 1 V differential AC input."""
     return f"""* {title}
 {preamble}
 .include {ROOT}/bench/pins.spice
@@ -960,7 +961,11 @@ Vin sn 0 DC {{vicm}} AC -0.5
 
 .control
 {load}
-foreach k 0 1 2 3 4 5 6 7
+"""
+
+
+def gain_deck(title, preamble, instance, load=""):
+    return ac_deck_head(title, preamble, instance, load) + """foreach k 0 1 2 3 4 5 6 7
   foreach f 0 1 2 3
     alterparam code=$k
     alterparam fine=$f
@@ -1006,18 +1011,7 @@ wrdata step gain
 
 
 def bandwidth_deck(title, preamble, instance, load="", codes=COARSE):
-    return f"""* {title}
-{preamble}
-.include {ROOT}/bench/pins.spice
-{bench_parameters()}.include {ROOT}/bench/code.spice
-Vdd vdd 0 {{vdd}}
-Vip sp 0 DC {{vicm}} AC 0.5
-Vin sn 0 DC {{vicm}} AC -0.5
-{instance}
-
-.control
-{load}
-foreach k {" ".join(map(str, codes))}
+    return ac_deck_head(title, preamble, instance, load) + f"""foreach k {" ".join(map(str, codes))}
   alterparam code=$k
   reset
   op

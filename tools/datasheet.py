@@ -403,7 +403,7 @@ def supply_table(config):
             vdd = corner_of(config.limits, corner)["vdd"]
             tables.append(f"| vdd at {vdd:g} V | {min(values):.4g} to {max(values):.4g} mA | "
                           f"supply, {describe_run(run.name, config.limits)}, {config.name}, {netlist_of(run)} |")
-    return "| Supply | Current over the eight codes, idle | Run |\n|---|---|---|\n" + "\n".join(tables) + "\n"
+    return "| Supply | Current over the eight coarse codes (f = 0), idle | Run |\n|---|---|---|\n" + "\n".join(tables) + "\n"
 
 
 def ripple_table(config):
