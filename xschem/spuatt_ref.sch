@@ -242,14 +242,14 @@ N 1700 -120 1680 -120 {lab=vss}
 N 1520 -120 1520 200 {lab=vss}
 N 1680 -120 1680 200 {lab=vss}
 N 2080 -220 2200 -220 {lab=stage_diff}
-C {sky130_fd_pr/res_high_po.sym} 2200 -280 0 0 {name=Rzero_diff W=1 L=92 mult=1 model=res_high_po spiceprefix=X}
-T {30 kohm} 2220 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 -280 0 0 {name=Rzero_diff W=1 L=69 mult=1 model=res_high_po spiceprefix=X}
+T {22.5 kohm, see below} 2220 -300 0 0 0.2 0.2 {}
 N 2200 -250 2200 -220 {lab=stage_diff}
 N 2200 -220 2200 -100 {lab=stage_diff}
 N 2200 -100 2280 -100 {lab=stage_diff}
 N 2180 -280 2180 200 {lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -280 0 0 {name=Cmiller_diff W=38 L=38 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {about 3 pF} 2420 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -280 0 0 {name=Cmiller_diff W=42 L=42 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {about 3.5 pF} 2420 -240 0 0 0.2 0.2 {}
 N 2200 -310 2200 -340 {lab=zero_diff}
 N 2200 -340 2400 -340 {lab=zero_diff}
 N 2400 -340 2400 -310 {lab=zero_diff}
@@ -342,3 +342,6 @@ N 3320 -400 3340 -400 {lab=vdd}
 N 3340 -400 3340 -430 {lab=vdd}
 N 3340 -430 3320 -430 {lab=vdd}
 N 3320 -370 3320 -330 {lab=rpd}
+T {rp loop compensation: with the 34 kohm tap string rp carries less load, and at 30 kohm and 3 pF the loop's gain above the zero
+sat at 0 dB from 4 to 10 MHz, so it crossed at 14.7 MHz with 49.4 deg (ref_loop, ss, -40 C, code 0). 22.5 kohm and 3.5 pF keep
+that shelf under 1 with the zero near where it was (79 against 87 ns): 55.2 deg at worst (fs, 125 C), 52.1 deg with ibias at 12 uA} 1700 260 0 0 0.2 0.2 {}

@@ -811,6 +811,31 @@ at 12 MHz is then 0.31 to 0.98 ns at ff (bench taps_dc, both ends), just inside 
 spuatt_ref's Min_rn fell from 21 to 9 mV (fs, 125 °C, code 0), because the 34 kΩ string draws
 less than half the old string's current from rp and rn. Every row still passes at those corners.
 
+**The reference loop lost its margin to the longer string.** The CI run of 977387f failed
+ref_margin at 49.4° (bench ref_loop, ss, −40 °C, code 0, rp's driver). The same bench at ss,
+−40 °C gave 62.3° on the commit before the fine stage and 50.5° on 836c7be, so the 34 kΩ string
+did it, not the later switch and plate changes (49.4° on 893d647). With less than half the old
+string's current rp carries less load, and above the zero of Rzero_diff and Cmiller_diff the rp
+loop's gain now sat at 0 to 3 dB from 4 to 10 MHz, with a peak at 10 MHz, so it crossed at
+14.7 MHz where the phase is falling fast. Fewer plates on tapp and tapn did not help (2 plates:
+47.6°), a larger Mout_rp or a larger Rzero_diff made it worse (30.9° and 27.7°), and a larger
+Cmiller_diff alone gave 50.2° (scratch copies, same run). A smaller Rzero_diff lowers the shelf:
+20 kΩ gave 63.7° there but cost fs, 125 °C 3°, where the loop crosses at 1.5 MHz on the zero's
+lead. Rzero_diff went from 30 to 22.5 kΩ and Cmiller_diff from 2.9 to 3.5 pF, which keeps the zero
+near where it was (79 against 87 ns). Bench ref_loop then gives 55.2° at worst (fs, 125 °C) and
+65.9° at ss, −40 °C, where the crossing is back at 2.7 to 4.6 MHz; with ibias at 12 µA 60.8° at
+ss, −40 °C and 52.1° at fs, 125 °C, and with the inputs at 0.35 V 52.9° at fs, 125 °C (all scratch
+runs of the repaired cell). The master loop keeps 62.7° (bench loop, ff, −40 °C, against 61.7°),
+settling is unchanged (0.036 dB at ss, 125 °C, 0.055 dB with 8 µA), and the worst spur on vdd
+ripple moves from −65.1 to −66.4 dBc (bench ripple, ss, −40 °C, 12 MHz; −66.3 dBc at fs), with
+the 1 and 47 MHz figures within 0.4 dB of before.
+
+**The tap-select fault stopped applying.** tests/faults/tap_select_swapped.patch was written
+against 836c7be's drawing, and the resize of the f0 and f1 switches in 893d647 moved the lines it
+changes, so `patch` refused all four hunks and the sign-off's faults check failed with an error in
+the same CI run. It was made again against the current drawing; applied to a copy, it gives
+1.044 dB on function_tt (bench function, tt), which fails the row as before.
+
 **Figures.** Bench fine with 20 samples at tt, ss, ff and fs at both temperature ends (extracted
 core, other blocks schematic, commit 836c7be) gives a worst gain error of 0.494 dB (ss, −40 °C,
 sample 15) and a worst step error of 0.031 dB (ss, 125 °C, sample 13). Without mismatch the steps
