@@ -41,43 +41,44 @@ the master and slave dividers together are spuatt_core
 ## Results
 
 The corners are the locked ones: tt (1.8 V), ss (1.62 V, resistors high), ff (1.98 V, resistors low)
-and fs (1.62 V, resistors low), the last for the gate's headroom at code 7. Each table gives the
-worst figure at each corner, over all eight codes and both temperature ends, the 20 mismatch
-samples of the gain rows, and the settings of the second-phase rows: the inputs at 0.25 and
-0.35 V (gain_error_cm), 10 mV on vdd at 1, 12 and 47 MHz (ripple_spur), and ibias at 8 and 12 µA
+and fs (1.62 V, resistors low), the last for the gate's headroom at code 31. Each table gives the
+worst figure at each corner, over the codes that its bench runs (all 32 for fine; the eight coarse
+codes and code 31 for loop and settling, whose steps also pass code 27; the eight coarse codes for
+the rest) and both temperature ends, the 20 mismatch samples of the gain and fine rows, and the
+settings of the second-phase rows: the inputs at 0.25 and 0.35 V (gain_error_cm), 10 mV on vdd at
+1, 12 and 47 MHz (ripple_spur), and ibias at 8 and 12 µA
 (settling_bias, phase_margin_bias). Both are written by `tools/results_table.py` (`make summary`) from
 `spec/values.csv` of `signoff run signoff/spuatt.toml` and `signoff run signoff/spuatt_core.toml`,
 and the Netlist column from the cells that those runs simulated: spuatt_core is drawn
 (`layout/spuatt_core.tcl`), and every row runs on its extraction (capacitance only), with the other
-five blocks as schematics. Stretch rows gate nothing. gain_error_fine and fine_step wait for the
-fine stage, which is not built yet, and are on the pending list. The tables below are from the CI
-run (`.ci/run` in a clean clone, empty HOME) of commit f067312.
+five blocks as schematics. Stretch rows gate nothing. The tables below are from the CI run
+(`.ci/run` in a clean clone, empty HOME) of commit 5eefb74.
 
 The whole attenuator (configuration spuatt):
 
 <!-- results: tools/results_table.py spuatt -->
 | Row | Bench | Limit | tt | ss | ff | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_tt | function | ≤ 0.8 dB | 0.1283 | not run | not run | not run | spuatt_core extracted, other blocks schematic |
-| function | function | ≤ 0.8 dB | 0.1283 | 0.0622 | 0.1807 | 0.1897 | spuatt_core extracted, other blocks schematic |
-| gain_error | gain | ≤ 0.8 dB | 0.4934 | 0.5291 | 0.4468 | 0.4562 | spuatt_core extracted, other blocks schematic |
-| gain_error_stretch (stretch) | gain | ≤ 0.4 dB | 0.4934 | 0.5291 | 0.4468 | 0.4562 | spuatt_core extracted, other blocks schematic |
-| bandwidth | bandwidth | ≥ 100 MHz | 274.1 | 260 | 290.9 | 276.7 | spuatt_core extracted, other blocks schematic |
-| thd | thd | ≤ -40 dBc | -46.09 | -45.55 | -46.92 | -47.04 | spuatt_core extracted, other blocks schematic |
-| thd_stretch (stretch) | thd | ≤ -50 dBc | -46.09 | -45.55 | -46.92 | -47.04 | spuatt_core extracted, other blocks schematic |
-| settling | settling | ≤ 0.1 dB | 0.00389 | 0.00431 | 0.00471 | 0.01132 | spuatt_core extracted, other blocks schematic |
-| phase_margin | loop | ≥ 50 deg | 62.52 | 63.72 | 62.58 | 63.43 | spuatt_core extracted, other blocks schematic |
+| function_tt | function | ≤ 0.8 dB | 0.0967 | not run | not run | not run | spuatt_core extracted, other blocks schematic |
+| function | function | ≤ 0.8 dB | 0.0967 | 0.047 | 0.1509 | 0.1745 | spuatt_core extracted, other blocks schematic |
+| gain_error | gain | ≤ 0.8 dB | 0.4683 | 0.4977 | 0.4308 | 0.4418 | spuatt_core extracted, other blocks schematic |
+| gain_error_stretch (stretch) | gain | ≤ 0.4 dB | 0.4683 | 0.4977 | 0.4308 | 0.4418 | spuatt_core extracted, other blocks schematic |
+| bandwidth | bandwidth | ≥ 100 MHz | 273.7 | 259.6 | 290.5 | 276.2 | spuatt_core extracted, other blocks schematic |
+| thd | thd | ≤ -40 dBc | -46.07 | -45.54 | -46.88 | -46.99 | spuatt_core extracted, other blocks schematic |
+| thd_stretch (stretch) | thd | ≤ -50 dBc | -46.07 | -45.54 | -46.88 | -46.99 | spuatt_core extracted, other blocks schematic |
+| settling | settling | ≤ 0.1 dB | 0.0195 | 0.03638 | 0.01423 | 0.03229 | spuatt_core extracted, other blocks schematic |
+| phase_margin | loop | ≥ 50 deg | 63.19 | 64.75 | 62.66 | 64.04 | spuatt_core extracted, other blocks schematic |
 | bias_margin | bias_loop | ≥ 50 deg | 88.57 | 89.39 | 88.35 | 88.63 | spuatt_core extracted, other blocks schematic |
 | supply_current | supply | ≤ 2.2 mA | 0.887 | not run | not run | not run | spuatt_core extracted, other blocks schematic |
-| model_agreement | model | ≤ 0.2 dB | 0.1125 | not run | not run | not run | Verilog-A model against spuatt_core extracted, other blocks schematic |
-| gain_error_cm | gain | ≤ 0.8 dB | 0.5091 | 0.5439 | 0.4614 | 0.4696 | spuatt_core extracted, other blocks schematic |
+| model_agreement | model | ≤ 0.2 dB | 0.1065 | not run | not run | not run | Verilog-A model against spuatt_core extracted, other blocks schematic |
+| gain_error_cm | gain | ≤ 0.8 dB | 0.4816 | 0.5095 | 0.4436 | 0.4537 | spuatt_core extracted, other blocks schematic |
 | ref_input_current | gain | ≤ 1 uA | 0 | 0 | 0 | 0 | spuatt_core extracted, other blocks schematic |
-| ripple_spur | ripple | ≤ -60 dBc | -68.33 | -66.52 | -67.41 | -66.57 | spuatt_core extracted, other blocks schematic |
-| settling_bias | settling | ≤ 0.1 dB | 0.00763 | 0.00833 | 0.00768 | 0.01894 | spuatt_core extracted, other blocks schematic |
-| phase_margin_bias | loop | ≥ 50 deg | 61.99 | 63.68 | 61.15 | 61.71 | spuatt_core extracted, other blocks schematic |
-| ref_margin | ref_loop | ≥ 50 deg | 57.33 | 58.29 | 56.28 | 54.75 | spuatt_core extracted, other blocks schematic |
-| gain_error_fine | fine | ≤ 0.8 dB | no value | no value | no value | no value | none |
-| fine_step | fine | ≤ 0.1 dB | no value | no value | no value | no value | none |
+| ripple_spur | ripple | ≤ -60 dBc | -67.69 | -66.43 | -67.29 | -66.34 | spuatt_core extracted, other blocks schematic |
+| settling_bias | settling | ≤ 0.1 dB | 0.0344 | 0.05502 | 0.02662 | 0.05281 | spuatt_core extracted, other blocks schematic |
+| phase_margin_bias | loop | ≥ 50 deg | 62.74 | 64.79 | 61.46 | 62.46 | spuatt_core extracted, other blocks schematic |
+| ref_margin | ref_loop | ≥ 50 deg | 59.02 | 61.51 | 56.09 | 55.17 | spuatt_core extracted, other blocks schematic |
+| gain_error_fine | fine | ≤ 0.8 dB | 0.5057 | 0.5321 | 0.4725 | 0.4868 | spuatt_core extracted, other blocks schematic |
+| fine_step | fine | ≤ 0.1 dB | 0.02761 | 0.02871 | 0.02573 | 0.02662 | spuatt_core extracted, other blocks schematic |
 <!-- end of results -->
 
 The drawn core alone (configuration spuatt_core, which also checks its DRC and LVS): the slave
@@ -87,7 +88,7 @@ point.
 <!-- results: tools/results_table.py spuatt_core -->
 | Row | Bench | Limit | tt | ss | ff | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| core_bandwidth | core_ac | ≥ 250 MHz | 324.6 | 301.9 | 353.4 | 341.1 | spuatt_core extracted, other blocks schematic |
+| core_bandwidth | core_ac | ≥ 250 MHz | 323.9 | 301.2 | 352.7 | 340.2 | spuatt_core extracted, other blocks schematic |
 <!-- end of results -->
 
 ![spuatt_core as drawn](doc/spuatt_core.png)
@@ -110,7 +111,7 @@ amplifier's offset is a parameter (ea_offset, 0 by default). The model bench (`m
 bench `model`) fits it at the corner it is given from block decks on the same netlists as the
 rows, so it follows the extracted core, and then runs the model and the transistors at all 32
 codes. The row model_agreement above is its figure, and the bench also prints the step from code
-6 to 7 at 100 ns, 300 ns and 1 µs and the −3 dB frequency at each coarse code, model and
+24 to 28 (coarse code 6 to 7 at f = 0) at 100 ns, 300 ns and 1 µs and the −3 dB frequency at each coarse code, model and
 transistors side by side. `make gainmap` runs it over every corner from −40 to 125 °C and
 `make twotone` runs a two-tone sweep on it with the transistors at every level. Both record their
 results, misses and failed runs too, in `doc/results/` (gainmap.md, twotone.md). Neither runs in
