@@ -197,16 +197,21 @@ alter Vdn dc = {CM}
 """
 
 
+def code_bits(k, f=0):
+    """(pin, 0 or 1) of coarse code k and fine code f."""
+    return [("b2", k >> 2), ("b1", (k >> 1) & 1), ("b0", k & 1), ("f1", f >> 1), ("f0", f & 1)]
+
+
+def bit_alters(vdd, bits):
+    """alter lines that set each pin's source to 0 or vdd."""
+    return "".join(f"alter V{name} dc = {vdd * level}\n" for name, level in bits)
+
+
 TAP_SETTINGS = [(k, 0) for k in COARSE] + [(7, 3)]
 
 
 def taps_deck(header, netlist, vdd):
-    runs = "".join(f"""alter Vb2 dc = {vdd * (k >> 2)}
-alter Vb1 dc = {vdd * ((k >> 1) & 1)}
-alter Vb0 dc = {vdd * (k & 1)}
-alter Vf1 dc = {vdd * (f >> 1)}
-alter Vf0 dc = {vdd * (f & 1)}
-op
+    runs = "".join(bit_alters(vdd, code_bits(k, f)) + f"""op
 let tap_ratio = (v(tapp) - v(tapn)) / (v(rp) - v(rn))
 print tap_ratio
 ac lin 1 1e3 1e3
@@ -346,12 +351,7 @@ def loop_deck(header, netlist, vdd, temp, loads, extras):
     """Loop gain, amplifier and loop factor at each coarse code; at the reference temperature also
     the amplifier at the ends of the bias current's range and the output swing."""
     bits = "\n".join(f"V{name} {name} 0 0" for name in ("b2", "b1", "b0", "eb2", "eb1"))
-    codes = "".join(f"""alter Vb2 dc = {vdd * (k >> 2)}
-alter Vb1 dc = {vdd * ((k >> 1) & 1)}
-alter Vb0 dc = {vdd * (k & 1)}
-alter Veb2 dc = {vdd * (k >> 2)}
-alter Veb1 dc = {vdd * ((k >> 1) & 1)}
-op
+    codes = "".join(bit_alters(vdd, code_bits(k)[:3] + [("eb2", k >> 2), ("eb1", (k >> 1) & 1)]) + f"""op
 let loop_vg = v(gate_core)
 let loop_ratio = (v(mp) - v(mn)) / (v(rp) - v(rn))
 print loop_vg loop_ratio
@@ -861,7 +861,6 @@ def fit(folder, header, netlist, vdd):
     p2_texp = float(np.mean([power_law({t: pole2[t][s] for t in pole2}) for s in range(4)]))
     a0_texp = power_law(a0)
     nominal_loop = loops[T_REF]
-    freq, _, beta, _ = nominal_loop["codes"][7]
     spread = [magnitude_at(f_, a[:, 0], SPREAD_PROBE_HZ) for f_, a in nominal_loop["spread"]]
     gbw_iexp = math.log(spread[1] / spread[0]) / math.log(BIAS_SPREAD[1] / BIAS_SPREAD[0])
     masters = [master_capacitance(f_, b, ratio, r_arm) - c_gate * float(channel_share(vg, triode, ut))

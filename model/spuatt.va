@@ -104,7 +104,7 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, 
     parameter real r_ibias = 1.0e4 from (0:inf);
     parameter real ibias_nom = 10e-6 from (0:inf);
 
-    real ut, dt, tk, r, knt, vtt, nt, sigmat;
+    real ut, dt, tk, tr, r, knt, vtt, nt, sigmat;
     real coarse, fine, ratio, r_coarse, r_fine, r_tap, x, gbw, pole2, a0t, vlin, wu, w2, top;
     real vicm, sigmas, sigmam, vps, vpm, qdp, qdn, qmp, qmn;
     real bias, current, isf, vtf, ibf, vsgp, vsgn, sourcep, sourcen;
@@ -164,10 +164,11 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, 
         ut = $vt;
         tk = $temperature;
         dt = tk - (t_ref + `P_CELSIUS0);
+        tr = tk / (t_ref + `P_CELSIUS0);
 
         // temperature laws
         r = r_arm * (1 + r_tc1 * dt + r_tc2 * dt * dt);
-        knt = kn * pow(tk / (t_ref + `P_CELSIUS0), -kn_texp);
+        knt = kn * pow(tr, -kn_texp);
         vtt = vt0 + vt_tc * dt;
         nt = n_slope + n_tc * dt;
         sigmat = sigma + sigma_tc * dt;
@@ -245,17 +246,15 @@ module spuatt(inp, inn, outp, outn, refp, refn, ibias, b2, b1, b0, f1, f0, vdd, 
 
         // error amplifier: the first stage integrates the error and slews at wu vlin, the
         // second follows it with its own pole inside the output swing
-        state = 0;
-        if (V(b1, vss) > V(vdd, vss) / 2) state = state + 1;
-        if (V(b2, vss) > V(vdd, vss) / 2) state = state + 2;
+        state = k / 2;  // b2 and b1, the amplifier's own bits
         if (state == 0) begin gbw = ea_gbw0; pole2 = ea_p2_0; end
         else if (state == 1) begin gbw = ea_gbw1; pole2 = ea_p2_1; end
         else if (state == 2) begin gbw = ea_gbw2; pole2 = ea_p2_2; end
         else begin gbw = ea_gbw3; pole2 = ea_p2_3; end
-        wu = `M_TWO_PI * gbw * pow(tk / (t_ref + `P_CELSIUS0), -ea_gbw_texp) * pow(bias, ea_gbw_iexp);
-        w2 = `M_TWO_PI * pole2 * pow(tk / (t_ref + `P_CELSIUS0), -ea_p2_texp);
-        a0t = ea_a0 * pow(tk / (t_ref + `P_CELSIUS0), -ea_a0_texp);
-        vlin = ea_vlin * tk / (t_ref + `P_CELSIUS0);
+        wu = `M_TWO_PI * gbw * pow(tr, -ea_gbw_texp) * pow(bias, ea_gbw_iexp);
+        w2 = `M_TWO_PI * pole2 * pow(tr, -ea_p2_texp);
+        a0t = ea_a0 * pow(tr, -ea_a0_texp);
+        vlin = ea_vlin * tr;
         top = V(vdd, vss) - ea_headroom;
         I(stage1, vss) <+ 1e-12 * ddt(V(stage1, vss));
         I(stage1, vss) <+ -1e-12 * wu * vlin * tanh((V(mp, mn) - V(tap, vss) + ea_offset) / vlin);

@@ -429,7 +429,7 @@ def test_agreement_picks_the_worst_code_in_either_order():
 
 # runs of the compiled model on a card fitted by bench model at tt
 
-FIXTURE = ROOT_DIR / "tests" / "fixtures" / "model_tt.json"
+RECORD = ROOT_DIR / "tests" / "cases" / "model_tt.json"
 
 
 def model_run(folder, params, deck):
@@ -446,7 +446,7 @@ def model_gains(folder, params):
 
 
 def test_fitted_card_agrees_and_a_stale_tap_fit_does_not(tmp_path):
-    record = json.loads(FIXTURE.read_text())
+    record = json.loads(RECORD.read_text())
     good = model_gains(tmp_path, record["params"])
     assert fit.agreement(good, record["transistor_gain_db"])[1] <= 0.2
 
@@ -463,7 +463,7 @@ def test_divider_pole_follows_its_equation(tmp_path):
     # R_th the arm and the 100 ohm source times the slave's ratio, within 10 % for the follower's own
     # pole. OpenVAF once built this model with the node capacitance scaled by the code (169 MHz
     # instead of 116 at code 0, 454 instead of 245 at code 7).
-    params = dict(json.loads(FIXTURE.read_text())["params"])
+    params = dict(json.loads(RECORD.read_text())["params"])
     for name in ("c_gate", "cgs_f", "cout_f", "c_wire_out", "cin_f", "c_wire_div"):
         params[name] = 0
     params["c_div"] = 1e-12
@@ -494,7 +494,7 @@ def test_bench_parameters_follow_the_run():
 
 def test_amplifier_offset_moves_the_gain_as_the_master_ratio(tmp_path):
     # an input offset v_os leaves mp - mn at 0.2 a - v_os, and the slave follows the master's device
-    params = json.loads(FIXTURE.read_text())["params"]
+    params = json.loads(RECORD.read_text())["params"]
     shifted = dict(params, ea_offset=2e-3)
     base, moved = model_gains(tmp_path, params), model_gains(tmp_path, shifted)
     arm = params["r_arm"]
@@ -510,7 +510,7 @@ def test_amplifier_offset_moves_the_gain_as_the_master_ratio(tmp_path):
 
 
 def test_follower_current_follows_the_bias_current(tmp_path):
-    params = json.loads(FIXTURE.read_text())["params"]
+    params = json.loads(RECORD.read_text())["params"]
 
     def supply(preamble, instance, load, where):
         found = []
