@@ -252,8 +252,8 @@ column names the test or run that covers each finding, or the part that will bri
      - serious
      - The model becomes the AGC's plant, with the fine stage.
      - Closed for the servo, the bandwidth and the temperature law. Bench ``model`` at tt prints the
-       step from code 6 to 7 (0.096 dB at 300 ns against 0.061 dB on the transistors) and f−3dB at
-       each coarse code (333 against 311 MHz at code 0), and ``make gainmap`` with one law over
+       step from code 24 to 28 (0.096 dB at 300 ns against 0.063 dB on the transistors) and f−3dB at
+       each coarse code (333 against 311 MHz at code 0, CI run of 5eefb74), and ``make gainmap`` with one law over
        temperature gives 0.136 dB at tt, −40 °C. The IM3 at 20 mVpp is still 6.0 dB optimistic
        (``make twotone``), so ``model_plant`` stays in ``signoff/pending``
    * - 30
@@ -303,7 +303,7 @@ column names the test or run that covers each finding, or the part that will bri
        0.03 dB each for rounding, c_k and random terms.
      - Closed. Nine coarse pairs with four-step sub-strings; the string script prints at most 0.027 dB
        a code and 0.029 dB a step, and the ``fine_step`` row (bench ``fine``, 20 samples, four corners,
-       both ends) reads 0.031 dB at worst (ss, 125 °C, sample 13; run of commit 836c7be)
+       both ends) reads 0.029 dB at worst (ss, 125 °C, sample 19; CI run of 5eefb74)
    * - 37
      - Code 31 (k = 7, f = 3) is the new worst code. vg is 1.345 V at 0.30 V and 1.406 V at 0.35 V
        of input common mode (fs, 125 °C, 1.62 V), plus σ 21 mV from the amplifier's offset, and its
@@ -311,8 +311,8 @@ column names the test or run that covers each finding, or the part that will bri
      - serious
      - Budgets named at code 31. The worst sample at 0.35 V stays under 1.47 V.
      - Closed. Benches ``loop`` and ``settling`` run code 31, so ``phase_margin``, ``phase_margin_bias``,
-       ``settling`` and ``settling_bias`` judge it: the step into code 31 settles to 0.062 dB at fs,
-       125 °C, 8 µA. Bench ``fine`` at fs, 125 °C with the inputs at 0.35 V puts vg at 1.434 V at
+       ``settling`` and ``settling_bias`` judge it: the step into code 31 settles to 0.055 dB at worst
+       (ss, 125 °C, 8 µA, CI run of 5eefb74). Bench ``fine`` at fs, 125 °C with the inputs at 0.35 V puts vg at 1.434 V at
        most over 20 samples, under 1.47 V
    * - 38
      - ±5 % on rp − rn costs ±0.047 dB at ss, −40 °C, code 0, because c_k follows the master's drive.

@@ -111,8 +111,8 @@ amplifier's offset is a parameter (ea_offset, 0 by default). The model bench (`m
 bench `model`) fits it at the corner it is given from block decks on the same netlists as the
 rows, so it follows the extracted core, and then runs the model and the transistors at all 32
 codes. The row model_agreement above is its figure, and the bench also prints the step from code
-24 to 28 (coarse code 6 to 7 at f = 0) at 100 ns, 300 ns and 1 µs and the −3 dB frequency at each coarse code, model and
-transistors side by side. `make gainmap` runs it over every corner from −40 to 125 °C and
+24 to 28 (coarse code 6 to 7 at f = 0) at 100 ns, 300 ns and 1 µs and the −3 dB frequency at each
+coarse code, model and transistors side by side. `make gainmap` runs it over every corner from −40 to 125 °C and
 `make twotone` runs a two-tone sweep on it with the transistors at every level. Both record their
 results, misses and failed runs too, in `doc/results/` (gainmap.md, twotone.md). Neither runs in
 CI.
@@ -130,7 +130,7 @@ make          # netlists the cells, draws the core, compiles the model and runs 
 make layout   # the drawn core: build/layout/spuatt_core.gds from layout/spuatt_core.tcl
 make model    # the Verilog-A model: build/model/spuatt.osdi
 make gainmap  # model gain at every code, corner and temperature, written to doc/results/
-make twotone  # two-tone IM3 against level on the model, one level on the transistors, to doc/results/
+make twotone  # two-tone IM3 against level on the model and on the transistors, to doc/results/
 make summary  # the results tables above, from the last signoff runs under build/signoff
 make test     # the measurement code's tests
 make datasheet  # noise and sensitivity benches at every corner, then doc/datasheet.md and its plots

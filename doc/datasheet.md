@@ -333,4 +333,5 @@ within 0.241 dB and its worst difference from the transistors is 0.149 dB (ss, �
 `make twotone` drives it with two tones at 4.8 and 5.2 MHz and runs the transistors at every level.
 At code 0 and 200 mVpp it gives −48.8 dBc of IM3 against −48.0 dBc on the transistors, but at
 20 mVpp −72.1 against −66.1 dBc, so small-signal distortion read from the model is optimistic by up
-to 6 dB (tt). Both records, with every point, are in doc/results/ (gainmap.md and twotone.md).
+to 6 dB (tt). Both records, with every point, are in doc/results/ (gainmap.md and twotone.md),
+from runs of commit 45d8313 with spuatt_core extracted and the other blocks schematic.

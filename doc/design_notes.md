@@ -856,7 +856,7 @@ block decks on the same netlists as the rows, then runs the model and the transi
 | model part | fitted from | what it takes |
 |---|---|---|
 | tap ratios a_0 .. a_8 | spuatt_taps alone, rp and rn stiff: codes 0 to 7 at f = 0, and code 7 at f = 3 for a_8 | ratio a_k + (f/4)(a_k+1 − a_k) at code n = 4k + f |
-| tap settling | the same runs, differential resistance of each tap pair at 1 kHz, and the tap pair's 63 % time after the step from code 6 to 7 in the loop block | r_tap0 .. r_tap8, r_sub for the sub-strings, c_tap |
+| tap settling | the same runs, differential resistance of each tap pair at 1 kHz, and the tap pair's 63 % time after the step from coarse code 6 to 7 in the loop block | r_tap0 .. r_tap8, r_sub for the sub-strings, c_tap |
 | reference | none: rp and rn sit at v_icm ± (refp − refn)/2, v_icm at inp and inn, as spuatt_ref puts them | refp and refn draw no current |
 | arms, Ms and Mm | spuatt_core at −40, 27 and 125 °C: arms, drain sweeps from 1 to 160 mV, node capacitance at seven gates | r_arm with a quadratic law, one triode law (kn as a power of T, vt0, n and σ linear in T), c_div and c_gate |
 | amplifier | spuatt_ea around spuatt_core and spuatt_taps, broken at the gate, at each coarse code and the three temperatures; a transient of the same loop for the slew; taps outside the range for the swing | A_0, unity-gain frequency and second pole for each setting of b2 and b1, power laws in T and in I(ibias), slew as ea_vlin, output floor and headroom, ea_offset (0, for the user) |
@@ -865,8 +865,8 @@ block decks on the same netlists as the rows, then runs the model and the transi
 | wire loads | netlist/spuatt.spice (Cw_dp, Cw_outp and the loop's Cw_mp, Cw_tapp, Cw_gate) | c_wire_div, c_wire_out |
 
 The bench prints agree_db at all 32 codes (row model_agreement), and as its own figures the step
-error 100 ns, 300 ns and 1 µs after the step from code 6 to 7 (f = 0, 100 mV DC across the inputs)
-and the −3 dB frequency at each coarse code, each for the model and for the transistors. At tt
+error 100 ns, 300 ns and 1 µs after the step from code 24 to 28 (coarse code 6 to 7 at f = 0,
+100 mV DC across the inputs) and the −3 dB frequency at each coarse code, each for the model and for the transistors. At tt
 (commit 514d5d1, spuatt_core extracted, the other blocks schematic, 55 s of CPU):
 
 | figure | model | transistors |
