@@ -194,6 +194,12 @@ def test_twotone_record_with_a_garbled_row_fails(tmp_path):
 
 # the model as the AGC's plant
 
+def test_code_bits_put_b2_and_f1_first():
+    assert fit.code_bits(6, 1) == [("b2", 1), ("b1", 1), ("b0", 0), ("f1", 0), ("f0", 1)]
+    assert fit.code_bits(1, 2) == [("b2", 0), ("b1", 0), ("b0", 1), ("f1", 1), ("f0", 0)]
+    assert fit.bit_alters(1.8, [("b2", 1), ("f0", 0)]) == "alter Vb2 dc = 1.8\nalter Vf0 dc = 0.0\n"
+
+
 def test_coarse_ratios_take_a8_from_three_quarters():
     taps = [0.61, 0.55, 0.49, 0.44, 0.40, 0.36, 0.32, 0.287, 0.287 + 0.75 * (0.257 - 0.287)]
     ratios = fit.coarse_ratios(taps)
