@@ -310,10 +310,11 @@ column names the test or run that covers each finding, or the part that will bri
        crossing is 18 % below code 7's.
      - serious
      - Budgets named at code 31. The worst sample at 0.35 V stays under 1.47 V.
-     - Closed. Benches ``loop`` and ``settling`` run code 31, so ``phase_margin``, ``phase_margin_bias``,
+     - Partly closed. Benches ``loop`` and ``settling`` run code 31, so ``phase_margin``, ``phase_margin_bias``,
        ``settling`` and ``settling_bias`` judge it: the step into code 31 settles to 0.055 dB at worst
-       (ss, 125 °C, 8 µA, CI run of 5eefb74). Bench ``fine`` at fs, 125 °C with the inputs at 0.35 V puts vg at 1.434 V at
-       most over 20 samples, under 1.47 V
+       (ss, 125 °C, 8 µA, CI run of 5eefb74). The gate is not closed: bench ``fine`` at fs, 125 °C
+       with the inputs at 0.35 V puts vg at 1.434 V over 20 samples, but at 1.475 V over 200
+       (sample 63, code 31), over 1.47 V (``gate_headroom`` in ``signoff/pending``)
    * - 38
      - ±5 % on rp − rn costs ±0.047 dB at ss, −40 °C, code 0, because c_k follows the master's drive.
      - minor
@@ -325,4 +326,4 @@ column names the test or run that covers each finding, or the part that will bri
      - minor now, serious for the AGC
      - The AGC controller updates every code bit from one register, and the datasheet states the
        skew that the pins allow.
-     - none yet (``agc_loop`` in ``signoff/pending``)
+     - none yet (``agc_loop`` and ``code_skew`` in ``signoff/pending``)

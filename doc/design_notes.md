@@ -733,7 +733,8 @@ gives σ 1.26 mV and a worst of −3.44 mV, and its own sample 90 reads −0.89 
 benches draw differently for one sample number or the offset in the loop is not the one that
 ea_loop measures. Which of the two was not run down. At σ 1.26 mV, −4.58 mV is a 3.6σ draw. The earlier 200-sample worst of
 0.651 dB came from other draws of a netlist with fewer devices. The offset, not spuatt_ref, is
-the lever here, as it is for the stretch row, and the pending list carries it.
+the lever here, as it is for the stretch row. The 200-sample runs of the fine stage, under Fine
+stage, replace these figures.
 
 **Gate headroom.** The highest vg over the 200 samples at fs, 125 °C, 1.62 V with the inputs at
 0.35 V is 1.403 V (bench gain), under vdd − 0.15 V = 1.47 V. The output stage keeps 74 dB of gain
@@ -845,6 +846,30 @@ the worst gain error is 0.386 dB). That is under vdd − 0.15 V = 1.47 V, but ab
 which the amplifier keeps 74 dB, so the gain error budget's finite-gain term at code 31 runs a
 little over its line there. The loop bench, now with code 31, keeps at least 62.1° (tt and ff at
 both ends, ibias at 8, 10 and 12 µA).
+
+**Two hundred samples with the fine stage.** Bench fine was run with 200 samples at the two
+corner ends where the row's 20 samples are worst, and at fs, 125 °C with the inputs at 0.35 V,
+on 5cbd760 (extracted core, other blocks schematic, configuration spuatt), by
+
+    signoff sim signoff/spuatt.toml fine --corner fs --at temp=125 --samples 200 -j 3
+    signoff sim signoff/spuatt.toml fine --corner ss --at temp=-40 --samples 200 -j 3
+    signoff sim signoff/spuatt.toml fine --corner fs --at temp=125 --at vicm=0.35 --samples 200 -j 4
+
+| run | worst gain error | second | samples over 0.4 dB | worst step error | highest vg |
+|---|---|---|---|---|---|
+| fs, 125 °C, inputs at 0.30 V | 0.779 dB (sample 63, code 31) | 0.647 dB | 17 | 0.032 dB | 1.414 V |
+| ss, −40 °C, inputs at 0.30 V | 0.594 dB (sample 63, code 31) | 0.550 dB | 17 | 0.029 dB | 1.095 V |
+| fs, 125 °C, inputs at 0.35 V | 0.766 dB (sample 63, code 31) | 0.635 dB | 16 | 0.032 dB | 1.475 V |
+
+No sample is over 0.8 dB, so the 0.848 dB of the earlier 200-sample run (bench gain, sample 90,
+code 7, before the fine stage) is not repeated. That is a different draw rather than a smaller
+tail. The longer string, its sub-strings and the new switches change the order in which the netlist
+draws its mismatch, so sample numbers do not carry over, and sample 90 now reads 0.18 dB. The worst is again one sample, about 0.02 dB inside the limit.
+Its gate needs 1.475 V at code 31 with the inputs at 0.35 V, over the vdd − 0.15 V = 1.47 V that
+design review case 37 allows, where the amplifier's output stage has about 64 dB of gain rather
+than 74 (scratch ea_loop at fs, 125 °C, under Amplifier against supply ripple and bias current).
+Less amplifier offset (the stretch row's lever) or Ms and Mm at 18/2 are the two routes. Neither
+has been tried, and the pending list carries it as gate_headroom.
 
 ## Model as the AGC's plant
 
