@@ -6,26 +6,30 @@ S {}
 E {}
 T {spuatt_sf: output source followers} 100 -420 0 0 0.4 0.4 {}
 T {Bias} 160 -360 0 0 0.3 0.3 {}
+T {Supply filter} 430 -400 0 0 0.3 0.3 {}
 T {Follower, p side} 640 -360 0 0 0.3 0.3 {}
 T {Follower, n side} 1040 -360 0 0 0.3 0.3 {}
 T {Wire loads} 400 340 0 0 0.3 0.3 {}
-N 120 -260 220 -260 {lab=vdd}
-N 220 -260 250 -260 {lab=vdd}
-N 250 -260 340 -260 {lab=vdd}
-N 340 -260 720 -260 {lab=vdd}
-N 720 -260 750 -260 {lab=vdd}
-N 750 -260 1120 -260 {lab=vdd}
-N 1120 -260 1150 -260 {lab=vdd}
-N 220 -260 220 -190 {lab=vdd}
-N 220 -160 250 -160 {lab=vdd}
-N 250 -160 250 -260 {lab=vdd}
-N 340 -260 340 -210 {lab=vdd}
-N 720 -260 720 -190 {lab=vdd}
-N 720 -160 750 -160 {lab=vdd}
-N 750 -160 750 -260 {lab=vdd}
-N 1120 -260 1120 -190 {lab=vdd}
-N 1120 -160 1150 -160 {lab=vdd}
-N 1150 -160 1150 -260 {lab=vdd}
+N 120 -320 520 -320 {lab=vdd}
+N 220 -260 250 -260 {lab=vddf}
+N 250 -260 340 -260 {lab=vddf}
+N 340 -260 520 -260 {lab=vddf}
+N 520 -260 600 -260 {lab=vddf}
+N 600 -260 720 -260 {lab=vddf}
+N 720 -260 750 -260 {lab=vddf}
+N 750 -260 1120 -260 {lab=vddf}
+N 1120 -260 1150 -260 {lab=vddf}
+N 220 -260 220 -190 {lab=vddf}
+N 220 -160 250 -160 {lab=vddf}
+N 250 -160 250 -260 {lab=vddf}
+N 340 -260 340 -210 {lab=vddf}
+N 600 -260 600 -230 {lab=vddf}
+N 720 -260 720 -190 {lab=vddf}
+N 720 -160 750 -160 {lab=vddf}
+N 750 -160 750 -260 {lab=vddf}
+N 1120 -260 1120 -190 {lab=vddf}
+N 1120 -160 1150 -160 {lab=vddf}
+N 1150 -160 1150 -260 {lab=vddf}
 N 120 -100 160 -100 {lab=ibf}
 N 160 -100 220 -100 {lab=ibf}
 N 220 -100 340 -100 {lab=ibf}
@@ -74,7 +78,7 @@ N 720 300 820 300 {lab=vss}
 N 820 300 960 300 {lab=vss}
 N 960 300 1120 300 {lab=vss}
 N 1120 300 1220 300 {lab=vss}
-C {iopin.sym} 120 -260 0 1 {name=p5 lab=vdd}
+C {iopin.sym} 120 -320 0 1 {name=p5 lab=vdd}
 C {iopin.sym} 120 -100 0 1 {name=p4 lab=ibf}
 C {ipin.sym} 120 10 0 0 {name=p0 lab=dp}
 C {ipin.sym} 120 130 0 0 {name=p1 lab=dn}
@@ -100,3 +104,10 @@ C {capa.sym} 820 -10 0 0 {name=Cw_outp value=90f}
 C {capa.sym} 960 160 0 0 {name=Cw_dn value=10f}
 C {capa.sym} 1220 -10 0 0 {name=Cw_outn value=90f}
 T {dp and dn: wiring. outp and outn: wiring and the follower n-well to substrate} 400 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 520 -290 0 0 {name=Rfilt[1:0] W=5.73 L=6.5 mult=1 model=res_high_po_5p73 spiceprefix=X}
+C {lab_pin.sym} 500 -290 0 0 {name=l1 sel=true lab=vss}
+T {two in parallel, about 240 ohm: 0.13 V at the sources' 0.52 mA, 45 uA per um of width} 540 -345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=Cfilt[2:0] W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 600 -170 0 0 {name=l2 sel=true lab=vss}
+T {about 17 pF: with Rfilt a 40 MHz corner, so ripple at 148 MHz no longer reaches the outputs' common mode} 620 -230 0 0 0.2 0.2 {}
+C {lab_wire.sym} 440 -260 0 0 {name=l3 sel=true lab=vddf}
