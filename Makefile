@@ -42,9 +42,16 @@ build/model/spuatt.osdi: model/spuatt.va
 	@mkdir -p build/model
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
-gain: netlists
+# the gain rows run at both temperature ends, so signoff sim writes one folder for each
+GAIN_RUNS := build/signoff/spuatt.sim.gain/spec/gain
+
+gain: netlists layout
 	signoff sim signoff/spuatt.toml gain --corner tt --samples 0
-	@grep -E '^(vg|gain_db|error_db) ' build/signoff/spuatt.sim.gain/spec/gain/tt/run.log
+	@logs=$$(ls $(GAIN_RUNS)/*/run.log 2>/dev/null); \
+	  [ -n "$$logs" ] || { echo "signoff sim wrote no run.log under $(GAIN_RUNS)"; exit 1; }; \
+	  for log in $$logs; do \
+	    echo "$$log"; grep -E '^(vg|gain_db|error_db) ' $$log || { echo "no figures in $$log"; exit 1; }; \
+	  done
 
 # model records, written to doc/results/ with what missed or failed; neither runs in CI. The
 # temperatures between -40 and 125 C check the laws that each run fits over those two and 27 C.

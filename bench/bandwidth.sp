@@ -11,9 +11,9 @@ Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss spuatt
 .control
 set appendwrite
 foreach k 0 1 2 3 4 5 6 7
-  alterparam code=$k
-  reset
-  op
+  alter vb0 dc = supply*($k - 2*floor($k/2))
+  alter vb1 dc = supply*(floor($k/2) - 2*floor($k/4))
+  alter vb2 dc = supply*floor($k/4)
   ac dec 20 1e6 1e10
   write bandwidth.raw v(outp) v(outn) v(inp) v(inn)
 end

@@ -1000,3 +1000,48 @@ gain rows must catch it: row function_tt reads 1.384 dB (bench function, tt, sam
 printed it again, so the fit read two values where it expected one. A vector made before an `op`
 is also gone after it, since each analysis opens a new plot, so every figure is printed right after
 the analysis that makes it.
+
+## Supply ripple to 148 MHz
+
+Ripple above the rows' old frequencies reached the output: 10 mV on vdd at 148 MHz gave −58.9 to
+−55.1 dBc over the eight codes (bench ripple, ss, −40 °C, core extracted). The two sidebands at 143
+and 153 MHz were equal and the component at 148 MHz itself 30 dB lower, so the gain was being
+modulated. The gate looked like the way in, since its own ripple had been the path at 12 and
+47 MHz before the amplifier's repair. It is not the path at 148 MHz. Scratch copies of the ripple
+run (ss, −40 °C, 148 MHz alone, reltol 1e-4, 0.2 ns, 2 µs, extracted core) gave:
+
+| run | code 0 | code 3 |
+|---|---|---|
+| as built | −55.17 dBc | −55.91 dBc |
+| Ms's gates behind an ideal low-pass from vg (50 kΩ, 2 pF to vss) | −54.94 dBc | −55.64 dBc |
+| spuatt_sf on a clean supply, every other block on the ripple | −68.9 dBc | not run |
+
+An AC run of the same copy (code 0, 1 V on vdd) shows where it goes. At 148 MHz the common mode of
+dp and dn carries −26.4 dB of vdd, the outputs' common mode −24.0 dB, and vg only −36.7 dB. The
+followers' current sources couple vdd into the outputs through their drain junctions and
+gate-drain overlap, and the followers' gate-source capacitance (about 1.4 pF each) carries the
+outputs' common mode back to dp and dn, which the arms hold only through about 1.3 kΩ. A
+common-mode move of dp and dn changes Ms's overdrive exactly as a move of its gate does, so the
+gain follows it. A low-pass on Ms's gate would leave the gate still while its source and drain
+move, which is why it did nothing.
+
+The cure has to keep vdd out of the current sources at 148 MHz. Variants of spuatt_sf in the AC
+copy, common mode of dp and dn at 148 MHz:
+
+| variant | dp, dn common mode |
+|---|---|
+| as built | −26.4 dB |
+| the sources' drain junctions removed (ad, as = 0) | −27.9 dB |
+| twice the MIM from the gate line to vdd | −27.0 dB |
+| sources of 100/1 in place of 200/1 | −30.5 dB |
+| sources, their diode and the gate-line MIM on vdd through 200 Ω, 20 pF to vss (ideal) | −36.6 dB |
+| the same through 400 Ω | −40.7 dB |
+
+The filtered supply wins, because it quiets every terminal of the sources at once. In the
+transient copy the ideal 200 Ω, 20 pF filter gave −74.2 and −72.9 dBc at codes 0 and 3, and
+400 Ω −76.7 and −76.6 dBc. spuatt_sf now feeds its diode, its gate-line MIM and both sources from
+vddf, which is vdd through two res_high_po 5.73/6.5 in parallel (about 240 Ω) with three MIM plates
+of 50 × 50 µm (about 17 pF) to vss, a 40 MHz corner. The resistors drop about 0.13 V at the
+sources' 0.52 mA, which leaves the sources 0.42 V at ss, −40 °C. With the kit's devices the
+transient copy reads −74.0 and −72.8 dBc at codes 0 and 3. The row's figures at every corner,
+with all four ripple frequencies on vdd at once, are in the README.
