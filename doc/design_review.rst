@@ -8,8 +8,11 @@ reading of the plan later added case 10. Cases 11 to 21 came from runs of the fi
 reading of the plan for the drawn core and the model. Cases 22 to 39 came from runs of the drawn
 build outside CI (probe decks copied from the sign-off runs, an RC extraction of the core, the model
 at held-out corners, 52 raw files with known answers and 24 damaged ones for the measurement code,
-200 mismatch samples at four corner ends) and from a reading of the second-phase plan. The last
-column names the test or run that covers each finding, or the part that will bring it.
+200 mismatch samples at four corner ends) and from a reading of the second-phase plan. Cases 40 to 53
+came from runs of the finished second phase outside CI (supply ripple at frequencies the rows did not
+use, a supply ramp, the model against the transistors, known-answer and damaged raw files for the
+measurement code, a fresh clone) and from a reading of the third-phase plan. The last column names
+the test or run that covers each finding, or the part that will bring it.
 
 .. list-table::
    :header-rows: 1
@@ -327,3 +330,101 @@ column names the test or run that covers each finding, or the part that will bri
      - The AGC controller updates every code bit from one register, and the datasheet states the
        skew that the pins allow.
      - none yet (``agc_loop`` and ``code_skew`` in ``signoff/pending``)
+   * - 40
+     - Supply ripple above the rows' frequencies reaches the gain. 10 mV on vdd at 148 MHz gives −58.9
+       to −55.1 dBc over the eight codes (ss, −40 °C, core extracted), and the rows stopped at 47 MHz.
+     - serious
+     - The path was found by runs: a low-pass on Ms's gate changed nothing, and spuatt_sf on a clean
+       supply took the sidebands to −68.9 dBc. The followers' current sources couple vdd into the
+       outputs' common mode, and the followers' gate capacitance carries it back to dp and dn. The
+       sources, their diode and their gate-line MIM now sit on a filtered supply (about 240 Ω and
+       17 pF to vss).
+     - ``ripple_spur`` with 148 MHz and its four frequencies on vdd at once, code 31 added to bench
+       ``ripple``; design notes, Supply ripple to 148 MHz
+   * - 41
+     - Start-up bursts. With vdd ramped in 5 µs the gain sits near 0 dB, 4 to 11.7 dB above the code's,
+       until vdd is up, then overshoots, and vg reaches 1.60 V at code 31. There is no off state.
+     - serious
+     - A power-down mode on pin en with the gate parked so that the divider mutes, every current off
+       and the outputs held.
+     - none yet: ``pd_current``, ``pd_isolation``, ``wake_settling`` and ``wake_overshoot`` (``power_down``
+       in ``signoff/pending``)
+   * - 42
+     - The bench's ibias fixture, an ideal 10 µA with 10 MΩ beside it, drives the pin to about 100 V
+       during a 1 µs supply ramp, and ngspice stops.
+     - minor
+     - A fixture current with compliance to its own supply node.
+     - none yet: benches ``ramp`` and ``wake`` (``power_down`` in ``signoff/pending``)
+   * - 43
+     - The model's full-scale steps are 2.0 dB off the transistors at 300 ns (31 to 0, tt), because b2
+       and b1 switch the amplifier's Miller capacitors mid-step and the model's slew is fitted in one
+       state only.
+     - serious for the AGC
+     - The model carries the compensation's switching and the slew in each state.
+     - none yet (``model_plant`` in ``signoff/pending``)
+   * - 44
+     - The model misses what an AGC designer tests: ripple to gain, the ibias slope's sign, the input
+       common mode, f−3dB at ss, 125 °C, power-up, the tap capacitance and the amplifier's gain near
+       the rail.
+     - serious for the AGC
+     - The model as the AGC's plant, in the AGC phase.
+     - none yet (``model_plant`` in ``signoff/pending``)
+   * - 45
+     - Ideal capacitors (the Cw\_ wire loads) sit inside spuatt_ea, spuatt_sf, spuatt_bias and
+       spuatt_taps, which LVS refuses, and spuatt_bias's XMp and XMs have no junction areas.
+     - minor
+     - Each drawn block loses its wire loads to its extraction.
+     - none yet: each block's LVS (``spuatt_*_layout`` in ``signoff/pending``)
+   * - 46
+     - The measurement code had five weak points: the loop margin read the first 0 dB crossing only,
+       the loop's sign was read at the sweep's first point, settling took the last point as final,
+       the ripple file held no v(vdd), and hand-run posts windowed on the last time point.
+     - minor
+     - The smallest margin over every crossing, the sign read below the lowest pole, the final value
+       from the last window, v(vdd) measured against vripple, the stop time checked.
+     - pytest cases of each, each failing on the code before its repair
+   * - 47
+     - rp − rn errs by ±0.7 % at fs, 125 °C across the codes, with 9 mV of slack on Min_rn.
+     - minor
+     - Room for Min_rn when spuatt_ref is touched for power-down.
+     - none yet (``power_down`` in ``signoff/pending``); bench ``ref_dc`` at fs, 125 °C
+   * - 48
+     - CI took 57 minutes and 403 CPU-minutes on 8 cores, which a 2-core machine cannot finish in 120
+       minutes.
+     - serious
+     - A budget of 150 CPU-minutes: the ripple row's frequencies at once, each bench as cheap as its
+       figure allows, CI printing its own CPU time.
+     - ``.ci/run`` prints its time, recorded in the README
+   * - 49
+     - ``make``, the README's first command, fails on a fresh clone, and CI never ran it.
+     - serious
+     - The gain target reads every temperature's run, and CI runs plain ``make``.
+     - ``.ci/run``
+   * - 50
+     - A park that acts only while en is low leaves the supply-ramp burst as it is, since vg starts at 0
+       with en tied to vdd.
+     - serious
+     - An internal enable, en and ready, drives the park.
+     - none yet: ``ramp_settling`` and ``ramp_overshoot`` (``power_down`` in ``signoff/pending``)
+   * - 51
+     - Powering down through vbp collapses the amplifier's filtered gate bias (τ 0.49 µs) and
+       spuatt_ref's, and the bias capacitors recharge at about 10 µA, so wake-up takes 2.5 to 3.5 µs.
+     - serious
+     - Power-down opens branches and leaves the filtered and vdd-referred nodes charged, with each RC on
+       the wake path budgeted against 2 µs.
+     - none yet: ``wake_settling`` (``power_down`` in ``signoff/pending``)
+   * - 52
+     - With rp − rn still under 20 to 50 % of its 0.2 V, a 2.8σ amplifier offset puts the gain more than
+       1 dB above final, which rows without mismatch cannot see.
+     - serious
+     - ready holds the park until spuatt_ref has settled, and the overshoot is judged on 20 samples.
+     - none yet: ``wake_overshoot_mismatch`` (``power_down`` in ``signoff/pending``)
+   * - 53
+     - A ripple or headroom route that changes the core would have it drawn twice if its repairs waited
+       for the string, and the top level's LVS would refuse the wire loads in netlist/spuatt.spice.
+     - serious
+     - The core is redrawn with its repairs in whichever step first changes it. The top level splits
+       into its connectivity and a wrapper with the wire loads, from one source.
+     - The ripple repair (spuatt_sf) and the amplifier's headroom leave the core as drawn, so its
+       repairs wait (``core_repairs`` in ``signoff/pending``); the top level's split comes with
+       ``spuatt_top_layout``
