@@ -277,3 +277,88 @@ def test_missing_fine_sample_fails(tmp_path):
     config.limits["spec"][0]["samples"] = 2
     with pytest.raises(datasheet.DatasheetError, match="sample 2"):
         datasheet.fine_runs(config)
+
+
+# supply ripple: four sines on vdd at once
+
+RIPPLE_ROW = {"name": "ripple_spur", "figure": "ripple.spur_dbc", "max": -60, "unit": "dBc",
+              "at": {"temp": [-40, 125], "vripple": 0.01, "fripple": 1e6, "fripple2": 12e6, "fripple3": 47e6,
+                     "fripple4": 148e6}}
+RIPPLE_LIMITS = {"corner": LIMITS["corner"], "spec": [RIPPLE_ROW]}
+FOUR_SINES = "fripple_1000000.0_fripple2_12000000.0_fripple3_47000000.0_fripple4_148000000.0"
+CELLS = CASE / "spuatt" / "spec" / "bandwidth" / "ss_temp_125" / "cells.spice"
+
+
+def ripple_log(folder, values):
+    folder.mkdir(parents=True)
+    shutil.copy(CELLS, folder)
+    (folder / "post.log").write_text("".join(f"spur_dbc = {value:.4f}\n" for value in values))
+    return folder
+
+
+def test_run_names_with_four_ripple_frequencies():
+    where = "ss fripple=1000000.0 fripple2=12000000.0 fripple3=47000000.0 fripple4=148000000.0 temp=-40.0 vripple=0.01"
+    folder = datasheet.run_folder(where)
+    assert folder == f"ss_{FOUR_SINES}_temp_-40.0_vripple_0.01"
+    assert datasheet.run_settings(folder) == ("ss", {"fripple": 1e6, "fripple2": 12e6, "fripple3": 47e6,
+                                                     "fripple4": 148e6, "temp": -40.0, "vripple": 0.01}, None)
+    assert (datasheet.describe_run(folder, RIPPLE_LIMITS, [31], datasheet.printed_codes("ripple", "spur_dbc"))
+            == "ss, −40 °C, 10 mV at 1, 12, 47 and 148 MHz on vdd, code 31")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.run_settings("ss_fripple5_1000000.0_temp_-40.0")
+
+
+@pytest.mark.parametrize("settings, words", [
+    ({"vripple": 0.01, "fripple": 7e6, "fripple2": 0.0, "fripple3": 0.0, "fripple4": 0.0}, "10 mV at 7 MHz on vdd"),
+    ({"vripple": 0.01, "fripple": 0.0, "fripple2": 12e6}, "10 mV at 12 MHz on vdd"),
+    ({"vripple": 0.01, "fripple": 1e6, "fripple2": 0.0, "fripple3": 47e6}, "10 mV at 1 and 47 MHz on vdd"),
+    ({"vripple": 0.005, "fripple": 0.0, "fripple2": 0.0}, "no ripple on vdd"),
+    ({"fripple": 12e6}, "ripple at 12 MHz on vdd"),
+])
+def test_ripple_words(settings, words):
+    assert datasheet.describe_settings(settings) == [words]
+
+
+def test_ripple_bench_prints_the_coarse_codes_then_31():
+    assert datasheet.printed_codes("ripple", "spur_dbc") == (0, 4, 8, 12, 16, 20, 24, 28, 31)
+
+
+def test_ripple_table_has_nine_codes(tmp_path):
+    bench = tmp_path / "ripple"
+    ripple_log(bench / f"ss_{FOUR_SINES}_temp_125.0_vripple_0.01", [-70.0 - code for code in range(9)])
+    ripple_log(bench / f"ss_{FOUR_SINES}_temp_-40.0_vripple_0.01", [-61.25] + [-65.0] * 8)
+    ripple_log(bench / f"tt_{FOUR_SINES}_temp_-40.0_vripple_0.01", [-66.0] * 9)
+    table = datasheet.ripple_table(datasheet.Config("spuatt", RIPPLE_LIMITS, tmp_path, {}))
+    assert table.splitlines() == [
+        "| Run | code 0 | code 4 | code 8 | code 12 | code 16 | code 20 | code 24 | code 28 | code 31 | Netlist |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| tt, −40 °C, 10 mV at 1, 12, 47 and 148 MHz on vdd | -66.0 | -66.0 | -66.0 | -66.0 | -66.0 | -66.0 | -66.0 "
+        "| -66.0 | -66.0 | extracted |",
+        "| ss, −40 °C, 10 mV at 1, 12, 47 and 148 MHz on vdd | -61.2 | -65.0 | -65.0 | -65.0 | -65.0 | -65.0 | -65.0 "
+        "| -65.0 | -65.0 | extracted |",
+        "| ss, 125 °C, 10 mV at 1, 12, 47 and 148 MHz on vdd | -70.0 | -71.0 | -72.0 | -73.0 | -74.0 | -75.0 | -76.0 "
+        "| -77.0 | -78.0 | extracted |",
+    ]
+
+
+def test_ripple_table_of_eight_codes_fails(tmp_path):
+    ripple_log(tmp_path / "ripple" / f"ss_{FOUR_SINES}_temp_-40.0_vripple_0.01", [-70.0] * 8)
+    with pytest.raises(datasheet.DatasheetError, match="expected 9 values of spur_dbc, found 8"):
+        datasheet.ripple_table(datasheet.Config("spuatt", RIPPLE_LIMITS, tmp_path, {}))
+
+
+def test_ripple_row_names_code_31(spec):
+    lines = ["row,where,value,unit,netlist\n"]
+    for corner in datasheet.CORNERS:
+        for temperature in ("-40.0", "125.0"):
+            worst = -61.5 if (corner, temperature) == ("ss", "-40.0") else -66.0
+            ripple_log(spec / "ripple" / f"{corner}_{FOUR_SINES}_temp_{temperature}_vripple_0.01", [-70.0] * 8 + [worst])
+            where = (f"{corner} fripple=1000000.0 fripple2=12000000.0 fripple3=47000000.0 fripple4=148000000.0 "
+                     f"temp={temperature} vripple=0.01")
+            lines += [f"ripple_spur,{where},{value},dBc,extracted\n" for value in (-70.0, worst)]
+    (spec / "values.csv").write_text("".join(lines))
+    figures = datasheet.read_values(spec / "values.csv", RIPPLE_LIMITS)
+    table = datasheet.rows_table([datasheet.Config("spuatt", RIPPLE_LIMITS, spec, figures)])
+    cells = line_of(table, "ripple_spur").split(" | ")
+    assert cells[4] == "-66 (tt, −40 °C, 10 mV at 1, 12, 47 and 148 MHz on vdd, code 31)"
+    assert cells[5] == "-61.5 (ss, −40 °C, 10 mV at 1, 12, 47 and 148 MHz on vdd, code 31)"

@@ -37,6 +37,7 @@ PRINTED_CODES = {
     ("fine", "step_error_db"): tuple(range(1, FINE_CODES)),
     ("fine", None): tuple(range(FINE_CODES)),
     ("loop", None): COARSE_CODES + (31,),
+    ("ripple", None): COARSE_CODES + (31,),
     ("settling", None): COARSE_CODES + (27, 31),
     ("model", "agree_db"): tuple(range(FINE_CODES)),
 }
@@ -113,9 +114,10 @@ def run_folder(where):
 
 
 # bench parameters that a row's at table may set besides the temperature
-PARAMETERS = ("fripple", "ibias_dc", "vicm", "vripple")
+RIPPLE_FREQUENCIES = ("fripple", "fripple2", "fripple3", "fripple4")
+PARAMETERS = RIPPLE_FREQUENCIES + ("ibias_dc", "vicm", "vripple")
 RUN_NAME = re.compile(r"([a-z]+)((?:_(?:" + "|".join(("temp",) + PARAMETERS) + r")_-?[\d.]+(?:e[+-]?\d+)?)*)(?:_sample_(\d+))?")
-SETTING = re.compile(r"_([a-z_]+?)_(-?[\d.]+(?:e[+-]?\d+)?)(?=_[a-z]|$)")
+SETTING = re.compile(r"_([a-z][a-z\d_]*?)_(-?[\d.]+(?:e[+-]?\d+)?)(?=_[a-z]|$)")
 
 
 def run_settings(name):
@@ -123,7 +125,10 @@ def run_settings(name):
     match = RUN_NAME.fullmatch(name)
     if not match:
         raise DatasheetError(f"unexpected run folder name {name!r}")
-    settings = {key: float(value) for key, value in SETTING.findall(match[2])}
+    pairs = SETTING.findall(match[2])
+    if "".join(f"_{key}_{value}" for key, value in pairs) != match[2]:
+        raise DatasheetError(f"cannot split the settings of run folder {name!r}")
+    settings = {key: float(value) for key, value in pairs}
     return match[1], settings, int(match[3]) if match[3] else None
 
 
@@ -140,10 +145,19 @@ def describe_settings(settings):
         words.append(f"inputs at {settings['vicm']:g} V")
     if "ibias_dc" in settings:
         words.append(f"ibias {settings['ibias_dc'] * 1e6:g} µA")
-    if "vripple" in settings or "fripple" in settings:
+    frequencies = [settings[key] for key in RIPPLE_FREQUENCIES if key in settings]
+    if "vripple" in settings or frequencies:
         level = f"{settings['vripple'] * 1e3:g} mV" if "vripple" in settings else "ripple"
-        at = f" at {settings['fripple'] / 1e6:g} MHz" if "fripple" in settings else ""
-        words.append(f"{level}{at} on vdd")
+
+        # a frequency of 0 puts no sine on vdd
+        sines = [f"{frequency / 1e6:g}" for frequency in frequencies if frequency]
+        if frequencies and not sines:
+            words.append("no ripple on vdd")
+        elif len(sines) > 1:
+            words.append(f"{level} at {', '.join(sines[:-1])} and {sines[-1]} MHz on vdd")
+        else:
+            at = f" at {sines[0]} MHz" if sines else ""
+            words.append(f"{level}{at} on vdd")
     return words
 
 
@@ -410,13 +424,15 @@ def ripple_table(config):
     """Spur against the tone at each code, one line a run of the ripple_spur row."""
     def order(folder):
         corner, settings, _ = run_settings(folder.name)
-        return CORNERS.index(corner), settings.get("temp", 0), settings.get("fripple", 0)
+        return (CORNERS.index(corner), settings.get("temp", 0),
+                tuple(settings.get(key, 0) for key in RIPPLE_FREQUENCIES))
 
     folders = sorted((config.spec_dir / "ripple").glob("*_vripple_*"), key=order)
     if not folders:
         raise DatasheetError(f"no run of bench ripple with ripple on vdd under {config.spec_dir}")
-    runs = [(None, folder, per_code(folder / "post.log", ["spur_dbc"])) for folder in folders]
-    return code_table(runs, "spur_dbc", config.limits, 1)
+    codes = printed_codes("ripple", "spur_dbc")
+    runs = [(None, folder, per_code(folder / "post.log", ["spur_dbc"], len(codes))) for folder in folders]
+    return code_table(runs, "spur_dbc", config.limits, 1, codes)
 
 
 # area
@@ -475,10 +491,12 @@ def bench_runs(runs_dir, bench, names):
     return found
 
 
-def code_table(runs, name, limits, digits):
-    lines = ["| Run | " + " | ".join(f"code {code}" for code in COARSE_CODES) + " | Netlist |",
-             "|---" * (CODES + 2) + "|"]
+def code_table(runs, name, limits, digits, codes=COARSE_CODES):
+    lines = ["| Run | " + " | ".join(f"code {code}" for code in codes) + " | Netlist |",
+             "|---" * (len(codes) + 2) + "|"]
     for _, folder, values in runs:
+        if len(values[name]) != len(codes):
+            raise DatasheetError(f"{folder}: expected {len(codes)} values of {name}, found {len(values[name])}")
         cells = " | ".join(f"{value:.{digits}f}" for value in values[name])
         lines.append(f"| {describe_run(folder.name, limits)} | {cells} | {netlist_of(folder)} |")
     return "\n".join(lines) + "\n"
