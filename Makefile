@@ -75,18 +75,25 @@ twotone: netlists layout model
 summary:
 	$(PYTHON) tools/results_table.py --readme
 
-# datasheet: the noise and sensitivity benches at every corner, then the tables and plots from
-# those runs and from the last sign-off runs under SIGNOFF_BUILD. Not part of CI. With make -j3
-# at most three runs go at once, each on one core.
+# datasheet: the noise and sensitivity benches at every corner and the ripple sweep, then the
+# tables and plots from those runs and from the last sign-off runs under SIGNOFF_BUILD. Not part
+# of CI. With make -j3 at most three runs go at once, each on one core.
 SIGNOFF_BUILD     ?= build/signoff
 DATASHEET_FLAGS   ?=
 DATASHEET_BENCHES := noise sensitivity
 DATASHEET_RUNS    := $(foreach bench,$(DATASHEET_BENCHES),$(foreach corner,tt ss ff fs,$(bench)_$(corner)))
 
-.PHONY: $(DATASHEET_RUNS:%=datasheet-%)
+# Ripple sweep, one 10 mV sine on vdd a run at ss, -40 C. Keep every frequency a whole number of
+# MHz and no multiple of 5: the 1 us window then holds whole periods, and no spur lands on a
+# harmonic of the 5 MHz tone.
+DATASHEET_RIPPLE_MHZ := 1 2 3 7 12 23 47 83 123 148 177 223 263 298
+DATASHEET_RIPPLE_RUNS := $(DATASHEET_RIPPLE_MHZ:%=datasheet-ripple_%)
 
-datasheet: $(DATASHEET_RUNS:%=datasheet-%) layout
-	$(PYTHON) tools/datasheet.py $(SIGNOFF_BUILD) --runs build/datasheet --klayout-python $(PYTHON_EXE) $(DATASHEET_FLAGS)
+.PHONY: $(DATASHEET_RUNS:%=datasheet-%) $(DATASHEET_RIPPLE_RUNS)
+
+datasheet: $(DATASHEET_RUNS:%=datasheet-%) $(DATASHEET_RIPPLE_RUNS) layout
+	$(PYTHON) tools/datasheet.py $(SIGNOFF_BUILD) --runs build/datasheet --ripple-mhz $(DATASHEET_RIPPLE_MHZ) \
+	    --klayout-python $(PYTHON_EXE) $(DATASHEET_FLAGS)
 
 # tt also at its own 27 C, the other corners at both temperature ends only
 DATASHEET_TEMPS    := -40,125
@@ -95,6 +102,10 @@ DATASHEET_TEMPS_tt := -40,27,125
 $(DATASHEET_RUNS:%=datasheet-%): datasheet-%: netlists layout
 	signoff sim signoff/spuatt.toml $(word 1,$(subst _, ,$*)) --corner $(word 2,$(subst _, ,$*)) \
 	    --at temp=$(or $(DATASHEET_TEMPS_$(word 2,$(subst _, ,$*))),$(DATASHEET_TEMPS)) -j 1 --out build/datasheet/$*
+
+$(DATASHEET_RIPPLE_RUNS): datasheet-ripple_%: netlists layout
+	signoff sim signoff/spuatt.toml ripple --corner ss --at temp=-40 --at vripple=0.01 --at fripple=$*000000 \
+	    --at fripple2=0 --at fripple3=0 --at fripple4=0 -j 1 --out build/datasheet/ripple_$*
 
 test:
 	$(PYTHON) -m pytest -q tests

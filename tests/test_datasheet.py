@@ -1,5 +1,6 @@
 """The datasheet generator's tables and its refusal of missing or garbled inputs."""
 
+import re
 import shutil
 import sys
 import tomllib
@@ -279,7 +280,7 @@ def test_missing_fine_sample_fails(tmp_path):
         datasheet.fine_runs(config)
 
 
-# supply ripple: four sines on vdd at once
+# supply ripple: four sines on vdd at once in the row's runs, one at a time in the sweep
 
 RIPPLE_ROW = {"name": "ripple_spur", "figure": "ripple.spur_dbc", "max": -60, "unit": "dBc",
               "at": {"temp": [-40, 125], "vripple": 0.01, "fripple": 1e6, "fripple2": 12e6, "fripple3": 47e6,
@@ -362,3 +363,65 @@ def test_ripple_row_names_code_31(spec):
     cells = line_of(table, "ripple_spur").split(" | ")
     assert cells[4] == "-66 (tt, −40 °C, 10 mV at 1, 12, 47 and 148 MHz on vdd, code 31)"
     assert cells[5] == "-61.5 (ss, −40 °C, 10 mV at 1, 12, 47 and 148 MHz on vdd, code 31)"
+
+
+def sweep_run(runs, mhz, values, settings=None):
+    name = settings or f"ss_fripple_{mhz * 1e6}_fripple2_0.0_fripple3_0.0_fripple4_0.0_temp_-40.0_vripple_0.01"
+    return ripple_log(runs / f"ripple_{mhz}" / "spec" / "ripple" / name, values)
+
+
+def test_ripple_sweep_takes_the_worst_code(tmp_path):
+    first = sweep_run(tmp_path, 3, [-62.5] + [-70.0] * 8)
+    last = sweep_run(tmp_path, 148, [-70.0] * 8 + [-58.25])
+    assert datasheet.ripple_sweep(tmp_path, [3, 148], RIPPLE_LIMITS) == [(3, -62.5, 0, first), (148, -58.25, 31, last)]
+    assert datasheet.ripple_sweep(tmp_path, [148, 3], RIPPLE_LIMITS) == [(148, -58.25, 31, last), (3, -62.5, 0, first)]
+
+
+def test_ripple_sweep_missing_frequency_fails(tmp_path):
+    sweep_run(tmp_path, 3, [-70.0] * 9)
+    with pytest.raises(datasheet.DatasheetError, match="no run of bench ripple with 10 mV at 7 MHz alone on vdd"):
+        datasheet.ripple_sweep(tmp_path, [3, 7], RIPPLE_LIMITS)
+
+
+def test_ripple_sweep_run_with_a_second_sine_is_not_taken(tmp_path):
+    sweep_run(tmp_path, 7, [-70.0] * 9,
+              "ss_fripple_7000000.0_fripple2_12000000.0_fripple3_0.0_fripple4_0.0_temp_-40.0_vripple_0.01")
+    with pytest.raises(datasheet.DatasheetError, match="no run of bench ripple with 10 mV at 7 MHz"):
+        datasheet.ripple_sweep(tmp_path, [7], RIPPLE_LIMITS)
+
+
+def test_ripple_sweep_run_of_eight_values_fails(tmp_path):
+    sweep_run(tmp_path, 23, [-70.0] * 8)
+    with pytest.raises(datasheet.DatasheetError, match=r"ripple_23/.*post.log: expected 9 values of spur_dbc, found 8"):
+        datasheet.ripple_sweep(tmp_path, [23], RIPPLE_LIMITS)
+
+
+def test_ripple_sweep_garbled_line_fails(tmp_path):
+    log = sweep_run(tmp_path, 23, [-70.0] * 9) / "post.log"
+    log.write_text(log.read_text().replace("spur_dbc = -70.0000", "spur_dbc = -7O.0000", 1))
+    with pytest.raises(datasheet.DatasheetError, match="unreadable figure line 'spur_dbc = -7O.0000'"):
+        datasheet.ripple_sweep(tmp_path, [23], RIPPLE_LIMITS)
+
+
+@pytest.mark.parametrize("mhz, words", [(15, "multiple of 5"), (0, "outside"), (320, "outside"), ([], "--ripple-mhz")])
+def test_ripple_sweep_refuses_a_frequency(tmp_path, mhz, words):
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        datasheet.ripple_sweep(tmp_path, mhz if isinstance(mhz, list) else [mhz], RIPPLE_LIMITS)
+
+
+def test_ripple_sweep_frequencies_of_the_makefile():
+    makefile = (Path(datasheet.ROOT) / "Makefile").read_text()
+    listed = re.search(r"^DATASHEET_RIPPLE_MHZ\s*:=(.*)$", makefile, re.MULTILINE)[1].split()
+    assert listed and all(1 <= int(mhz) <= 300 and int(mhz) % 5 for mhz in listed)
+    assert "--out build/datasheet/ripple_$*" in makefile
+
+
+def test_ripple_plot_and_caption(tmp_path):
+    for mhz, worst in ((1, -70.0), (12, -66.0), (298, -61.0)):
+        sweep_run(tmp_path, mhz, [worst] * 9)
+    sweep = datasheet.ripple_sweep(tmp_path, [1, 12, 298], RIPPLE_LIMITS)
+    config = datasheet.Config("spuatt", RIPPLE_LIMITS, tmp_path, {})
+    source = datasheet.plot_ripple(config, tmp_path / "ripple.png", sweep)
+    assert source == "bench ripple, ss, −40 °C, 10 mV on vdd at one frequency a run, every code, spuatt, extracted"
+    assert (tmp_path / "ripple.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert datasheet.ripple_note(config).endswith("Row ripple_spur puts 10 mV at 1, 12, 47 and 148 MHz on vdd at once.")

@@ -502,6 +502,47 @@ def code_table(runs, name, limits, digits, codes=COARSE_CODES):
     return "\n".join(lines) + "\n"
 
 
+# corner of the ripple sweep
+RIPPLE_CORNER = "ss"
+RIPPLE_TEMPERATURE = -40.0
+
+
+def ripple_row(limits):
+    row = next((spec for spec in limits["spec"] if spec["name"] == "ripple_spur"), None)
+    if row is None or "vripple" not in row.get("at", {}):
+        raise DatasheetError("the limits have no ripple_spur row with a vripple")
+    return row
+
+
+def ripple_sweep(runs_dir, frequencies_mhz, limits):
+    """[(MHz, worst spur in dBc, its code, run folder)] of the runs with one sine on vdd, one a frequency."""
+    if not frequencies_mhz:
+        raise DatasheetError("no ripple frequencies given; make datasheet passes them with --ripple-mhz")
+    level = float(ripple_row(limits)["at"]["vripple"])
+    codes = printed_codes("ripple", "spur_dbc")
+    found = []
+    for mhz in frequencies_mhz:
+        if not 1 <= mhz <= 300:
+            raise DatasheetError(f"ripple frequency {mhz} MHz is outside the plot's 1 to 300 MHz")
+        if mhz % 5 == 0:
+            raise DatasheetError(f"ripple frequency {mhz} MHz is a multiple of 5, so its spurs fall on the tone "
+                                 "or its harmonics")
+        bench = Path(runs_dir) / f"ripple_{mhz}" / "spec" / "ripple"
+        wanted = {key: 0.0 for key in RIPPLE_FREQUENCIES}
+        wanted.update(fripple=mhz * 1e6, temp=RIPPLE_TEMPERATURE, vripple=level)
+        folders = [folder for folder in (sorted(bench.iterdir()) if bench.is_dir() else [])
+                   if run_settings(folder.name) == (RIPPLE_CORNER, wanted, None)]
+        if len(folders) != 1:
+            what = "no run" if not folders else f"{len(folders)} runs"
+            raise DatasheetError(f"{what} of bench ripple with {level * 1e3:g} mV at {mhz} MHz alone on vdd, "
+                                 f"{RIPPLE_CORNER}, {degrees(RIPPLE_TEMPERATURE)}, under {bench}; "
+                                 "make datasheet runs it")
+        values = per_code(folders[0] / "post.log", ["spur_dbc"], len(codes))["spur_dbc"]
+        worst = max(values)
+        found.append((mhz, worst, codes[values.index(worst)], folders[0]))
+    return found
+
+
 def poly_check(runs):
     """The worst departure of the arm unit's noise from an ideal resistor's over the noise runs."""
     worst = 0.0
@@ -732,6 +773,34 @@ def plot_loop(config, path):
     return source
 
 
+def plot_ripple(config, path, sweep):
+    row = ripple_row(config.limits)
+    level = float(row["at"]["vripple"])
+    run = f"{RIPPLE_CORNER}, {degrees(RIPPLE_TEMPERATURE)}"
+    fig, plt = figure(f"Worst spur over the codes, {level * 1e3:g} mV on vdd at one frequency, bench ripple, {run}")
+    axes = fig.subplots()
+    axes.semilogx([point[0] for point in sweep], [point[1] for point in sweep], marker=".", lw=1)
+    axes.axhline(row["max"], color="k", lw=0.8, ls="--", label=f"{row['name']} limit")
+    ticks = [1, 3, 10, 30, 100, 300]
+    axes.set(xlabel="ripple frequency (MHz)", ylabel="spur against the 5 MHz tone (dBc)", xlim=(1, 300),
+             xticks=ticks, xticklabels=[str(tick) for tick in ticks])
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=7, loc="lower right")
+    source = (f"bench ripple, {run}, {level * 1e3:g} mV on vdd at one frequency a run, every code, spuatt, "
+              f"{netlist_of(sweep[0][3])}")
+    save(fig, plt, path, source)
+    return source
+
+
+def ripple_note(config):
+    row = ripple_row(config.limits)
+    together = describe_settings({key: float(value) for key, value in row["at"].items()
+                                  if key in RIPPLE_FREQUENCIES + ("vripple",)})
+    return ("Each point is the worst of the nine codes in one run with a single sine on vdd. Every frequency is "
+            "a whole number of MHz and no multiple of 5, so the 1 µs window holds whole periods and no spur falls "
+            f"on a harmonic of the tone. Row ripple_spur puts {together[0]} at once.")
+
+
 # the document
 
 def replace_block(text, name, body):
@@ -744,7 +813,7 @@ def replace_block(text, name, body):
     return text[:start] + "\n" + body + text[text.index(end, start):]
 
 
-def draw_plots(config, folder):
+def draw_plots(config, folder, sweep):
     """The plots, drawn into folder, and their captions for the plots block."""
     captions = []
     for name, title, draw in (
@@ -754,9 +823,12 @@ def draw_plots(config, folder):
         ("thd", "THD against code", plot_thd),
         ("settling", "The slowest one-code step", plot_settling),
         ("loop", "Master loop gain at the corner of least phase margin", plot_loop),
+        ("ripple", "Worst supply-ripple spur against the ripple frequency",
+         lambda config, path: plot_ripple(config, path, sweep)),
     ):
         source = draw(config, Path(folder) / f"{name}.png")
-        captions.append(f"![{title}](datasheet/{name}.png)\n\n{title} ({source}).\n")
+        note = f" {ripple_note(config)}" if name == "ripple" else ""
+        captions.append(f"![{title}](datasheet/{name}.png)\n\n{title} ({source}).{note}\n")
     return "\n".join(captions)
 
 
@@ -766,7 +838,10 @@ def main(argv):
                         help="the sign-off's build folder, holding spuatt/ and spuatt_core/ (build/signoff)")
     parser.add_argument("--core-build", help="the build folder of the spuatt_core run, if not BUILD")
     parser.add_argument("--runs", default=str(ROOT / "build/datasheet"),
-                        help="the folder of the noise and sensitivity runs, one BENCH_CORNER folder each")
+                        help="the folder of the datasheet's runs, one BENCH_CORNER folder each for noise and "
+                        "sensitivity and one ripple_MHZ folder a ripple frequency")
+    parser.add_argument("--ripple-mhz", nargs="+", type=int, default=[],
+                        help="the frequencies of the ripple sweep, whole MHz (make datasheet passes them)")
     parser.add_argument("--gds", default=str(ROOT / "build/layout/spuatt_core.gds"))
     parser.add_argument("--klayout-python", default=os.environ.get("PYTHON_EXE", "python3"),
                         help="a Python with the klayout module ($PYTHON_EXE)")
@@ -792,8 +867,9 @@ def main(argv):
         noise = bench_runs(args.runs, "noise", ["noise_uvrms", "density_nv"])
         departure = poly_check(noise)
         sensitivity = bench_runs(args.runs, "sensitivity", ["source_db_per_100ohm", "cm_db_per_mv"])
-        check_same_cells(attenuator, noise + sensitivity)
         limits = attenuator.limits
+        sweep = ripple_sweep(args.runs, args.ripple_mhz, limits)
+        check_same_cells(attenuator, noise + sensitivity + [(RIPPLE_CORNER, point[3], {}) for point in sweep])
         blocks = {
             "rows": rows_table([attenuator, core], args.without_model),
             "supply": supply_table(attenuator),
@@ -810,7 +886,7 @@ def main(argv):
         # draw into a scratch folder first, so that a failed plot leaves the committed ones alone
         plots = Path(args.plots)
         with tempfile.TemporaryDirectory() as scratch:
-            blocks["plots"] = draw_plots(attenuator, scratch)
+            blocks["plots"] = draw_plots(attenuator, scratch, sweep)
             plots.mkdir(parents=True, exist_ok=True)
             for drawn in sorted(Path(scratch).glob("*.png")):
                 shutil.copyfile(drawn, plots / drawn.name)
