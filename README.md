@@ -133,7 +133,7 @@ make gainmap  # model gain at every code, corner and temperature, written to doc
 make twotone  # two-tone IM3 against level on the model and on the transistors, to doc/results/
 make summary  # the results tables above, from the last signoff runs under build/signoff
 make test     # the measurement code's tests
-make datasheet  # noise and sensitivity benches at every corner, then doc/datasheet.md and its plots
+make datasheet  # noise and sensitivity benches at every corner and the ripple sweep, then doc/datasheet.md and its plots
 make crossings  # gain and block benches at corner crossings, written to doc/crossings.md
 make op       # V_ds - V_dsat of every MOS that must be saturated, written to doc/operating_points.md
 ```
