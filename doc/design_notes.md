@@ -1045,3 +1045,39 @@ of 50 × 50 µm (about 17 pF) to vss, a 40 MHz corner. The resistors drop about 
 sources' 0.52 mA, which leaves the sources 0.42 V at ss, −40 °C. With the kit's devices the
 transient copy reads −74.0 and −72.8 dBc at codes 0 and 3. The row's figures at every corner,
 with all four ripple frequencies on vdd at once, are in the README.
+
+## CI time
+
+CI took 57 minutes and 403 CPU-minutes at eb3d923 on 8 cores, which a 2-core machine could not
+finish in its 120 minutes. By run folders, ripple took about 14,300 s, fine 5,700 s, gain 4,000 s
+and thd 1,500 s, and every other bench under 400 s. Every row keeps every corner, end, sample,
+code and frequency, so each bench was made cheaper instead.
+
+**A second operating point at every code.** ngspice's `ac` solves its own operating point, so
+benches gain and fine, which ran `op` and then `ac` at each code, solved it twice. The circuit needs
+dynamic gmin stepping from scratch every time (about 650 Newton iterations), and that was most of
+the run. With `.options keepopinfo` the AC analysis keeps its operating point as a plot of its own,
+from which vg and the reference currents are read. Bench bandwidth just drops its `op`.
+
+**Re-parsing at every code.** `alterparam` needs `reset`, which parses the whole circuit again. The
+code sources are now changed in place with `alter vb0 dc = ...`, which keeps each run's mismatch
+draw as `reset` did. Note that `alter vb0 dc = $&vector` after a `let` of the same name as a
+.param silently did nothing in a scratch test, so the benches write the expression out.
+
+Both together, on copies of sign-off runs with the extracted core:
+
+| bench, run | before | after | figures |
+|---|---|---|---|
+| gain, tt, −40 °C | 8.4 s | 3.7 s | the same to every printed digit |
+| fine, fs, 125 °C | 27.4 s | 10.8 s | the same to every printed digit |
+
+**THD tolerances.** Bench thd ran at reltol 1e-5 with a 0.1 ns step. Copies of its run at ss,
+125 °C (the worst corner) over the eight coarse codes:
+
+| settings | CPU | THD at code 0 | largest change over the codes |
+|---|---|---|---|
+| reltol 1e-5, 0.1 ns (as before) | 172 s | −45.5352 dBc | |
+| reltol 1e-4, 0.1 ns | 143 s | −45.5351 dBc | 0.0001 dB |
+| reltol 1e-4, 0.2 ns | 80 s | −45.5353 dBc | 0.0003 dB |
+| reltol 1e-4, 0.5 ns (chosen) | 33 s | −45.5367 dBc | 0.0016 dB |
+| reltol 1e-4, 1 ns | 19 s | −45.5414 dBc | 0.0064 dB |
