@@ -147,7 +147,7 @@ N 1800 -70 1800 -40 {lab=vbc}
 N 1700 -40 1800 -40 {lab=vbc}
 N 1800 -40 1840 -40 {lab=vbc}
 C {lab_pin.sym} 1840 -40 0 0 {name=l43 lab=vbc}
-T {load cascode's gate} 1620 170 0 0 0.2 0.2 {}
+T {reference of the cascode's boost} 1620 170 0 0 0.2 0.2 {}
 
 T {Input wells on a low-passed vdd} 1940 -470 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 1960 -100 0 0 {name=Rwell W=0.35 L=200 mult=1 model=res_high_po spiceprefix=X}
@@ -246,18 +246,18 @@ N 2520 20 2520 200 {lab=diode}
 T {1024 um2 each, kept for the offset} 2400 260 0 0 0.2 0.2 {}
 
 T {Second stage and its shielded load} 3200 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 -300 0 0 {name=Mload W=960 L=1.5 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -300 0 0 {name=Mload W=1000 L=1.5 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 -330 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 3280 -300 0 1 {name=l80 lab=load_bias}
 C {lab_pin.sym} 3320 -300 0 0 {name=l81 lab=vdd}
-T {gate, source, well and drain follow vdd} 3360 -310 0 0 0.2 0.2 {}
+T {gate, source, well and drain follow vdd; one finger more for the boost's 1.7 uA, so the second stage keeps 40 uA} 3360 -310 0 0 0.2 0.2 {}
 N 3320 -270 3320 -250 {lab=x}
 N 3320 -250 3320 -230 {lab=x}
 C {lab_pin.sym} 3320 -250 0 0 {name=l82 lab=x}
 C {sky130_fd_pr/pfet_01v8.sym} 3300 -200 0 0 {name=Mload_cascode W=96 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3280 -200 0 1 {name=l83 lab=vbc}
+C {lab_pin.sym} 3280 -200 0 1 {name=l83 lab=cascode_gate}
 C {lab_pin.sym} 3320 -200 0 0 {name=l84 lab=x}
-T {small, well on its source: ~50 fF to vg} 3360 -210 0 0 0.2 0.2 {}
+T {small, well on its source: ~50 fF to vg; gate from the boost below} 3360 -210 0 0 0.2 0.2 {}
 N 3320 -170 3320 -130 {lab=vg}
 N 3320 -130 3320 -100 {lab=vg}
 N 3320 -130 3460 -130 {lab=vg}
@@ -277,6 +277,41 @@ C {lab_pin.sym} 3280 60 0 1 {name=l89 lab=y}
 C {lab_pin.sym} 3320 90 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 3320 60 0 0 {name=l91 lab=vss}
 T {mirror's density: y within 1 mV of diode} 3360 110 0 0 0.2 0.2 {}
+
+T {Gain boost of the load cascode} 3200 240 0 0 0.3 0.3 {}
+T {Holds x at vbc plus one V_sg of Mboost_input, 90 to 120 mV under vdd, so the load keeps its gain while the cascode runs into triode near vdd - 0.15 V} 3200 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 380 0 0 {name=Mboost_source W=40 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 350 0 0 {name=l134 lab=vdd}
+C {lab_pin.sym} 3280 380 0 1 {name=l135 lab=load_bias}
+C {lab_pin.sym} 3320 380 0 0 {name=l136 lab=vdd}
+T {load's density: 1.7 uA} 3100 330 0 0 0.2 0.2 {}
+N 3320 410 3320 440 {lab=cascode_gate}
+N 3320 440 3320 470 {lab=cascode_gate}
+N 3200 440 3320 440 {lab=cascode_gate}
+C {lab_pin.sym} 3200 440 0 1 {name=l137 lab=cascode_gate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3160 500 2 0 {name=Cboost W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 3160 470 0 0 {name=l138 lab=vdd}
+C {lab_pin.sym} 3160 530 0 0 {name=l139 lab=cascode_gate}
+T {slow boost loop: over the ripple band cascode_gate rides on vdd, as vbc did} 3000 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3340 500 0 1 {name=Mboost_mirror W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 530 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 3320 500 0 1 {name=l141 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 380 0 0 {name=Mboost_input W=2.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 350 0 0 {name=l142 lab=x}
+C {lab_pin.sym} 3480 380 0 1 {name=l143 lab=vbc}
+C {lab_pin.sym} 3520 380 0 0 {name=l144 lab=x}
+T {density 3.6 times Mvbc_diode's} 3560 330 0 0 0.2 0.2 {}
+N 3520 410 3520 440 {lab=boost_sense}
+N 3520 440 3520 470 {lab=boost_sense}
+N 3480 440 3520 440 {lab=boost_sense}
+N 3480 440 3480 500 {lab=boost_sense}
+N 3360 500 3420 500 {lab=boost_sense}
+N 3420 500 3480 500 {lab=boost_sense}
+C {lab_pin.sym} 3420 500 0 0 {name=l145 lab=boost_sense}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 500 0 0 {name=Mboost_diode W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 530 0 0 {name=l146 lab=vss}
+C {lab_pin.sym} 3520 500 0 0 {name=l147 lab=vss}
+T {long, for the boost's gain} 3400 570 0 0 0.2 0.2 {}
 
 T {Compensation, switched by b2 and b1} 3700 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 3760 -200 0 0 {name=Rzero W=1.41 L=8 mult=1 model=res_high_po spiceprefix=X}
