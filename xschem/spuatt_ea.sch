@@ -300,7 +300,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 3500 380 0 0 {name=Mboost_input W=2.5 L=0.5 nf=1 
 C {lab_pin.sym} 3520 350 0 0 {name=l142 lab=x}
 C {lab_pin.sym} 3480 380 0 1 {name=l143 lab=vbc}
 C {lab_pin.sym} 3520 380 0 0 {name=l144 lab=x}
-T {density 3.6 times Mvbc_diode's} 3560 330 0 0 0.2 0.2 {}
+T {a third of Mvbc_diode's density} 3560 330 0 0 0.2 0.2 {}
 N 3520 410 3520 440 {lab=boost_sense}
 N 3520 440 3520 470 {lab=boost_sense}
 N 3480 440 3520 440 {lab=boost_sense}
