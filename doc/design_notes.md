@@ -1000,3 +1000,90 @@ gain rows must catch it: row function_tt reads 1.384 dB (bench function, tt, sam
 printed it again, so the fit read two values where it expected one. A vector made before an `op`
 is also gone after it, since each analysis opens a new plot, so every figure is printed right after
 the analysis that makes it.
+
+## The amplifier's gain up to vdd − 0.15 V
+
+Row ea_headroom asks A_0 ≥ 74 dB from spuatt_ea with its output at 0.8 V, 1.2 V and vdd − 0.15 V,
+at every corner and both temperature ends. Before this change bench ea_loop gave 64.3 dB at
+1.47 V (fs, 125 °C), 64.7 dB at ff, 67.1 dB at tt and 69.0 dB at ss, all at 125 °C, while every
+level at −40 °C and the two lower levels everywhere had more than 84 dB. A scratch copy of the open
+amplifier at fs, 125 °C showed where it goes: the first stage gives 38.5 dB at every level, so the
+second stage falls from 68 dB at 0.8 V to 26 dB at the top. There the load (92 mV across it) has a
+g_m/g_ds of 7.4 and its cascode (58 mV) of 0.8. In weak inversion g_m/g_ds cannot exceed about
+(e^(V_ds/U_T) − 1)/n, so two devices sharing 0.15 V at 125 °C give little, and by the same bound one
+device alone with the full 0.15 V would reach only about 35 dB.
+
+**Gain boost on the load cascode.** The cascode's gate is now driven by a small loop that holds x,
+the load's drain, at a fixed drop under vdd. Mboost_input (pfet_01v8 2.5/0.5, source and well on x,
+gate on vbc) feeds its current through a 2/4 NMOS mirror against Mboost_source (40/1.5 on
+load_bias, the load's density, 1.7 µA), and the node where the two meet is the cascode's gate
+(cascode_gate). The loop settles where Mboost_input carries 1.7 µA, so x sits one V_sg of
+Mboost_input above vbc. Mvbc_diode (5/0.5 at 10 µA) runs at three times Mboost_input's density, and
+the load keeps 86 to 123 mV, more when hot, which is what weak inversion needs. Near vdd − 0.15 V
+the cascode is in triode, but the loop still holds x, so the output resistance is the load's times
+the boost, and the load no longer gives up its drop as vg rises. The cascode's gate now comes from
+the boost, and vbc only sets the drop. Three attempts, each on scratch copies or bench runs as
+noted:
+
+| attempt | change | result |
+|---|---|---|
+| 1 | boost with 0.2 pF (Cboost 10 × 10) from cascode_gate to vdd | Mboost_input 4/0.5 left the cascode 8 mV at the top and 67.0 dB (fs, 125 °C), 2.5/0.5 gave at least 93.8 dB at every corner and end (scratch open amplifier); gate_ripple at ss, −40 °C, code 1 from −30.89 to −29.66 dB |
+| 2 | Cboost 30 × 30 (1.8 pF) | ripple within 0.23 dB of before (scratch gate_ripple, ss, −40 °C and fs, 125 °C); systematic offset up to 0.028 mV and ratio_error_db up to 0.0038 dB (bench ea_loop, fs, 125 °C) |
+| 3 | Mload 1000/1.5, one finger more | A_0 at least 93.6 dB at vdd − 0.15 V, offset and margins as before (tables below) |
+
+**Ripple with a fast boost loop.** With 0.2 pF the boost loop still acted inside the ripple band,
+where cascode_gate then no longer followed vdd, and |vg/vdd| grew a second peak at 15 to 25 MHz (−29.7 dB at
+18 MHz against −36.1 dB before, scratch gate_ripple at ss, −40 °C, code 1). Four times the boost
+current with 0.8 pF made it worse (−29.4 dB at code 1). With 1.8 pF the boost is slow and the plate
+holds cascode_gate to vdd over the band, as the 5 pF plate on vbc did before. The boost only has to
+act at DC, because above the amplifier's dominant pole the Miller capacitor, not the output
+resistance, sets the second stage's gain, so a slow boost adds no doublet that the loop or the
+settling bench can see.
+
+**The boost's current came out of the second stage.** Mboost_input takes its 1.7 µA from x, so the
+cascode passed 38.3 µA and Mstage2 ran 4 % under the mirror's density. y then sat about 2 mV off the
+diode node, which is 0.027 mV at the input with 38.5 dB of first stage (bench ea_loop, every level,
+fs, 125 °C). The load has one finger more (1000/1.5, 25 fingers) to supply the boost, and the
+systematic offset is now at most 0.0015 mV at every corner and end, under the 0.021 mV of before.
+
+A_0 of spuatt_ea at the three output levels (bench ea_loop, `signoff sim signoff/spuatt.toml
+ea_loop --corner tt,ss,ff,fs --at temp=-40,125`, before on eb3d923):
+
+| corner | end | vdd − 0.15 V | before: 0.8 V / 1.2 V / vdd − 0.15 V | after |
+|---|---|---|---|---|
+| tt | −40 °C | 1.65 V | 116.2 / 114.9 / 85.6 dB | 123.0 / 124.0 / 118.0 dB |
+| tt | 125 °C | 1.65 V | 110.6 / 109.0 / 67.1 dB | 117.0 / 118.4 / 97.2 dB |
+| ss | −40 °C | 1.47 V | 116.2 / 113.9 / 85.8 dB | 123.3 / 124.3 / 117.9 dB |
+| ss | 125 °C | 1.47 V | 112.1 / 108.7 / 69.0 dB | 119.0 / 120.3 / 98.8 dB |
+| ff | −40 °C | 1.83 V | 115.9 / 115.1 / 85.3 dB | 122.5 / 123.6 / 116.5 dB |
+| ff | 125 °C | 1.83 V | 108.3 / 107.5 / 64.7 dB | 114.3 / 115.9 / 94.1 dB |
+| fs | −40 °C | 1.47 V | 114.1 / 111.6 / 84.4 dB | 122.1 / 123.1 / 116.7 dB |
+| fs | 125 °C | 1.47 V | 106.7 / 103.2 / 64.3 dB | 114.3 / 115.7 / 93.5 dB |
+
+The 30 mismatch samples at tt (`--samples 30`) give at least 109.7 dB at vdd − 0.15 V, where they
+gave 77.4 dB before.
+
+**What else moved** (same runs, before and after, worst over codes, corners and both ends):
+
+| figure | bench | before | after |
+|---|---|---|---|
+| pm_deg | ea_loop | 53.03° (ff, −40 °C) | 52.85° |
+| ratio_error_db | ea_loop | 0.00077 dB | 0.00024 dB |
+| input_offset_mv, no mismatch | ea_loop | 0.0215 mV | 0.0015 mV |
+| gbw_mhz | ea_loop | 6.38 to 10.64 MHz | 6.35 to 10.59 MHz |
+| phase_margin | loop | 62.66° (ff, −40 °C) | 62.49° |
+| phase_margin_bias, 8 and 12 µA | loop | 61.46° (ff, 12 µA, −40 °C) | 61.29° |
+| settling | settling | 0.0364 dB (ss, 125 °C) | 0.0361 dB |
+| settling_bias | settling | 0.0550 dB (ss, 8 µA, 125 °C) | 0.0546 dB |
+| largest change of \|vg/vdd\|, 1 to 50 MHz | gate_ripple | | +0.16 dB (ss, −40 °C, code 1) |
+| gain error, no mismatch, tt and fs | gain | 0.1327 dB (fs, 125 °C) | 0.1324 dB |
+| supply_current | supply | 0.887 mA | 0.890 mA |
+| function_tt | function | 0.0967 dB | 0.0966 dB |
+| σ of input_offset_mv, 30 samples at tt | ea_loop | 1.08 mV | 0.95 mV |
+
+The offset's σ moved only because the kit draws mismatch in netlist order and the new devices
+shift the open copy's draws. The first stage is unchanged, and the closed loop's ratio_error_db
+over the same 30 samples has σ 0.0841 dB before and after. Note that gate_ripple reads −26.1 to
+−34.3 dB (fs, −40 °C, code 6, to ss, 125 °C, code 1) before and after, above the −34 dB budget of
+the ripple row at most corners, and within 0.35 dB of before at every code, corner and end. The
+boost costs 3.4 µA and 900 µm² of MIM.
