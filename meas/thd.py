@@ -3,6 +3,7 @@
 import sys
 
 from . import cli, raw
+from .deck import check_ends
 from .spectrum import thd_dbc
 
 FREQUENCY = 5e6
@@ -12,12 +13,8 @@ CODES = 8
 
 def measure(path):
     plots = raw.expect(raw.read(path), CODES, "transient")
-    values = []
-    for plot in plots:
-        time = plot.scale.real
-        out = plot.pair("out")
-        values.append(thd_dbc(time, out, FREQUENCY, PERIODS, time[-1]))
-    return values
+    stop = check_ends(plots, path)
+    return [thd_dbc(plot.scale.real, plot.pair("out"), FREQUENCY, PERIODS, stop) for plot in plots]
 
 
 def main(argv):
