@@ -6,6 +6,7 @@ import numpy as np
 
 from . import cli, raw
 from .codes import FINE, segments
+from .deck import check_ends
 
 AFTER = 1e-6
 TAIL = 0.5e-6
@@ -22,15 +23,16 @@ def gain(plot):
 def step_errors(plot, after=AFTER):
     """[(from code, to code, largest |gain / final gain| in dB from 1 us after the step to the segment's end)].
 
-    The final gain is the segment's last value, so a segment must have stopped moving by then
-    (see unsettled_db)."""
+    The final gain is the mean over the segment's last 0.5 us, so that a ring still alive at the
+    end does not move it with the phase of its last point. The segment must have stopped moving by
+    then (see unsettled_db)."""
     time, ratio = plot.scale.real, gain(plot)
     found = []
     runs = segments(plot, bits=FINE)
     for (before, _, _), (code, start, end) in zip(runs, runs[1:]):
         if end - start < after + 3 * TAIL:
             raise raw.RawError(f"code {code} lasts {end - start:.3g} s, too short to judge {after:.3g} s after its step")
-        final = np.interp(end, time, ratio)
+        final = _mean(time, ratio, end - TAIL, end)
         window = (time >= start + after) & (time <= end)
         judged = np.r_[np.interp(start + after, time, ratio), ratio[window]]
         if np.any(judged / final <= 0):
@@ -82,6 +84,7 @@ def worst_by_code(steps, codes=CODES):
 
 def measure(path):
     plots = raw.expect(raw.read(path), 1, "transient")
+    check_ends(plots, path)
     return worst_by_code(step_errors(plots[0]))
 
 

@@ -22,8 +22,13 @@ def worst_into(codes, error_of):
     return [worst[code] for code in settling.CODES]
 
 
+def deck(folder, stop="57u"):
+    """The run.sp beside a raw file, for its transient's stop time."""
+    (folder / "run.sp").write_text(f"* settling\n.control\ntran 5n {stop} 0 10n\n.endc\n.end\n")
+
+
 def settling_plot(tau_up, tau_down, codes=CODES):
-    time = np.arange(0, SEGMENT * len(codes), 5e-9)
+    time = np.r_[np.arange(0, SEGMENT * len(codes), 5e-9), SEGMENT * len(codes)]
     edges = [index * SEGMENT for index in range(len(codes))]
     gain = np.full(len(time), target(codes[0]))
     for index in range(1, len(codes)):
@@ -44,6 +49,7 @@ def expected(code, previous, tau):
 @pytest.mark.parametrize("tau_up, tau_down", [(0.3e-6, 0.15e-6), (0.15e-6, 0.3e-6)])
 def test_known_exponential_both_directions(cases, tau_up, tau_down):
     path = rawfile.write(cases / "settling.raw", [settling_plot(tau_up, tau_down)])
+    deck(cases)
     found = settling.measure(path)
     wanted = worst_into(CODES, lambda previous, code: expected(code, previous, tau_up if code > previous else tau_down))
     assert found == pytest.approx(wanted, rel=0.02)
@@ -58,12 +64,14 @@ def test_worst_of_unequal_steps_either_order():
 def test_code_never_reached_fails(cases):
     coarse_only = [4 * k for k in range(8)] + [4 * k for k in range(6, -1, -1)]
     path = rawfile.write(cases / "settling.raw", [settling_plot(0.2e-6, 0.2e-6, codes=coarse_only)])
+    deck(cases, "45u")
     with pytest.raises(raw.RawError, match="no step into code 27, 31"):
         settling.measure(path)
 
 
 def test_truncated_file_fails(cases, capsys):
     path = rawfile.write(cases / "settling.raw", [settling_plot(0.2e-6, 0.2e-6)])
+    deck(cases)
     path.write_bytes(path.read_bytes()[:-8])
     assert settling.main(["settling", str(path)]) == 1
     assert "error_db" not in capsys.readouterr().out
@@ -75,12 +83,12 @@ def tail_plot(error, codes=CODES):
 
     The point at each edge keeps the tail before it, so that a segment's last point is not its
     final value."""
-    time = np.arange(0, SEGMENT * len(codes), 2e-9)
+    time = np.r_[np.arange(0, SEGMENT * len(codes), 2e-9), SEGMENT * len(codes)]
     edges = [index * SEGMENT for index in range(len(codes))]
     gain = np.full(len(time), target(codes[0]))
     for index in range(1, len(codes)):
         start, before, after = edges[index], target(codes[index - 1]), target(codes[index])
-        inside = time > start
+        inside = time > start + 1e-12
         gain[inside] = after * (1 + (before / after - 1) * error(time[inside] - start))
     vectors = {"v(outp)": 0.6 + 0.05 * gain, "v(outn)": 0.6 - 0.05 * gain,
                "v(inp)": np.full(len(time), 0.35), "v(inn)": np.full(len(time), 0.25),
@@ -101,6 +109,7 @@ def worst_after(error, previous, code):
 
 def test_ringing_tail_read_at_its_worst(cases):
     # 2.25 MHz puts a zero of the ringing exactly 1 us after the step, so one reading there sees little
+    deck(cases)
     found = settling.measure(rawfile.write(cases / "settling.raw", [tail_plot(ringing)]))
     wanted = worst_into(CODES, lambda previous, code: worst_after(ringing, previous, code))
     assert found == pytest.approx(wanted, rel=0.02)
@@ -112,7 +121,45 @@ def test_slow_tail_still_moving_fails(cases, capsys):
         return 0.85 * np.exp(-t / 0.1e-6) + 0.15 * np.exp(-t / 10e-6)
 
     path = rawfile.write(cases / "settling.raw", [tail_plot(slow)])
+    deck(cases)
     with pytest.raises(raw.RawError, match="still moving"):
         settling.measure(path)
     assert settling.main(["settling", str(path)]) == 1
     assert "error_db" not in capsys.readouterr().out
+
+
+# a ring still alive at the end of each segment
+def late_ring(t):
+    # 0.0113 of the step at 3 us, on a crest there and at 1 us; 4 MHz makes two whole periods in the last 0.5 us
+    return 0.227 * np.exp(-t / 1e-6) * np.cos(2 * np.pi * 4e6 * t)
+
+
+def worst_against_final(error, previous, code):
+    """|gain / final| in dB, largest from 1 us to the end of the segment, against the true final gain."""
+    t = np.linspace(1e-6, SEGMENT, 200001)
+    return np.max(np.abs(20 * np.log10(1 + (target(previous) / target(code) - 1) * error(t))))
+
+
+def test_ring_at_the_end_judged_against_its_mean(cases):
+    # the last point sits on a crest, 0.012 dB above the final gain for a 1 dB step
+    deck(cases)
+    found = settling.measure(rawfile.write(cases / "settling.raw", [tail_plot(late_ring)]))
+    wanted = worst_into(CODES, lambda previous, code: worst_against_final(late_ring, previous, code))
+    assert found == pytest.approx(wanted, abs=0.0005)
+    assert found[1] == pytest.approx(0.088, abs=0.0005)
+
+
+# the transient must end where its deck says
+def test_transient_cut_short_fails(cases, capsys):
+    path = rawfile.write(cases / "settling.raw", [settling_plot(0.2e-6, 0.2e-6)])
+    deck(cases, "60u")
+    with pytest.raises(raw.RawError, match="stop"):
+        settling.measure(path)
+    assert settling.main(["settling", str(path)]) == 1
+    assert "error_db" not in capsys.readouterr().out
+
+
+def test_no_deck_beside_the_raw_file_fails(cases):
+    path = rawfile.write(cases / "settling.raw", [settling_plot(0.2e-6, 0.2e-6)])
+    with pytest.raises(raw.RawError, match="run.sp"):
+        settling.measure(path)
