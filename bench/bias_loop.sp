@@ -20,11 +20,11 @@ foreach k 0 1 2 3 4 5 6 7
   op
   alter vprobe acmag=1
   alter iprobe acmag=0
-  ac dec 20 1e3 1e9
+  ac dec 20 1 1e9
   write bias_loop.raw v(ref) v(refg) i(vprobe)
   alter vprobe acmag=0
   alter iprobe acmag=1
-  ac dec 20 1e3 1e9
+  ac dec 20 1 1e9
   write bias_loop.raw v(ref) v(refg) i(vprobe)
 end
 .endc

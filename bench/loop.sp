@@ -25,11 +25,11 @@ foreach point 0 4 8 12 16 20 24 28 31
   op
   alter vprobe acmag=1
   alter iprobe acmag=0
-  ac dec 20 1e3 1e9
+  ac dec 20 1 1e9
   write loop.raw v(eaout) v(gate) i(vprobe)
   alter vprobe acmag=0
   alter iprobe acmag=1
-  ac dec 20 1e3 1e9
+  ac dec 20 1 1e9
   write loop.raw v(eaout) v(gate) i(vprobe)
 end
 .endc

@@ -24,19 +24,19 @@ foreach k 0 1 2 3 4 5 6 7
   alter iprobep acmag=0
   alter vproben acmag=0
   alter iproben acmag=0
-  ac dec 20 1e3 1e9
+  ac dec 20 1 1e9
   write ref_loop.raw v(rpd) v(rpl) i(vprobep)
   alter vprobep acmag=0
   alter iprobep acmag=1
-  ac dec 20 1e3 1e9
+  ac dec 20 1 1e9
   write ref_loop.raw v(rpd) v(rpl) i(vprobep)
   alter iprobep acmag=0
   alter vproben acmag=1
-  ac dec 20 1e3 1e9
+  ac dec 20 1 1e9
   write ref_loop.raw v(rnd) v(rnl) i(vproben)
   alter vproben acmag=0
   alter iproben acmag=1
-  ac dec 20 1e3 1e9
+  ac dec 20 1 1e9
   write ref_loop.raw v(rnd) v(rnl) i(vproben)
 end
 .endc

@@ -4,7 +4,8 @@ import rawfile
 
 from meas import loop, raw
 
-FREQUENCY = np.logspace(3, 9, 241)
+# the loop benches' sweep: 1 Hz to 1 GHz, 20 points a decade
+FREQUENCY = np.logspace(0, 9, 181)
 
 
 def probe_plots(forward, source=50.0, load=2e3, where=loop.BREAKS["loop"][0]):
@@ -19,8 +20,9 @@ def probe_plots(forward, source=50.0, load=2e3, where=loop.BREAKS["loop"][0]):
     return [("AC Analysis", "frequency", scale, voltage_run), ("AC Analysis", "frequency", scale, current_run)]
 
 
-def integrator_and_pole(unity, pole):
-    return lambda s: (2 * np.pi * unity / s) / (1 + s / (2 * np.pi * pole))
+def integrator_and_pole(unity, pole, gain=1e5):
+    """Unity-gain frequency and second pole; a DC gain of 1e5 puts the first pole 1e5 under unity."""
+    return lambda s: gain / (1 + s * gain / (2 * np.pi * unity)) / (1 + s / (2 * np.pi * pole))
 
 
 def test_integrator_with_pole_at_half_its_unity_gain(cases):
@@ -138,3 +140,56 @@ def test_ref_loop_one_driver_missing_fails(cases, capsys):
     plots = [plot for _ in range(8) for plot in probe_plots(integrator_and_pole(2e6, 2e6), where=rp)]
     assert loop.main(["loop", "--bench", "ref_loop", str(rawfile.write(cases / "ref_loop.raw", plots))]) == 1
     assert "pm_deg" not in capsys.readouterr().out
+
+
+# a resonance that lifts |T| over 1 again after its first fall
+def resonant(s, quality=40, centre=20e6):
+    w0 = 2 * np.pi * centre
+    return 1e5 / (1 + s / (2 * np.pi * 10)) * w0**2 / (s**2 + s * w0 / quality + w0**2)
+
+
+def test_second_crossing_sets_the_margin():
+    # a fine grid, so that the resonance's 0.5 MHz width is well sampled
+    frequency = np.logspace(0, 9, 9 * 2000 + 1)
+    pm, crossing = loop.margin(frequency, resonant(2j * np.pi * frequency))
+
+    # every crossing on a finer grid still: |T| rises through 1 near 19.5 MHz and falls near 20.4 MHz
+    around = np.linspace(15e6, 25e6, 2000001)
+    gain = resonant(2j * np.pi * around)
+    found = np.flatnonzero(np.diff(np.sign(np.abs(gain) - 1)))
+    margins = [180 - (-np.degrees(np.angle(gain[index]))) % 360 for index in found]
+    assert len(found) == 2
+    assert min(margins) == pytest.approx(-58.6, abs=0.1)
+    assert pm == pytest.approx(min(margins), abs=0.3)
+    assert crossing == pytest.approx(1.0e6, rel=0.01)
+
+
+def test_second_crossing_on_the_bench_sweep(cases, capsys):
+    path = rawfile.write(cases / "loop.raw", probe_plots(resonant) * loop.POINTS["loop"])
+    assert loop.main(["loop", str(path)]) == 0
+    values = [float(line.split("=")[1]) for line in capsys.readouterr().out.splitlines() if line.startswith("pm_deg")]
+    assert len(values) == loop.POINTS["loop"]
+    assert max(values) < 0
+
+
+# a sweep that starts above the loop's lowest poles cannot tell the loop's sign
+def test_wrong_sign_past_three_poles_at_the_first_point_fails():
+    # three poles at 300 Hz take -1e4 from 180 to -40 degrees at 1 kHz, and the loop read 98 degrees
+    frequency = np.logspace(3, 9, 121)
+    gain = -1e4 / (1 + 1j * frequency / 300) ** 3
+    with pytest.raises(raw.RawError, match="lowest pole"):
+        loop.margin(frequency, gain)
+
+
+def test_wrong_sign_past_three_poles_from_one_hertz_fails():
+    gain = -1e4 / (1 + 1j * FREQUENCY / 300) ** 3
+    with pytest.raises(raw.RawError, match="negative feedback"):
+        loop.margin(FREQUENCY, gain)
+
+
+def test_wrong_sign_past_two_poles_at_the_first_point_fails():
+    # two poles at 30 Hz leave 3.4 degrees at 1 kHz, which the phase alone takes for negative feedback
+    frequency = np.logspace(3, 9, 121)
+    gain = -1e5 / (1 + 1j * frequency / 30) ** 2
+    with pytest.raises(raw.RawError, match="lowest pole"):
+        loop.margin(frequency, gain)
