@@ -1,29 +1,49 @@
-* ripple: 5 MHz, 200 mVpp differential tone with a sine on vdd, a 1 us window after 2 us at each code
+* ripple: 5 MHz, 200 mVpp differential tone with up to four sines on vdd at once, a 1 us window after 0.5 us at each code
 .include ../netlist/spuatt.spice
 .include pins.spice
 .include code.spice
-.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+.options reltol=1e-4 vntol=1e-8 abstol=1e-14
 
-* ripple on vdd, set by the rows
+* ripple on vdd, set by the rows; a frequency of 0 adds no sine
 .param fripple = 1meg
+.param fripple2 = 0
+.param fripple3 = 0
+.param fripple4 = 0
 .param vripple = 0
+.csparam supply = {vdd}
 
-* the sine starts at its offset, so the operating point sees vdd
-Vdd vdd 0 DC {vdd} SIN({vdd} {vripple} {fripple})
+* the sines start at 0, so the operating point sees vdd
+Vdd vdd ripple DC {vdd}
+Bripple ripple 0 V = {vripple}*(sin(2*pi*{fripple}*time) + sin(2*pi*{fripple2}*time)
++ + sin(2*pi*{fripple3}*time) + sin(2*pi*{fripple4}*time))
 Vip sp 0 SIN({vicm} 0.05 5e6)
 Vin sn 0 SIN({vicm} -0.05 5e6)
 Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss spuatt
 
-* The window is the last 1 us, which holds whole periods of 1, 5, 12 and 47 MHz and of every
-* sideband. The 2 us before it let the master loop settle from the start of the ripple, since
-* its slowest time constant is about 0.3 us (bench loop, fs, 125 C, code 7, 8 uA: 0.51 MHz).
+* The window is the last 1 us, which holds whole periods of the tone, of 1, 12, 47 and 148 MHz
+* and of every sideband. The loop settles from the start of the ripple in the 0.5 us before it.
+* The 0.75 ns step is near the longest that the post accepts (8 points a period at 153 MHz), and
+* it reads the largest spur up to 0.22 dB low against 0.1 ns, 2 us before the window and reltol
+* 1e-5 (design notes, Ripple bench settings).
+* The code pins are stepped by alter, which keeps the parsed circuit where alterparam and reset
+* parse it again. Only the bare form (alter vb0 1.62) takes effect, not alter vb0 dc = 1.62.
 .control
 set appendwrite
-save v(outp) v(outn)
-foreach k 0 1 2 3 4 5 6 7
-  alterparam code=$k
-  reset
-  tran 0.1n 3u 0 0.1n
-  write ripple.raw v(outp) v(outn)
+save v(outp) v(outn) v(vdd)
+foreach point 0 4 8 12 16 20 24 28 31
+  let coarse = floor($point / 4)
+  let fine = $point - 4 * coarse
+  let level = supply * (coarse - 2 * floor(coarse / 2))
+  alter vb0 $&level
+  let level = supply * (floor(coarse / 2) - 2 * floor(coarse / 4))
+  alter vb1 $&level
+  let level = supply * floor(coarse / 4)
+  alter vb2 $&level
+  let level = supply * (fine - 2 * floor(fine / 2))
+  alter vf0 $&level
+  let level = supply * floor(fine / 2)
+  alter vf1 $&level
+  tran 0.75n 1.5u 0 0.75n
+  write ripple.raw v(outp) v(outn) v(vdd)
 end
 .endc
