@@ -23,8 +23,8 @@ Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss spuatt
 * The window is the last 1 us, which holds whole periods of the tone, of 1, 12, 47 and 148 MHz
 * and of every sideband. The loop settles from the start of the ripple in the 0.5 us before it.
 * The 0.75 ns step is near the longest that the post accepts (8 points a period at 153 MHz), and
-* it reads the largest spur up to 0.22 dB low against 0.1 ns, 2 us before the window and reltol
-* 1e-5 (design notes, Ripple bench settings).
+* it reads the largest spur within 0.22 dB of a run at 0.1 ns with 2 us before the window and
+* reltol 1e-5 (design notes, Ripple bench settings).
 * The code pins are stepped by alter, which keeps the parsed circuit where alterparam and reset
 * parse it again. Only the bare form (alter vb0 1.62) takes effect, not alter vb0 dc = 1.62.
 .control
