@@ -386,6 +386,28 @@ make that unstable loop read well. The master loop starts at −86.8° to −88.
 ss, −40 and 125 °C, with 8, 10 and 12 µA into ibias), and its worst margin with 10 µA is still
 65.8° there.
 
+**The sign read above the loop's poles.** Those −87° at 1 kHz meant that the first point already
+lay above the master loop's dominant pole, so the phase there no longer said which sign the loop
+had. Three poles under 1 kHz take a loop of the wrong sign from 180° to about −40°, inside the old
+bounds, and such a loop read 98° of margin. The loop benches now sweep from 1 Hz at the same 20
+points a decade, and the measurement wants the first point below the lowest pole. The phase there
+must lie within 30° of 0° (a loop of the wrong sign, within 30° of 180°, is refused as such), and
+|T| must change by less than 6 dB a decade. One pole gives 6 dB a decade only beyond 30°, so the
+slope catches the case that the phase misses, a loop that two or more poles have already turned
+back to near 0°. At 1 Hz the master loop reads −0.5° to −8.9° and at most 1.2 dB a decade
+(bench loop, ss, tt and ff at −40 °C and fs at 125 °C, with 8, 10 and 12 µA into ibias), and the
+bias and reference loops read under 0.4°.
+
+**A resonance past the crossing.** The margin was read where |T| first falls through 1. A loop with
+a Q = 40 resonance at 20 MHz that lifts |T| over 1 again read 89.9° there, while at the second
+fall, near 20.4 MHz, its margin is −58.6°. The measurement now takes the smallest margin over every
+crossing of |T| through 1, either way, and crossing_mhz stays the first fall. We report the
+smallest margin rather than refuse such a loop, because a real bench does this. spuatt_ref's rp
+driver at code 0 (bench ref_loop, ss, −40 °C) falls through 1 at 4.16 MHz with 102.4°, rises over 1
+again at 8.59 MHz and falls at 10.67 MHz with 85.1°, so refusing would have left row ref_margin
+without a figure there. Its figure does not move, since the rn driver's 65.9° is the row's worst.
+Note that 20 points a decade can step over a resonance as narrow as that Q = 40 one.
+
 **Settling judged at one instant.** The error was read 1 µs after the step against the segment's
 last point, 3 µs after it. A tail ringing at 2.25 MHz with τ = 0.5 µs crosses zero exactly 1 µs
 after the step and read 0.002 dB for a true 0.117 dB, and a tail holding 15 % of the step with
@@ -399,6 +421,14 @@ settling at fs, 125 °C gives 0.0809 dB as before, and 0.1088 dB with 8 µA into
 into code 7 ends 0.0027 dB from its estimated final value. Note that this already uses half of the
 0.005 dB, because 3 µs segments leave a slow loop little time to finish.
 
+**Settling against a ringing last point.** The final gain was the segment's last point, so a ring
+still alive at the end moved it with the ring's phase there. A ring at 4 MHz whose crest sits on
+the last point (0.011 of a 1 dB step there) read 0.0905 dB for a true 0.0881 dB, and a last point
+in a trough errs the other way. The final gain is now the mean over the segment's last 0.5 µs,
+the same mean that the estimate of the end's distance uses, and a segment still moving is refused
+as before. Bench settling at fs, 125 °C moves by at most 0.0001 dB, to 0.0323 dB (0.0528 dB with
+8 µA into ibias).
+
 **A damaged time value passed the raw reader.** One flipped byte moved a stored time value 33 ns
 back, and the THD of that code went from −45.00 to −44.65 dBc with exit 0, because the resampling
 interpolates on the points in whatever order they come (`tests/test_raw.py`). The reader now
@@ -407,13 +437,24 @@ and every node voltage of a transient or operating point to stay within 10 V. Cu
 responses are not bounded, since the loop benches inject 1 A and their node voltages are then
 impedances.
 
-**Supply ripple.** Bench ripple is bench thd with a sine on vdd, `SIN({vdd} {vripple} {fripple})`,
-which starts at its offset, so the operating point sees vdd. Each code runs 3 µs, and the last
-1 µs holds whole periods of the tone, of each ripple frequency of row ripple_spur (1, 12 and
-47 MHz) and of every sideband. `meas/ripple.py` takes the largest output component at f_ripple,
-5 MHz − f_ripple and 5 MHz + f_ripple against the tone, with fripple from `$SIGNOFF_FRIPPLE` or
-from the run's deck, and refuses a ripple frequency that puts a spur on the tone or one of its
-harmonics. The first runs, before the amplifier's repair, with 10 mV of ripple:
+**Windows placed by the last time point.** The THD and ripple windows, and the settling bench's last
+segment, ended on the raw file's last time point. A raw file measured by hand from a longer or a cut
+short run was then judged over the wrong stretch of time with no warning. Each of the three posts now
+reads the stop time of the tran line in the run.sp beside the raw file, refuses a file whose plots
+do not all end there (within 1 ps), a missing run.sp, or tran lines that disagree, and places its
+window on that stop time.
+
+**Supply ripple.** Bench ripple is bench thd with up to four sines on vdd at once, one of vripple
+at each of fripple, fripple2, fripple3 and fripple4 that is not 0. They are added by a B-source in
+series with the DC source, and they start at 0, so the operating point sees vdd. The bench runs the
+eight coarse codes and code 31, stepped by alter of the code sources, 1.5 µs a code, and the last
+1 µs holds whole periods of the tone, of each ripple frequency of row ripple_spur (1, 12, 47 and
+148 MHz) and of every sideband. `meas/ripple.py` takes the largest output component at each
+f_ripple, 5 MHz − f_ripple and 5 MHz + f_ripple against the tone, twelve spurs with the four
+frequencies, with each setting from `$SIGNOFF_FRIPPLE` (and the like) or from the run's deck. It
+refuses a ripple frequency that puts a spur on the tone or one of its harmonics, 150 MHz among
+them. The first runs, one frequency at a time and 3 µs a code, before the amplifier's repair, with
+10 mV of ripple:
 
 | run (bench ripple, 10 mV on vdd) | worst code | spur | code 2 |
 |---|---|---|---|
@@ -428,6 +469,12 @@ outputs carry almost no differential ripple of their own. A window from 1 to 2 �
 figures within 0.03 dB in all four runs, so the 2 µs before the window are enough for the loop to
 settle from the start of the ripple. With no ripple (vripple = 0, ss, −40 °C, 12 MHz) the bench
 prints a floor of −169 dBc or lower at every code.
+
+**Ripple that was never on vdd.** The raw file held only the outputs, so nothing showed whether the
+ripple that the spurs were searched for had been on vdd at all. A run with the wrong fripple read
+−164 dBc, and one with no ripple −152 dBc, and both passed. The deck now saves v(vdd), and the post
+measures its component at each ripple frequency over the same window. Every one must be within
+10 % of vripple (within 1 µV of 0 with vripple = 0), or the file is refused.
 
 **Loop benches broken by a new block's ports.** spuatt_ref brought out its two breaks as four new
 ports of spuatt_open, and bench loop and bench bias_loop, which instantiate spuatt_open by its old
@@ -705,6 +752,36 @@ A 5 pF MIM capacitor from the gate line to vdd (Cbias, 50 × 50 µm) takes the s
 −67.5 dBc in the same scratch run, and 10 pF only to −68.3 dBc, so the rest comes through the
 sources' drain junctions. The capacitor starts the gate line at vdd at power-up, and the 10 µA
 pulls it down in about 0.35 µs, well inside the 6 µs that bench function holds code 0.
+
+## Ripple bench settings
+
+The ripple bench was the costliest of the rows, about 60 s of CPU a code with reltol 1e-5, vntol
+1e-8, abstol 1e-14, a 0.1 ns step and 2 µs before the 1 µs window. The maximum step fixes the time
+points, so the cost follows the step and the length and hardly the tolerances. We compared shorter
+runs with that reference at ss, −40 °C and fs, 125 °C with the four frequencies at once (10 mV at
+1, 12, 47 and 148 MHz), codes 0 and 31, and took the cheapest whose largest spur stayed within
+0.5 dB. The largest spur is the 153 MHz sideband at every code, 0.1 to 0.4 dB above the one at
+143 MHz.
+
+| before the window, step, reltol | ss, −40 °C, code 0 / 31 | fs, 125 °C, code 0 / 31 | CPU, two codes (ss / fs) |
+|---|---|---|---|
+| 2 µs, 0.1 ns, 1e-5 (reference) | −55.179 / −59.637 dBc | −61.268 / −68.673 dBc | 544 / 558 s for nine codes |
+| 0.5 µs, 0.25 ns, 1e-4 | −55.169 / −59.629 dBc | −61.283 / −68.692 dBc | 28.0 / 29.7 s |
+| 0.5 µs, 0.5 ns, 1e-4 | −55.136 / −59.602 dBc | −61.339 / −68.765 dBc | 13.8 / 14.1 s |
+| 0.5 µs, 0.5 ns, 1e-3 (vntol 1e-6, abstol 1e-12) | −55.136 / −59.590 dBc | not run | 14.9 s |
+| 0.25 µs, 0.5 ns, 1e-4 | −55.135 / −59.603 dBc | −61.348 / −68.773 dBc | 11.7 / 12.0 s |
+| 0.5 µs, 0.75 ns, 1e-4 (chosen) | −55.082 / −59.557 dBc | −61.445 / −68.895 dBc | 11.0 / 9.8 s |
+
+The bench now runs 0.5 µs before the window at 0.75 ns with reltol 1e-4 (vntol and abstol as
+before), and the nine codes take 42.5 s of CPU at ss, −40 °C and 40.1 s at fs, 125 °C against 544
+and 558 s. At every code it reads within 0.10 dB of the reference at ss, −40 °C (higher) and
+within 0.22 dB at fs, 125 °C (lower). Part of that is the post's linear resampling, which loses a
+little of a 150 MHz component at this step (the 148 MHz sine on vdd reads 4 % low). A step of
+0.75 ns is near the coarsest the post accepts, 8 points a period at 153 MHz. We kept 0.5 µs before the window because 0.25 µs moved the lower spurs
+while the loop was still settling (at fs, code 0, the 1 MHz group read −73.6 for −72.2 dBc and the
+12 MHz group −78.1 for −81.2 dBc), and reltol 1e-3 saved nothing. With vripple = 0 the floor at
+codes 0 and 31 is −111.7 dBc at both corners, set by the 47 MHz group (at 0.5 ns it was −137 dBc
+or lower), far under the limit.
 
 ## The second phase at the pins: where it stands
 
