@@ -44,7 +44,7 @@ def loop_gain(voltage_run, current_run, where=BREAKS["loop"][0]):
 # The sign is read at the sweep's first point, which must lie below the loop's lowest pole: there
 # a loop sits near 0 degrees (negative feedback) or 180 (the wrong sign) and |T| is nearly flat.
 # Past its poles the phase no longer tells the sign, since three poles take a loop of the wrong
-# sign to +40 degrees and two take it back to a few degrees. So we refuse a first point whose
+# sign to within 40 degrees of 0 and two take it to a few degrees. So we refuse a first point whose
 # phase is more than 30 degrees from both, or where |T| changes by more than 6 dB a decade. One
 # pole reaches 6 dB a decade only past 30 degrees, so the slope catches a loop past two or more.
 # The master loop at ss, -40 C is the closest yet: -8.9 degrees and -1.2 dB a decade at 1 Hz.
