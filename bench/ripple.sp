@@ -10,7 +10,6 @@
 .param fripple3 = 0
 .param fripple4 = 0
 .param vripple = 0
-.csparam supply = {vdd}
 
 * the sines start at 0, so the operating point sees vdd
 Vdd vdd ripple DC {vdd}
@@ -26,7 +25,7 @@ Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss spuatt
 * it reads the largest spur within 0.22 dB of a run at 0.1 ns with 2 us before the window and
 * reltol 1e-5 (design notes, Ripple bench settings).
 * The code pins are stepped by alter, which keeps the parsed circuit where alterparam and reset
-* parse it again. Only the bare form (alter vb0 1.62) takes effect, not alter vb0 dc = 1.62.
+* parse it again.
 .control
 set appendwrite
 save v(outp) v(outn) v(vdd)

@@ -1138,10 +1138,8 @@ from which vg and the reference currents are read. Bench bandwidth just drops it
 
 **Re-parsing at every code.** `alterparam` needs `reset`, which parses the whole circuit again. The
 code sources are now changed in place with `alter vb0 dc = ...`, which keeps each run's mismatch
-draw as `reset` did. Note that `alter vb0 dc = $&value` left the source as it was in a scratch
-test, while `alter vb0 $&value` and `alter vb0 dc = expression` both work, so the benches write the
-expression out. A bench that stepped nothing would print the same gain eight times, which the
-gain rows would catch, since each code has its own target.
+draw as `reset` did. A bench that stepped nothing would print the same gain at every code, which
+the gain rows would catch, since each code has its own target.
 
 Both together, on copies of sign-off runs with the extracted core:
 
