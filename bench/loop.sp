@@ -19,10 +19,11 @@ set appendwrite
 foreach point 0 4 8 12 16 20 24 28 31
   let coarse = floor($point / 4)
   let fine = $point - 4 * coarse
-  alterparam code=$&coarse
-  alterparam fine=$&fine
-  reset
-  op
+  alter vb0 dc = supply*(coarse - 2*floor(coarse/2))
+  alter vb1 dc = supply*(floor(coarse/2) - 2*floor(coarse/4))
+  alter vb2 dc = supply*floor(coarse/4)
+  alter vf0 dc = supply*(fine - 2*floor(fine/2))
+  alter vf1 dc = supply*floor(fine/2)
   alter vprobe acmag=1
   alter iprobe acmag=0
   ac dec 20 1 1e9

@@ -17,9 +17,9 @@ Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss vg vg ref ref rpd 
 .control
 set appendwrite
 foreach k 0 1 2 3 4 5 6 7
-  alterparam code=$k
-  reset
-  op
+  alter vb0 dc = supply*($k - 2*floor($k/2))
+  alter vb1 dc = supply*(floor($k/2) - 2*floor($k/4))
+  alter vb2 dc = supply*floor($k/4)
   alter vprobep acmag=1
   alter iprobep acmag=0
   alter vproben acmag=0
