@@ -43,11 +43,12 @@ the master and slave dividers together are spuatt_core
 The corners are the locked ones: tt (1.8 V), ss (1.62 V, resistors high), ff (1.98 V, resistors low)
 and fs (1.62 V, resistors low), the last for the gate's headroom at code 31. Each table gives the
 worst figure at each corner, over the codes that its bench runs (all 32 for fine; the eight coarse
-codes and code 31 for loop and settling, whose steps also pass code 27; the eight coarse codes for
-the rest) and both temperature ends, the 20 mismatch samples of the gain and fine rows, and the
-settings of the second-phase rows: the inputs at 0.25 and 0.35 V (gain_error_cm), 10 mV on vdd at
-1, 12 and 47 MHz (ripple_spur), and ibias at 8 and 12 µA
-(settling_bias, phase_margin_bias). Both are written by `tools/results_table.py` (`make summary`) from
+codes and code 31 for loop, ripple and settling, whose steps also pass code 27; the eight coarse
+codes for the rest) and both temperature ends, the 20 mismatch samples of the gain and fine rows, and
+the settings of the later rows: the inputs at 0.25 and 0.35 V (gain_error_cm), sines of 10 mV at 1,
+12, 47 and 148 MHz on vdd at once (ripple_spur), ibias at 8 and 12 µA (settling_bias,
+phase_margin_bias), and the amplifier's output at 0.8 V, 1.2 V and vdd − 0.15 V (ea_headroom,
+bench ea_loop). Both are written by `tools/results_table.py` (`make summary`) from
 `spec/values.csv` of `signoff run signoff/spuatt.toml` and `signoff run signoff/spuatt_core.toml`,
 and the Netlist column from the cells that those runs simulated: spuatt_core is drawn
 (`layout/spuatt_core.tcl`), and every row runs on its extraction (capacitance only), with the other
@@ -143,9 +144,9 @@ ran, failed runs too. `make datasheet` is not part of CI either, and it stops at
 is missing or unreadable.
 
 `signoff sim signoff/spuatt.toml BENCH --corner tt` runs one bench at one corner. CI (`.ci/run`)
-builds the netlists, the core's GDS and the model, runs `make test`, runs `signoff run` on each configuration
-in `signoff/` (spuatt, the whole attenuator; spuatt_core, the drawn core alone) and prints
-`signoff/pending`.
+runs `make` and `make test`, runs `signoff run` on each configuration in `signoff/` (spuatt, the
+whole attenuator; spuatt_core, the drawn core alone), prints `signoff/pending` and ends with its
+own wall and CPU time (bash's `times`: the shell's user and system time, then its children's).
 
 ## Layout of the repository
 
