@@ -10,9 +10,9 @@ Xdut inp inn outp outn refp refn ibias b2 b1 b0 f1 f0 vdd vss spuatt
 
 .control
 foreach k 0 1 2 3 4 5 6 7
-  alterparam code=$k
-  reset
-  op
+  alter vb0 dc = supply*($k - 2*floor($k/2))
+  alter vb1 dc = supply*(floor($k/2) - 2*floor($k/4))
+  alter vb2 dc = supply*floor($k/4)
   ac dec 40 1e6 1e10
   let divider = abs((v(xdut.xopen.dp) - v(xdut.xopen.dn)) / (v(sp) - v(sn)))
   meas ac low find divider at=1e6
