@@ -100,11 +100,12 @@ def ringing(t):
     return np.exp(-t / 0.5e-6) * np.cos(2 * np.pi * 2.25e6 * t)
 
 
-def worst_after(error, previous, code):
-    """|gain / final| in dB, largest from 1 us to the end of the segment, on a fine grid."""
+def worst_after(error, previous, code, final=None):
+    """|gain / final| in dB, largest from 1 us to the end of the segment, on a fine grid, against
+    the segment's last value or, with final=1, against the true final gain."""
     t = np.linspace(1e-6, SEGMENT, 200001)
     ratio = 1 + (target(previous) / target(code) - 1) * error(t)
-    return np.max(np.abs(20 * np.log10(ratio / ratio[-1])))
+    return np.max(np.abs(20 * np.log10(ratio / (ratio[-1] if final is None else final))))
 
 
 def test_ringing_tail_read_at_its_worst(cases):
@@ -134,17 +135,11 @@ def late_ring(t):
     return 0.227 * np.exp(-t / 1e-6) * np.cos(2 * np.pi * 4e6 * t)
 
 
-def worst_against_final(error, previous, code):
-    """|gain / final| in dB, largest from 1 us to the end of the segment, against the true final gain."""
-    t = np.linspace(1e-6, SEGMENT, 200001)
-    return np.max(np.abs(20 * np.log10(1 + (target(previous) / target(code) - 1) * error(t))))
-
-
 def test_ring_at_the_end_judged_against_its_mean(cases):
     # the last point sits on a crest, 0.012 dB above the final gain for a 1 dB step
     deck(cases)
     found = settling.measure(rawfile.write(cases / "settling.raw", [tail_plot(late_ring)]))
-    wanted = worst_into(CODES, lambda previous, code: worst_against_final(late_ring, previous, code))
+    wanted = worst_into(CODES, lambda previous, code: worst_after(late_ring, previous, code, final=1))
     assert found == pytest.approx(wanted, abs=0.0005)
     assert found[1] == pytest.approx(0.088, abs=0.0005)
 
