@@ -103,8 +103,10 @@ $(DATASHEET_RUNS:%=datasheet-%): datasheet-%: netlists layout
 	signoff sim signoff/spuatt.toml $(word 1,$(subst _, ,$*)) --corner $(word 2,$(subst _, ,$*)) \
 	    --at temp=$(or $(DATASHEET_TEMPS_$(word 2,$(subst _, ,$*))),$(DATASHEET_TEMPS)) -j 1 --out build/datasheet/$*
 
+# signoff sim exits 1 where a spur misses the row's limit, which the sweep must plot, not stop on;
+# a run that wrote no figures still stops tools/datasheet.py
 $(DATASHEET_RIPPLE_RUNS): datasheet-ripple_%: netlists layout
-	signoff sim signoff/spuatt.toml ripple --corner ss --at temp=-40 --at vripple=0.01 --at fripple=$*000000 \
+	-signoff sim signoff/spuatt.toml ripple --corner ss --at temp=-40 --at vripple=0.01 --at fripple=$*000000 \
 	    --at fripple2=0 --at fripple3=0 --at fripple4=0 -j 1 --out build/datasheet/ripple_$*
 
 test:
