@@ -86,7 +86,9 @@ DATASHEET_RUNS    := $(foreach bench,$(DATASHEET_BENCHES),$(foreach corner,tt ss
 # Ripple sweep, one 10 mV sine on vdd a run at ss, -40 C. Keep every frequency a whole number of
 # MHz and no multiple of 5: the 1 us window then holds whole periods, and no spur lands on a
 # harmonic of the 5 MHz tone.
-DATASHEET_RIPPLE_MHZ := 1 2 3 7 12 23 47 83 123 148 177 223 263 298
+DATASHEET_RIPPLE_MHZ := 1 2 3 4 6 7 12 23 47 83 123 148 177 223 263 298
+# 0.25 ns gives the post its 8 points a period up to the 303 MHz sideband
+DATASHEET_RIPPLE_STEP := 0.25n
 DATASHEET_RIPPLE_RUNS := $(DATASHEET_RIPPLE_MHZ:%=datasheet-ripple_%)
 
 .PHONY: $(DATASHEET_RUNS:%=datasheet-%) $(DATASHEET_RIPPLE_RUNS)
@@ -107,7 +109,7 @@ $(DATASHEET_RUNS:%=datasheet-%): datasheet-%: netlists layout
 # a run that wrote no figures still stops tools/datasheet.py
 $(DATASHEET_RIPPLE_RUNS): datasheet-ripple_%: netlists layout
 	-signoff sim signoff/spuatt.toml ripple --corner ss --at temp=-40 --at vripple=0.01 --at fripple=$*000000 \
-	    --at fripple2=0 --at fripple3=0 --at fripple4=0 -j 1 --out build/datasheet/ripple_$*
+	    --at fripple2=0 --at fripple3=0 --at fripple4=0 --at tstep=$(DATASHEET_RIPPLE_STEP) -j 1 --out build/datasheet/ripple_$*
 
 test:
 	$(PYTHON) -m pytest -q tests

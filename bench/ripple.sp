@@ -11,6 +11,11 @@
 .param fripple4 = 0
 .param vripple = 0
 
+* time step: the post needs 8 points a period of the highest spur, so the datasheet's sweep past
+* 160 MHz sets 0.25 ns
+.param tstep = 0.75n
+.csparam tstep = {tstep}
+
 * the sines start at 0, so the operating point sees vdd
 Vdd vdd ripple DC {vdd}
 Bripple ripple 0 V = {vripple}*(sin(2*pi*{fripple}*time) + sin(2*pi*{fripple2}*time)
@@ -42,7 +47,7 @@ foreach point 0 4 8 12 16 20 24 28 31
   alter vf0 $&level
   let level = supply * floor(fine / 2)
   alter vf1 $&level
-  tran 0.75n 1.5u 0 0.75n
+  tran $&tstep 1.5u 0 $&tstep
   write ripple.raw v(outp) v(outn) v(vdd)
 end
 .endc

@@ -366,7 +366,7 @@ def test_ripple_row_names_code_31(spec):
 
 
 def sweep_run(runs, mhz, values, settings=None):
-    name = settings or f"ss_fripple_{mhz * 1e6}_fripple2_0.0_fripple3_0.0_fripple4_0.0_temp_-40.0_vripple_0.01"
+    name = settings or f"ss_fripple_{mhz * 1e6}_fripple2_0.0_fripple3_0.0_fripple4_0.0_temp_-40.0_tstep_2.5e-10_vripple_0.01"
     return ripple_log(runs / f"ripple_{mhz}" / "spec" / "ripple" / name, values)
 
 
@@ -385,7 +385,7 @@ def test_ripple_sweep_missing_frequency_fails(tmp_path):
 
 def test_ripple_sweep_run_with_a_second_sine_is_not_taken(tmp_path):
     sweep_run(tmp_path, 7, [-70.0] * 9,
-              "ss_fripple_7000000.0_fripple2_12000000.0_fripple3_0.0_fripple4_0.0_temp_-40.0_vripple_0.01")
+              "ss_fripple_7000000.0_fripple2_12000000.0_fripple3_0.0_fripple4_0.0_temp_-40.0_tstep_2.5e-10_vripple_0.01")
     with pytest.raises(datasheet.DatasheetError, match="no run of bench ripple with 10 mV at 7 MHz"):
         datasheet.ripple_sweep(tmp_path, [7], RIPPLE_LIMITS)
 
@@ -422,6 +422,6 @@ def test_ripple_plot_and_caption(tmp_path):
     sweep = datasheet.ripple_sweep(tmp_path, [1, 12, 298], RIPPLE_LIMITS)
     config = datasheet.Config("spuatt", RIPPLE_LIMITS, tmp_path, {})
     source = datasheet.plot_ripple(config, tmp_path / "ripple.png", sweep)
-    assert source == "bench ripple, ss, −40 °C, 10 mV on vdd at one frequency a run, every code, spuatt, extracted"
+    assert source == "bench ripple, ss, −40 °C, 10 mV on vdd at one frequency a run, every code, 0.25 ns step, spuatt, extracted"
     assert (tmp_path / "ripple.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert datasheet.ripple_note(config).endswith("Row ripple_spur puts 10 mV at 1, 12, 47 and 148 MHz on vdd at once.")

@@ -115,7 +115,7 @@ def run_folder(where):
 
 # bench parameters that a row's at table may set besides the temperature
 RIPPLE_FREQUENCIES = ("fripple", "fripple2", "fripple3", "fripple4")
-PARAMETERS = RIPPLE_FREQUENCIES + ("ibias_dc", "vicm", "vripple")
+PARAMETERS = RIPPLE_FREQUENCIES + ("ibias_dc", "tstep", "vicm", "vripple")
 RUN_NAME = re.compile(r"([a-z]+)((?:_(?:" + "|".join(("temp",) + PARAMETERS) + r")_-?[\d.]+(?:e[+-]?\d+)?)*)(?:_sample_(\d+))?")
 SETTING = re.compile(r"_([a-z][a-z\d_]*?)_(-?[\d.]+(?:e[+-]?\d+)?)(?=_[a-z]|$)")
 
@@ -505,6 +505,7 @@ def code_table(runs, name, limits, digits, codes=COARSE_CODES):
 # corner of the ripple sweep
 RIPPLE_CORNER = "ss"
 RIPPLE_TEMPERATURE = -40.0
+RIPPLE_STEP = 0.25e-9
 
 
 def ripple_row(limits):
@@ -529,7 +530,7 @@ def ripple_sweep(runs_dir, frequencies_mhz, limits):
                                  "or its harmonics")
         bench = Path(runs_dir) / f"ripple_{mhz}" / "spec" / "ripple"
         wanted = {key: 0.0 for key in RIPPLE_FREQUENCIES}
-        wanted.update(fripple=mhz * 1e6, temp=RIPPLE_TEMPERATURE, vripple=level)
+        wanted.update(fripple=mhz * 1e6, temp=RIPPLE_TEMPERATURE, tstep=RIPPLE_STEP, vripple=level)
         folders = [folder for folder in (sorted(bench.iterdir()) if bench.is_dir() else [])
                    if run_settings(folder.name) == (RIPPLE_CORNER, wanted, None)]
         if len(folders) != 1:
@@ -786,7 +787,8 @@ def plot_ripple(config, path, sweep):
              xticks=ticks, xticklabels=[str(tick) for tick in ticks])
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=7, loc="lower right")
-    source = (f"bench ripple, {run}, {level * 1e3:g} mV on vdd at one frequency a run, every code, spuatt, "
+    source = (f"bench ripple, {run}, {level * 1e3:g} mV on vdd at one frequency a run, every code, "
+              f"{RIPPLE_STEP * 1e9:g} ns step, spuatt, "
               f"{netlist_of(sweep[0][3])}")
     save(fig, plt, path, source)
     return source
