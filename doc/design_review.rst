@@ -317,7 +317,9 @@ the test or run that covers each finding, or the part that will bring it.
        ``settling`` and ``settling_bias`` judge it: the step into code 31 settles to 0.055 dB at worst
        (ss, 125 °C, 8 µA, CI run of 5eefb74). The gate is not closed: bench ``fine`` at fs, 125 °C
        with the inputs at 0.35 V puts vg at 1.434 V over 20 samples, but at 1.475 V over 200
-       (sample 63, code 31), over 1.47 V (``gate_headroom`` in ``signoff/pending``)
+       (sample 63, code 31), over 1.47 V (``gate_headroom`` in ``signoff/pending``). The same 200
+       samples with the amplifier's boosted load cascode still reach 1.475 V, where the amplifier
+       now keeps 90.7 dB (``ea_headroom`` holds 74 dB up to vdd − 0.15 V at every corner and end)
    * - 38
      - ±5 % on rp − rn costs ±0.047 dB at ss, −40 °C, code 0, because c_k follows the master's drive.
      - minor
