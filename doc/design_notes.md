@@ -1245,3 +1245,12 @@ over the same 30 samples has σ 0.0841 dB before and after. Note that gate_rippl
 −34.3 dB (fs, −40 °C, code 6, to ss, 125 °C, code 1) before and after, above the −34 dB budget of
 the ripple row at most corners, and within 0.35 dB of before at every code, corner and end. The
 boost costs 3.4 µA and 900 µm² of MIM.
+
+**The boost loop's own margin.** The boost is a feedback loop of its own, so it was broken at the
+cascode's gate by double injection (a voltage source from cascode_gate to the cascode's gate and a
+current into the gate side) in scratch copies of bench ea_loop's open amplifier, with its output
+servoed to each level at DC and open above it. At 0.8 V and 1.2 V the boost loop has 27 to 33 dB
+at 1 Hz and crosses at 1.7 to 1.9 MHz with 86.0 to 86.5° of margin (fs, 125 °C and ss, −40 °C).
+At vdd − 0.15 V the cascode is in triode with 29 mV across it and |T| is under 1 at every
+frequency (−22.5 dB at fs, 125 °C, −1.7 dB at ss, −40 °C), while the operating point still holds x
+at 1.4987 V, as at the other levels. Neither case leaves the boost anything to ring with.
