@@ -1254,3 +1254,38 @@ at 1 Hz and crosses at 1.7 to 1.9 MHz with 86.0 to 86.5° of margin (fs, 125 °C
 At vdd − 0.15 V the cascode is in triode with 29 mV across it and |T| is under 1 at every
 frequency (−22.5 dB at fs, 125 °C, −1.7 dB at ss, −40 °C), while the operating point still holds x
 at 1.4987 V, as at the other levels. Neither case leaves the boost anything to ring with.
+
+## Supply ripple between the rows' frequencies
+
+The datasheet's sweep (`make datasheet`: bench ripple at ss, −40 °C, 10 mV at one frequency a run,
+the nine codes, a 0.25 ns step) found a band that the row's four frequencies miss. The worst spur
+over the codes:
+
+| ripple | 1 MHz | 2 MHz | 3 MHz | 4 MHz | 6 MHz | 7 MHz | 12 MHz | 23 MHz |
+|---|---|---|---|---|---|---|---|---|
+| spur | −68.0 dBc | −61.7 dBc | −59.6 dBc | −59.9 dBc | −62.5 dBc | −63.7 dBc | −66.5 dBc | −70.9 dBc |
+
+| ripple | 47 MHz | 83 MHz | 123 MHz | 148 MHz | 177 MHz | 223 MHz | 263 MHz | 298 MHz |
+|---|---|---|---|---|---|---|---|---|
+| spur | −76.0 dBc | −75.7 dBc | −74.0 dBc | −72.5 dBc | −71.2 dBc | −70.3 dBc | −70.7 dBc | −71.6 dBc |
+
+At 3 and 4 MHz the spur is 0.4 and 0.06 dB over the −60 dBc of row ripple_spur, at some of the
+nine codes, where the master loop crosses 1 (1.7 to 2.6 MHz at ss, −40 °C, bench loop) and its
+gain no longer holds the gate. This is the amplifier's and the reference's supply rejection, which
+bench gate_ripple already put at −26 to −34 dB against the −34 dB budget. Scratch copies of the
+3 MHz run at code 8 with one block at a time on a clean supply show how the paths share it:
+
+| block on a clean supply | 3 MHz spur | 2 MHz sideband |
+|---|---|---|
+| none | −59.56 dBc | −59.72 dBc |
+| spuatt_taps | −59.38 dBc | −59.51 dBc |
+| spuatt_sf | −59.89 dBc | −59.91 dBc |
+| spuatt_ea | −57.67 dBc | −57.81 dBc |
+| spuatt_ref | −50.06 dBc | −50.00 dBc |
+| spuatt_bias | −50.06 dBc | −50.11 dBc |
+
+No one block carries it. Taking the amplifier off the ripple makes it worse, and taking spuatt_ref
+or spuatt_bias off makes it 9.5 dB worse, because vbp and the blocks that hang from it then no
+longer move together, so the paths cancel each other as they did when the amplifier was first
+repaired against ripple. A repair has to raise the rejection of the amplifier and of spuatt_ref
+together near the loop's crossing. It is listed as ripple_band in signoff/pending.
