@@ -425,3 +425,17 @@ def test_ripple_plot_and_caption(tmp_path):
     assert source == "bench ripple, ss, −40 °C, 10 mV on vdd at one frequency a run, every code, 0.25 ns step, spuatt, extracted"
     assert (tmp_path / "ripple.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert datasheet.ripple_note(config).endswith("Row ripple_spur puts 10 mV at 1, 12, 47 and 148 MHz on vdd at once.")
+
+
+# bench ea_loop prints the open-loop gain at three output levels
+def test_gain_levels_of_the_amplifier(tmp_path):
+    run = tmp_path / "ea_loop" / "fs_temp_125"
+    run.mkdir(parents=True)
+    levels = datasheet.LEVELS[("ea_loop", "a0_db")]
+    (run / "run.log").write_text("a0_db = 114.3\na0_db = 115.7\na0_db = 93.5\n")
+    assert datasheet.codes_of(run, "a0_db", 93.5, levels) == ["output at vdd − 0.15 V"]
+    (run / "run.log").write_text("a0_db = 93.5\na0_db = 115.7\na0_db = 114.3\n")
+    assert datasheet.codes_of(run, "a0_db", 93.5, levels) == ["output at 0.8 V"]
+    (run / "run.log").write_text("a0_db = 114.3\na0_db = 93.5\n")
+    with pytest.raises(datasheet.DatasheetError, match="expected 3 values"):
+        datasheet.codes_of(run, "a0_db", 93.5, levels)

@@ -43,6 +43,10 @@ PRINTED_CODES = {
 }
 
 
+# bench ea_loop prints the amplifier's open-loop gain at three output levels, not at codes
+LEVELS = {("ea_loop", "a0_db"): ("output at 0.8 V", "output at 1.2 V", "output at vdd − 0.15 V")}
+
+
 def printed_codes(bench, name):
     """The codes of a bench's values of one name, in the order that the bench prints them."""
     return PRINTED_CODES.get((bench, name)) or PRINTED_CODES.get((bench, None)) or COARSE_CODES
@@ -207,12 +211,13 @@ def netlist_of(folder):
     return "extracted" if extracted_cells(folder) else "schematic"
 
 
-def codes_of(folder, name, value):
-    """The codes at which a run printed value under name, from the log that holds one a code.
+def codes_of(folder, name, value, every=None):
+    """The codes at which a run printed value under name, from the log that holds one a code
+    (or, with every, the entries of every in the order the run prints them).
 
     The bench is the name of the run folder's parent. values.csv keeps a value once per run even
     where two codes printed it, so its order is not the code order; the run's own log is."""
-    every = printed_codes(Path(folder).parent.name, name)
+    every = every or printed_codes(Path(folder).parent.name, name)
     for log in LOGS:
         path = Path(folder) / log
         if not path.is_file():
@@ -377,9 +382,13 @@ def rows_table(configs, without_model=False):
                 marks.append(f"model against {netlist_of(run)}" if is_model(row) else netlist_of(run))
                 extracted |= extracted_cells(run)
                 name = row["figure"].split(".")[1]
-                codes = codes_of(run, name, worst.value)
-                every = printed_codes(bench, name)
-                described = describe_run(folder, config.limits, codes, every, steps=name == "step_error_db")
+                if (bench, name) in LEVELS:
+                    levels = codes_of(run, name, worst.value, LEVELS[(bench, name)])
+                    described = ", ".join([describe_run(folder, config.limits)] + levels)
+                else:
+                    codes = codes_of(run, name, worst.value)
+                    every = printed_codes(bench, name)
+                    described = describe_run(folder, config.limits, codes, every, steps=name == "step_error_db")
                 cells.append(f"{worst.value:.4g} ({described})")
                 statuses.append(meets(row, worst.value))
 
