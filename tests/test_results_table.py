@@ -59,3 +59,13 @@ def test_model_row_names_the_model_and_its_reference(tmp_path):
     row = table_row("spuatt", tmp_path, "model_agreement")
     assert "| 0.11 |" in row
     assert row.endswith("| Verilog-A model against spuatt_core extracted, other blocks schematic |")
+
+
+def test_pending_row_reads_pending(tmp_path):
+    spec = tmp_path / "spuatt_core" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n")
+    lines = results_table.table("spuatt_core", tmp_path, {"spuatt_core:spec:core_bandwidth"}).splitlines()
+    assert lines[2] == "| core_bandwidth | core_ac | ≥ 250 MHz | pending | pending | pending | pending | not built yet |"
+    lines = results_table.table("spuatt_core", tmp_path, set()).splitlines()
+    assert lines[2] == "| core_bandwidth | core_ac | ≥ 250 MHz | no value | no value | no value | no value | none |"

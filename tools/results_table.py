@@ -35,8 +35,15 @@ def netlists_of(spec_dir, bench):
     return ", ".join(sorted(extracted)) + " extracted, other blocks schematic"
 
 
-def table(name, build):
-    """The results table of configuration NAME from BUILD/NAME/spec/values.csv."""
+def pending_keys(path=ROOT / "signoff/pending"):
+    """The keys of the pending list, each line's first word."""
+    return {line.split()[0] for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")}
+
+
+def table(name, build, pending=None):
+    """The results table of configuration NAME from BUILD/NAME/spec/values.csv; a row with no value
+    that stands on the pending list reads 'pending'."""
+    pending = pending_keys() if pending is None else pending
     values = build / name / "spec/values.csv"
     limits = tomllib.loads((ROOT / f"signoff/{name}.limits.toml").read_text())
     worst = {}
@@ -59,11 +66,14 @@ def table(name, build):
                 cells.append(f"{found[0]:.4g}")
                 netlists.add(found[2])
             else:
-                cells.append("not run" if row.get("corners") and corner not in row["corners"] else "no value")
+                if row.get("corners") and corner not in row["corners"]:
+                    cells.append("not run")
+                else:
+                    cells.append("pending" if f"{name}:spec:{row['name']}" in pending else "no value")
         stretch = " (stretch)" if row.get("stretch") else ""
         bench = row["figure"].split(".")[0]
         ran = netlists_of(values.parent, bench) if netlists else None
-        netlist = ran or ", ".join(sorted(netlists)) or "none"
+        netlist = ran or ", ".join(sorted(netlists)) or ("not built yet" if f"{name}:spec:{row['name']}" in pending else "none")
         if bench == "model" and ran:
             netlist = f"Verilog-A model against {ran}"
         lines.append(f"| {row['name']}{stretch} | {bench} | {bound} {row.get('unit', '')} | {' | '.join(cells)} | {netlist} |")

@@ -52,34 +52,43 @@ bench ea_loop). Both are written by `tools/results_table.py` (`make summary`) fr
 `spec/values.csv` of `signoff run signoff/spuatt.toml` and `signoff run signoff/spuatt_core.toml`,
 and the Netlist column from the cells that those runs simulated: spuatt_core is drawn
 (`layout/spuatt_core.tcl`), and every row runs on its extraction (capacitance only), with the other
-five blocks as schematics. Stretch rows gate nothing. The tables below are from the CI run
-(`.ci/run` in a clean clone, empty HOME) of commit 5eefb74.
+five blocks as schematics. Stretch rows gate nothing, and a row whose bench is not built yet reads
+pending. The tables below are from the CI run (`.ci/run` in a clean clone, empty HOME) of commit
+8c3e2d8.
 
 The whole attenuator (configuration spuatt):
 
 <!-- results: tools/results_table.py spuatt -->
 | Row | Bench | Limit | tt | ss | ff | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_tt | function | ≤ 0.8 dB | 0.0967 | not run | not run | not run | spuatt_core extracted, other blocks schematic |
-| function | function | ≤ 0.8 dB | 0.0967 | 0.047 | 0.1509 | 0.1745 | spuatt_core extracted, other blocks schematic |
-| gain_error | gain | ≤ 0.8 dB | 0.4683 | 0.4977 | 0.4308 | 0.4418 | spuatt_core extracted, other blocks schematic |
-| gain_error_stretch (stretch) | gain | ≤ 0.4 dB | 0.4683 | 0.4977 | 0.4308 | 0.4418 | spuatt_core extracted, other blocks schematic |
-| bandwidth | bandwidth | ≥ 100 MHz | 273.7 | 259.6 | 290.5 | 276.2 | spuatt_core extracted, other blocks schematic |
-| thd | thd | ≤ -40 dBc | -46.07 | -45.54 | -46.88 | -46.99 | spuatt_core extracted, other blocks schematic |
-| thd_stretch (stretch) | thd | ≤ -50 dBc | -46.07 | -45.54 | -46.88 | -46.99 | spuatt_core extracted, other blocks schematic |
-| settling | settling | ≤ 0.1 dB | 0.0195 | 0.03638 | 0.01423 | 0.03229 | spuatt_core extracted, other blocks schematic |
-| phase_margin | loop | ≥ 50 deg | 63.19 | 64.75 | 62.66 | 64.04 | spuatt_core extracted, other blocks schematic |
-| bias_margin | bias_loop | ≥ 50 deg | 88.57 | 89.39 | 88.35 | 88.63 | spuatt_core extracted, other blocks schematic |
-| supply_current | supply | ≤ 2.2 mA | 0.887 | not run | not run | not run | spuatt_core extracted, other blocks schematic |
-| model_agreement | model | ≤ 0.2 dB | 0.1065 | not run | not run | not run | Verilog-A model against spuatt_core extracted, other blocks schematic |
-| gain_error_cm | gain | ≤ 0.8 dB | 0.4816 | 0.5095 | 0.4436 | 0.4537 | spuatt_core extracted, other blocks schematic |
+| function_tt | function | ≤ 0.8 dB | 0.1 | not run | not run | not run | spuatt_core extracted, other blocks schematic |
+| function | function | ≤ 0.8 dB | 0.1 | 0.0398 | 0.1523 | 0.1772 | spuatt_core extracted, other blocks schematic |
+| gain_error | gain | ≤ 0.8 dB | 0.464 | 0.4869 | 0.4281 | 0.4375 | spuatt_core extracted, other blocks schematic |
+| gain_error_stretch (stretch) | gain | ≤ 0.4 dB | 0.464 | 0.4869 | 0.4281 | 0.4375 | spuatt_core extracted, other blocks schematic |
+| bandwidth | bandwidth | ≥ 100 MHz | 271.9 | 257.4 | 289 | 274.5 | spuatt_core extracted, other blocks schematic |
+| thd | thd | ≤ -40 dBc | -46.07 | -45.54 | -46.88 | -47 | spuatt_core extracted, other blocks schematic |
+| thd_stretch (stretch) | thd | ≤ -50 dBc | -46.07 | -45.54 | -46.88 | -47 | spuatt_core extracted, other blocks schematic |
+| settling | settling | ≤ 0.1 dB | 0.01931 | 0.03614 | 0.01409 | 0.03166 | spuatt_core extracted, other blocks schematic |
+| phase_margin | loop | ≥ 50 deg | 62.99 | 64.52 | 62.49 | 63.89 | spuatt_core extracted, other blocks schematic |
+| bias_margin | bias_loop | ≥ 50 deg | 88.57 | 89.38 | 88.35 | 88.63 | spuatt_core extracted, other blocks schematic |
+| supply_current | supply | ≤ 2.2 mA | 0.8797 | not run | not run | not run | spuatt_core extracted, other blocks schematic |
+| model_agreement | model | ≤ 0.2 dB | 0.1067 | not run | not run | not run | Verilog-A model against spuatt_core extracted, other blocks schematic |
+| gain_error_cm | gain | ≤ 0.8 dB | 0.4768 | 0.4948 | 0.4408 | 0.4487 | spuatt_core extracted, other blocks schematic |
 | ref_input_current | gain | ≤ 1 uA | 0 | 0 | 0 | 0 | spuatt_core extracted, other blocks schematic |
-| ripple_spur | ripple | ≤ -60 dBc | -67.69 | -66.43 | -67.29 | -66.34 | spuatt_core extracted, other blocks schematic |
-| settling_bias | settling | ≤ 0.1 dB | 0.0344 | 0.05502 | 0.02662 | 0.05281 | spuatt_core extracted, other blocks schematic |
-| phase_margin_bias | loop | ≥ 50 deg | 62.74 | 64.79 | 61.46 | 62.46 | spuatt_core extracted, other blocks schematic |
-| ref_margin | ref_loop | ≥ 50 deg | 59.02 | 61.51 | 56.09 | 55.17 | spuatt_core extracted, other blocks schematic |
-| gain_error_fine | fine | ≤ 0.8 dB | 0.5057 | 0.5321 | 0.4725 | 0.4868 | spuatt_core extracted, other blocks schematic |
-| fine_step | fine | ≤ 0.1 dB | 0.02761 | 0.02871 | 0.02573 | 0.02662 | spuatt_core extracted, other blocks schematic |
+| ripple_spur | ripple | ≤ -60 dBc | -67.98 | -66.5 | -67.73 | -66.37 | spuatt_core extracted, other blocks schematic |
+| settling_bias | settling | ≤ 0.1 dB | 0.03413 | 0.05472 | 0.0264 | 0.05208 | spuatt_core extracted, other blocks schematic |
+| phase_margin_bias | loop | ≥ 50 deg | 62.55 | 64.56 | 61.29 | 62.38 | spuatt_core extracted, other blocks schematic |
+| ref_margin | ref_loop | ≥ 50 deg | 59.02 | 61.5 | 56.09 | 55.16 | spuatt_core extracted, other blocks schematic |
+| gain_error_fine | fine | ≤ 0.8 dB | 0.5014 | 0.5213 | 0.4698 | 0.4823 | spuatt_core extracted, other blocks schematic |
+| fine_step | fine | ≤ 0.1 dB | 0.0276 | 0.0287 | 0.02575 | 0.0266 | spuatt_core extracted, other blocks schematic |
+| ea_headroom | ea_loop | ≥ 74 dB | 97.18 | 98.85 | 94.06 | 93.55 | spuatt_core extracted, other blocks schematic |
+| pd_current | powerdown | ≤ 5 uA | pending | pending | pending | pending | not built yet |
+| pd_isolation | powerdown | ≤ -40 dB | pending | pending | pending | pending | not built yet |
+| wake_settling | wake | ≤ 0.1 dB | pending | pending | pending | pending | not built yet |
+| wake_overshoot | wake | ≤ 1 dB | pending | pending | pending | pending | not built yet |
+| wake_overshoot_mismatch | wake | ≤ 1 dB | pending | not run | not run | not run | not built yet |
+| ramp_settling | ramp | ≤ 0.1 dB | pending | pending | pending | pending | not built yet |
+| ramp_overshoot | ramp | ≤ 1 dB | pending | pending | pending | pending | not built yet |
 <!-- end of results -->
 
 The drawn core alone (configuration spuatt_core, which also checks its DRC and LVS): the slave
@@ -89,8 +98,12 @@ point.
 <!-- results: tools/results_table.py spuatt_core -->
 | Row | Bench | Limit | tt | ss | ff | fs | Netlist |
 |---|---|---|---|---|---|---|---|
-| core_bandwidth | core_ac | ≥ 250 MHz | 323.9 | 301.2 | 352.7 | 340.2 | spuatt_core extracted, other blocks schematic |
+| core_bandwidth | core_ac | ≥ 250 MHz | 322.6 | 299.5 | 351.7 | 339.2 | spuatt_core extracted, other blocks schematic |
 <!-- end of results -->
+
+That CI run took 907 s of wall time on 8 cores and 113 minutes of CPU time (its children's user
+time 107 min 44 s and system time 5 min 22 s, from bash's `times` at the end of `.ci/run`), so a
+2-core machine needs about an hour of its 120 minutes.
 
 ![spuatt_core as drawn](doc/spuatt_core.png)
 
