@@ -88,7 +88,7 @@ DATASHEET_RUNS    := $(foreach bench,$(DATASHEET_BENCHES),$(foreach corner,tt ss
 # harmonic of the 5 MHz tone.
 DATASHEET_RIPPLE_MHZ := 1 2 3 4 6 7 12 23 47 83 123 148 177 223 263 298
 # 0.25 ns gives the post its 8 points a period up to the 303 MHz sideband
-DATASHEET_RIPPLE_STEP := 0.25n
+DATASHEET_RIPPLE_STEP := 2.5e-10
 DATASHEET_RIPPLE_RUNS := $(DATASHEET_RIPPLE_MHZ:%=datasheet-ripple_%)
 
 .PHONY: $(DATASHEET_RUNS:%=datasheet-%) $(DATASHEET_RIPPLE_RUNS)
