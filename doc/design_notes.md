@@ -1159,6 +1159,14 @@ Both together, on copies of sign-off runs with the extracted core:
 | reltol 1e-4, 0.5 ns (chosen) | 33 s | −45.5367 dBc | 0.0016 dB |
 | reltol 1e-4, 1 ns | 19 s | −45.5414 dBc | 0.0064 dB |
 
+Bench ripple was cut the same way (Ripple bench settings, above), and its four frequencies now run
+at once, a quarter of its runs. The loop benches and core_ac step their codes by `alter` as well and
+leave the operating point to each AC analysis. CI of 8c3e2d8 (`.ci/run` in a clean clone, empty
+HOME, 8 cores) took 907 s of wall time and 113 CPU-minutes (children's user time 107 min 44 s,
+system time 5 min 22 s), against 57 minutes and 403 CPU-minutes before, with ea_headroom and code
+31 of the ripple bench added. The power-down benches that come next must fit in the 37 CPU-minutes
+left of the 150-minute budget.
+
 ## The amplifier's gain up to vdd − 0.15 V
 
 Row ea_headroom asks A_0 ≥ 74 dB from spuatt_ea with its output at 0.8 V, 1.2 V and vdd − 0.15 V,
