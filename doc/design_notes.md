@@ -1167,6 +1167,18 @@ system time 5 min 22 s), against 57 minutes and 403 CPU-minutes before, with ea_
 31 of the ripple bench added. The power-down benches that come next must fit in the 37 CPU-minutes
 left of the 150-minute budget.
 
+**`make` failed on a fresh clone.** The gain target read `run.log` under a folder named tt, but the
+gain rows run at both temperature ends, so `signoff sim` writes tt_temp_-40 and tt_temp_125 and the
+grep found nothing. CI ran `make netlists layout model` and never the README's first command, so it
+could not see it. The target now reads every run folder of the bench and fails if there is none or
+one prints no figures, and CI runs plain `make`.
+
+**The datasheet's ripple sweep.** Two runs of the sweep stopped before they were plotted. `signoff
+sim` exits 1 where a spur misses the row's limit, so make stopped at 3 MHz, and the sweep's runs
+now carry on (a run that wrote no figures still stops tools/datasheet.py). A step given as 0.25n is
+kept as text in the run folder's name, which the datasheet's name reader refused, so the Makefile
+passes 2.5e-10.
+
 ## The amplifier's gain up to vdd − 0.15 V
 
 Row ea_headroom asks A_0 ≥ 74 dB from spuatt_ea with its output at 0.8 V, 1.2 V and vdd − 0.15 V,
