@@ -1307,5 +1307,11 @@ bench gate_ripple already put at −26 to −34 dB against the −34 dB budget. 
 No one block carries it. Taking the amplifier off the ripple makes it worse, and taking spuatt_ref
 or spuatt_bias off makes it 9.5 dB worse, because vbp and the blocks that hang from it then no
 longer move together, so the paths cancel each other as they did when the amplifier was first
-repaired against ripple. A repair has to raise the rejection of the amplifier and of spuatt_ref
-together near the loop's crossing. It is listed as ripple_band in signoff/pending.
+repaired against ripple. At 3 MHz the gate is the way in, unlike at 148 MHz: in the same scratch
+copy an ideal low-pass between vg and Ms's gates (80 kΩ, 2 pF to vss, a 1 MHz corner) takes the
+spur to −72.54 dBc and its sideband to −73.40 dBc, and one of 265 kΩ (300 kHz) to −87.7 dBc. Ms's
+gate is outside the master loop, so the low-pass leaves the loop's margin alone, and a 160 ns time
+constant adds about 0.002 dB to a 1 dB step 1 µs after it. It needs Ms's gates on a port of their
+own, which splits the core's gate strap, so it is left for the core's redraw with its repairs.
+Raising the amplifier's and spuatt_ref's rejection near the crossing is the other route. The band
+is listed as ripple_band in signoff/pending.
