@@ -32,7 +32,7 @@ def step_errors(plot, after=AFTER):
     for (before, _, _), (code, start, end) in zip(runs, runs[1:]):
         if end - start < after + 3 * TAIL:
             raise raw.RawError(f"code {code} lasts {end - start:.3g} s, too short to judge {after:.3g} s after its step")
-        final = _mean(time, ratio, end - TAIL, end)
+        final = final_gain(time, ratio, end)
         window = (time >= start + after) & (time <= end)
         judged = np.r_[np.interp(start + after, time, ratio), ratio[window]]
         if np.any(judged / final <= 0):
@@ -43,6 +43,11 @@ def step_errors(plot, after=AFTER):
                                f"about {unknown:.4f} dB from its final value")
         found.append((before, code, float(np.max(np.abs(20 * np.log10(judged / final))))))
     return found
+
+
+def final_gain(time, ratio, end, tail=TAIL):
+    """The segment's final gain: its mean over the last tail before end."""
+    return _mean(time, ratio, end - tail, end)
 
 
 def unsettled_db(time, ratio, end, tail=TAIL):

@@ -24,7 +24,7 @@ from meas import raw  # noqa: E402
 from meas.bandwidth import gain as bandwidth_gain  # noqa: E402
 from meas.codes import FINE, segments  # noqa: E402
 from meas.loop import loop_gain  # noqa: E402
-from meas.settling import gain as settling_gain, step_errors  # noqa: E402
+from meas.settling import final_gain, gain as settling_gain, step_errors  # noqa: E402
 from tools.results_table import extracted_in  # noqa: E402
 
 GENERATOR = "tools/datasheet.py"
@@ -742,7 +742,7 @@ def plot_settling(config, path):
     _, start, end = segments(plot, bits=FINE)[index + 1]
     time, ratio = plot.scale.real, np.abs(settling_gain(plot))
     inside = (time >= start) & (time <= end)
-    final = np.interp(end, time, ratio)
+    final = final_gain(time, ratio, end)
     error = 20 * np.log10(ratio[inside] / final)
     row = next(spec for spec in config.limits["spec"] if spec["name"] == "settling")
     run = describe_run(folder.name, config.limits)
