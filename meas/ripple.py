@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from . import cli, raw
-from .deck import check_ends, parameter, spice_number  # noqa: F401
+from .deck import check_ends, parameter
 from .spectrum import tones
 
 TONE = 5e6

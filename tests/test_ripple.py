@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 import rawfile
 
-from meas import raw, ripple
+from meas import deck as run_deck, raw, ripple
 
 RIPPLE_NAMES = ("fripple", "fripple2", "fripple3", "fripple4")
 DECK_DEFAULTS = {"fripple": "1meg", "fripple2": "0", "fripple3": "0", "fripple4": "0", "vripple": "0"}
@@ -136,7 +136,7 @@ def test_fripple_garbled_in_the_environment_fails(cases):
 
 @pytest.mark.parametrize("text, value", [("12000000.0", 12e6), ("12meg", 12e6), ("47MEG", 47e6), ("1e6", 1e6), ("0.5k", 500.0)])
 def test_spice_numbers(text, value):
-    assert ripple.spice_number(text) == pytest.approx(value)
+    assert run_deck.spice_number(text) == pytest.approx(value)
 
 
 # the ripple on vdd must be the one the settings ask for
