@@ -54,7 +54,7 @@ and the Netlist column from the cells that those runs simulated: spuatt_core is 
 (`layout/spuatt_core.tcl`), and every row runs on its extraction (capacitance only), with the other
 five blocks as schematics. Stretch rows gate nothing, and a row whose bench is not built yet reads
 pending. The tables below are from the CI run (`.ci/run` in a clean clone, empty HOME) of commit
-8c3e2d8.
+4d6c906.
 
 The whole attenuator (configuration spuatt):
 
@@ -101,8 +101,8 @@ point.
 | core_bandwidth | core_ac | ≥ 250 MHz | 322.6 | 299.5 | 351.7 | 339.2 | spuatt_core extracted, other blocks schematic |
 <!-- end of results -->
 
-That CI run took 907 s of wall time on 8 cores and 113 minutes of CPU time (its children's user
-time 107 min 44 s and system time 5 min 22 s, from bash's `times` at the end of `.ci/run`), so a
+That CI run took 919 s of wall time on 8 cores and 114 minutes of CPU time (its children's user
+time 108 min 51 s and system time 5 min 23 s, from bash's `times` at the end of `.ci/run`), so a
 2-core machine needs about an hour of its 120 minutes.
 
 ![spuatt_core as drawn](doc/spuatt_core.png)
