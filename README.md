@@ -3,9 +3,14 @@
 spuatt is a differential attenuator for the IF gain chain of a wideband receiver, on SKY130. The
 coarse code k (k = 4·b2 + 2·b1 + b0) and the fine code f (f = 2·f1 + f0) set the gain from the
 input pins to the output pins to −(4 + k + f/4) dB, 32 codes from −4 to −11.75 dB in 0.25 dB steps.
-The gain must hold within 0.8 dB over process, supply (1.62 to 1.98 V), temperature (−40 to 125 °C)
-and mismatch, each step must be 0.25 dB within 0.1 dB, and the bandwidth must be at least 100 MHz.
-We number the codes n = 4k + f, so that code n sets −(4 + n/4) dB.
+The gain rows read the small-signal gain from the pins at 1 MHz. That gain must hold within 0.8 dB
+over process, supply (1.62 to 1.98 V), temperature (−40 to 125 °C) and mismatch, each step must be
+0.25 dB within 0.1 dB, and the bandwidth, where the response falls 3 dB below the 1 MHz gain, must be
+at least 100 MHz. Toward 100 MHz the followers peak into the 0.5 pF loads, and the response rises
+above the 1 MHz gain before it rolls off (the frequency-response plot under Plots in the
+[datasheet](doc/datasheet.md)), so near the top of the band the gain can be further from the
+programmed value than the gain rows give. We number the codes n = 4k + f, so that code n sets
+−(4 + n/4) dB.
 
 Each side has a res_high_po arm from its input pin to a divider node, and one nfet_01v8_lvt in deep
 triode sits between the two divider nodes. Because the device is driven symmetrically, its v_ds/2 term

@@ -3,9 +3,13 @@
 spuatt is a differential attenuator for the IF gain chain of a wideband receiver, on SKY130. The
 coarse code k (k = 4·b2 + 2·b1 + b0) and the fine code f (f = 2·f1 + f0) set the gain from the
 input pins to the output pins to −(4 + k + f/4) dB, 32 codes from −4 to −11.75 dB in 0.25 dB
-steps. We number them n = 4k + f, so code n is −(4 + n/4) dB. The gain holds within 0.8 dB over
-process, supply (1.62 to 1.98 V), temperature (−40 to 125 °C) and mismatch without trim, each step
-is 0.25 dB within 0.1 dB, and the bandwidth is at least 100 MHz at every code.
+steps. We number them n = 4k + f, so code n is −(4 + n/4) dB. The gain rows read the small-signal
+gain from the pins at 1 MHz. That gain holds within 0.8 dB over process, supply (1.62 to 1.98 V),
+temperature (−40 to 125 °C) and mismatch without trim, each step is 0.25 dB within 0.1 dB, and the
+bandwidth, where the response falls 3 dB below the 1 MHz gain, is at least 100 MHz at every code.
+Toward 100 MHz the followers peak into the 0.5 pF loads, and the response rises above the 1 MHz
+gain before it rolls off (frequency-response plot under Plots), so near the top of the band the
+gain can be further from the programmed value than the gain rows give.
 
 The signal passes a resistive divider on each side, a res_high_po arm from each input pin to a
 divider node with one nfet_01v8_lvt in deep triode between the two nodes. A master copy of that
@@ -76,7 +80,9 @@ frequency.
 
 ## Specification
 
-Each figure is the worst over the codes that its bench runs, at the corner of its column. Bench fine
+The gain rows (gain_error, gain_error_cm, gain_error_fine and fine_step) read the small-signal gain
+from the input pins to the output pins at 1 MHz, from an AC analysis in benches gain and fine. Each
+figure is the worst over the codes that its bench runs, at the corner of its column. Bench fine
 runs all 32 codes, and its step figures name the two codes of the step. The other benches run the
 coarse codes 0, 4 ... 28 with f at 0, and bench loop adds code 31 and bench settling codes 27 and
 31. Rows that name both
