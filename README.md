@@ -129,12 +129,14 @@ follows ibias. Temperature enters through laws fitted once over −40, 27 and 12
 amplifier's offset is a parameter (ea_offset, 0 by default). The model bench (`model/fit.py`,
 bench `model`) fits it at the corner it is given from block decks on the same netlists as the
 rows, so it follows the extracted core, and then runs the model and the transistors at all 32
-codes. The row model_agreement above is its figure, and the bench also prints the step from code
+codes. Rows model_agreement (tt) and model_corners (ss and fs at both temperature ends) are its
+figures, and the bench also prints the step from code
 24 to 28 (coarse code 6 to 7 at f = 0) at 100 ns, 300 ns and 1 µs and the −3 dB frequency at each
 coarse code, model and transistors side by side. `make gainmap` runs it over every corner from −40 to 125 °C and
 `make twotone` runs a two-tone sweep on it with the transistors at every level. Both record their
-results, misses and failed runs too, in `doc/results/` (gainmap.md, twotone.md). Neither runs in
-CI.
+results, misses and failed runs too, in `doc/results/` (gainmap.md, twotone.md). Neither target
+runs in CI, but the sign-off runs bench twotone at tt for row model_im3, whose figure the bench does
+not print yet.
 
 What is still open is listed, with its reason, in `signoff/pending`, which CI prints.
 

@@ -323,8 +323,8 @@ Worst supply-ripple spur against the ripple frequency (bench ripple, ss, −40 �
 
 The noise and sensitivity figures have no mismatch samples, and no row of the specification
 bounds them. The noise is a small-signal estimate, with no transient noise run. The supply current
-was run at tt only, and the model was compared with the transistors at tt in the sign-off and at
-every corner and temperature only by `make gainmap`. Supply rejection,
+was run at tt only, and the model was compared with the transistors at tt and at ss and fs (both
+temperature ends) in the sign-off, and at every corner and temperature only by `make gainmap`. Supply rejection,
 input impedance and output impedance were not measured. Only the core is drawn, so the other five
 blocks carry the estimated wire loads of the top-level netlist instead of an extraction.
 
@@ -332,7 +332,9 @@ blocks carry the estimated wire loads of the top-level netlist instead of an ext
 
 The Verilog-A model of the attenuator (`model/spuatt.va`) is fitted to the blocks at the corner it
 runs at and compared with the transistors at all 32 codes. In the sign-off it runs at tt, where the
-worst difference is the model_agreement row above. The model carries the master loop's dynamics,
+worst difference is the model_agreement row above, and at ss and fs at both temperature ends (row
+model_corners, at most 0.2 dB), where the worst difference is 0.153 dB (ss, −40 °C, code 0, CI run
+of commit 3419796). The model carries the master loop's dynamics,
 so a code step takes as long as on the transistors. From code 24 to 28 (coarse code 6 to 7 at
 f = 0) at tt, 27 °C (model bench, CI run of 5eefb74) it is 0.096 dB from its final gain after
 300 ns against 0.063 dB on the transistors, and its −3 dB frequency reads
