@@ -1167,6 +1167,15 @@ system time 5 min 22 s), against 57 minutes and 403 CPU-minutes before, with ea_
 31 of the ripple bench added. The power-down benches that come next must fit in the 37 CPU-minutes
 left of the 150-minute budget.
 
+**The model rows take most of what was left.** Rows model_corners and model_im3 run the model bench
+at ss and fs at both temperature ends (105 to 121 s of wall time each, one ngspice at a time) and
+bench twotone at tt (343 s), in CI of 3419796. CI of 82d3125 took 1331 s of wall time and 141 CPU-minutes (children's user time
+134 min 34 s, system 6 min 3 s); a run of 3419796 with the same benches read 151 CPU-minutes, over
+the budget, so two runs of the same benches differ by 7 %. Each model run fits its temperature laws over
+−40, 27 and 125 °C again, so ss at −40 and at 125 °C fit the same laws twice, and bench twotone runs
+12 transistor transients at reltol 1e-5 and 0.25 ns for a figure that it does not print yet. Both
+are the model bench's to change when it becomes the AGC's plant.
+
 **`make` failed on a fresh clone.** The gain target read `run.log` under a folder named tt, but the
 gain rows run at both temperature ends, so `signoff sim` writes tt_temp_-40 and tt_temp_125 and the
 grep found nothing. CI ran `make netlists layout model` and never the README's first command, so it
