@@ -3,8 +3,10 @@
 .include pins.spice
 .include code.spice
 
-* the AC analysis's own operating point is kept as a plot, so no second op is run
-.options keepopinfo
+* the AC analysis's own operating point is kept as a plot, so no second op is run; noopiter skips
+* the direct Newton solve, which failed at every code of the runs tried before gmin stepping
+* found the point (design notes, CI time)
+.options keepopinfo noopiter
 
 Vdd vdd 0 {vdd}
 Vip sp 0 DC {vicm} AC 0.5
