@@ -1169,29 +1169,31 @@ left of the 150-minute budget.
 
 **The model rows take most of what was left.** Rows model_corners and model_im3 run the model bench
 at ss and fs at both temperature ends (105 to 121 s of wall time each, one ngspice at a time) and
-bench twotone at tt (343 s), in CI of 3419796. CI of 82d3125 took 1331 s of wall time and 141 CPU-minutes (children's user time
-134 min 34 s, system 6 min 3 s); a run of 3419796 with the same benches read 151 CPU-minutes, over
-the budget, so two runs of the same benches differ by 7 %. Each model run fits its temperature laws over
-−40, 27 and 125 °C again, so ss at −40 and at 125 °C fit the same laws twice, and bench twotone runs
-12 transistor transients at reltol 1e-5 and 0.25 ns for a figure that it does not print yet. Both
-are the model bench's to change when it becomes the AGC's plant.
+bench twotone at tt (343 s), in CI of 3419796. CI of 82d3125 took 1331 s of wall time and 141
+CPU-minutes (children's user time 134 min 34 s, system 6 min 3 s); a run of 3419796 with the same
+benches read 151 CPU-minutes, over the budget, so two runs of the same benches differ by 7 %. Each
+model run fits its temperature laws over −40, 27 and 125 °C again, so ss at −40 and at 125 °C fit
+the same laws twice, and bench twotone runs 12 transistor transients at reltol 1e-5 and 0.25 ns for
+a figure that it does not print yet. Both are the model bench's to change when it becomes the AGC's
+plant.
 
 **The direct Newton solve that never converged.** Benches gain and fine, which are two thirds of
-CI's bench time (2363 and 3025 s of run time summed over their runs in CI of 82d3125), solve a fresh operating
-point in every AC analysis. In a copy of each of two sign-off runs (gain, tt, −40 °C, sample 1;
-fine, fs, 125 °C, sample 3), ngspice's first attempt, a direct Newton solve of up to 100
+CI's bench time (2363 and 3025 s of run time summed over their runs in CI of 82d3125), solve a fresh
+operating point in every AC analysis. In a copy of each of two sign-off runs (gain, tt, −40 °C,
+sample 1; fine, fs, 125 °C, sample 3), ngspice's first attempt, a direct Newton solve of up to 100
 iterations, failed at every code (8 of 8 and 32 of 32), and dynamic gmin stepping then found the
-point; itl1 = 300 and 1000 did not converge either, and a nodeset on vg did not help. With
-`.options noopiter` the solve goes straight to gmin stepping: the copies took 4.63 s against
-5.14 s (gain) and 10.87 s against 13.31 s (fine) of CPU. `signoff sim signoff/spuatt.toml fine
---corner fs` (40 runs, 20 samples at each end) then gave all 5080 printed values within 2e-8 dB
-(vg within 5e-10 V) of CI of 82d3125's runs, and 640 s of run time summed against 702 s.
+point; itl1 = 300 and 1000 did not converge either, and a nodeset on vg did not help. With `.options
+noopiter` the solve goes straight to gmin stepping: the copies took 4.63 s against 5.14 s (gain) and
+10.87 s against 13.31 s (fine) of CPU. `signoff sim signoff/spuatt.toml fine --corner fs` (40 runs,
+20 samples at each end) then gave all 5080 printed values within 2e-8 dB (vg within 5e-10 V) of CI
+of 82d3125's runs, and 640 s of run time summed against 702 s.
 
-**The lock moved under the project.** In CI of 5d9c23c the lock check failed, and the run was stopped: the locked limits file
-had gained six rows (gain_error_level, flatness, model_corners, model_step, model_im3, model_wake)
-since the last landing. The file was copied in again and the rows listed as pending. CI of 3419796
-then failed because model_corners was met (0.153 dB at ss, −40 °C, code 0) while still listed, and
-signoff refuses a pending row under which nothing fails; the row was taken off the list.
+**The lock moved under the project.** In CI of 5d9c23c the lock check failed, and the run was
+stopped: the locked limits file had gained six rows (gain_error_level, flatness, model_corners,
+model_step, model_im3, model_wake) since the last landing. The file was copied in again and the rows
+listed as pending. CI of 3419796 then failed because model_corners was met (0.153 dB at ss, −40 °C,
+code 0) while still listed, and signoff refuses a pending row under which nothing fails; the row was
+taken off the list.
 
 **`make` failed on a fresh clone.** The gain target read `run.log` under a folder named tt, but the
 gain rows run at both temperature ends, so `signoff sim` writes tt_temp_-40 and tt_temp_125 and the
