@@ -107,11 +107,12 @@ point.
 <!-- end of results -->
 
 That CI run took 919 s of wall time on 8 cores and 114 minutes of CPU time (its children's user
-time 108 min 51 s and system time 5 min 23 s, from bash's `times` at the end of `.ci/run`). The
-rows model_corners and model_im3 have since added the model bench at ss and fs at both temperature
-ends and bench twotone at tt: the CI run of 82d3125 took 1331 s of wall time and 141 minutes of CPU
-time (children's user time 134 min 34 s, system 6 min 3 s), and a run of 3419796 with the same
-benches 151 minutes, so a 2-core machine needs 70 to 76 of its 120 minutes.
+time 108 min 51 s and system time 5 min 23 s, from bash's `times` at the end of `.ci/run`). Since
+then rows model_corners and model_im3 have added the model bench at ss and fs and bench twotone at
+tt, and benches gain and fine have become cheaper (design notes, CI time). The CI run of 75e14d6
+(`.ci/run` in a fresh clone, empty HOME, 8 cores) took 1277 s of wall time and 131 minutes of CPU
+time (children's user time 124 min 39 s, system 6 min 8 s), so a 2-core machine needs about 66 of
+its 120 minutes.
 
 ![spuatt_core as drawn](doc/spuatt_core.png)
 

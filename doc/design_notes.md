@@ -1186,7 +1186,10 @@ point; itl1 = 300 and 1000 did not converge either, and a nodeset on vg did not 
 noopiter` the solve goes straight to gmin stepping: the copies took 4.63 s against 5.14 s (gain) and
 10.87 s against 13.31 s (fine) of CPU. `signoff sim signoff/spuatt.toml fine --corner fs` (40 runs,
 20 samples at each end) then gave all 5080 printed values within 2e-8 dB (vg within 5e-10 V) of CI
-of 82d3125's runs, and 640 s of run time summed against 702 s.
+of 82d3125's runs, and 640 s of run time summed against 702 s. CI of 75e14d6, in a fresh clone with
+an empty HOME, then took 1277 s of wall time and 131 CPU-minutes (children's user time 124 min 39 s,
+system 6 min 8 s), and the worst figures of the stretch rows, gain_error_fine, model_corners and
+model_agreement agree with CI of 82d3125's to eight significant digits.
 
 **The lock moved under the project.** In CI of 5d9c23c the lock check failed, and the run was
 stopped: the locked limits file had gained six rows (gain_error_level, flatness, model_corners,
